@@ -1,0 +1,27 @@
+duty: one fixed-seed mismatch sample at typical, untrimmed
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+vrefs vrefs 0 {vref}
+rref vrefs vref 1k
+iiref vdd iref {iref}
+
+ven en_n 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 en vref iref ph0 ph90 ph180 ph270 ready rotor
+xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
+.include bench/phase_loads.spice
+
+.control
+set num_threads=1
+save v(ph0) v(ph90) v(ph180) v(ph270)
+tran 2p 35n 0 4p
+let ph0 = v(ph0)
+let ph90 = v(ph90)
+let ph180 = v(ph180)
+let ph270 = v(ph270)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt ph0 ph90 ph180 ph270
+.endc
+.end

@@ -1,0 +1,29 @@
+reenable: enable, off for 2 ns, on, off for 20 ns, on again
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+vrefs vrefs 0 {vref}
+rref vrefs vref 1k
+iiref vdd iref {iref}
+
+* the 2 ns disable lands mid-pulse of ph0 at typical
+ven en_n 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 35n 0 35.1n {vdd} 37n {vdd} 37.1n 0 67n 0 67.1n {vdd} 87n {vdd} 87.1n 0)
+xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 en vref iref ph0 ph90 ph180 ph270 ready rotor
+xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
+.include bench/phase_loads.spice
+
+.control
+set num_threads=1
+save v(en) v(ph0) v(ph90) v(ph180) v(ph270)
+tran 2p 117n 0 4p
+let en = v(en)
+let ph0 = v(ph0)
+let ph90 = v(ph90)
+let ph180 = v(ph180)
+let ph270 = v(ph270)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt en ph0 ph90 ph180 ph270
+.endc
+.end

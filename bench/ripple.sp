@@ -1,0 +1,30 @@
+ripple: 50 mV peak, 50 MHz sine on vdd while running
+* the ripple runs from the start, so the window of two periods opens once the phases are out
+vsup vsup 0 sin({vdd} 0.05 50meg 0 0 0)
+rsup vsup vdd 0.1
+vrefs vrefs 0 {vref}
+rref vrefs vref 1k
+iiref vdd iref {iref}
+
+ven en_n 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 en vref iref ph0 ph90 ph180 ph270 ready rotor
+xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
+.include bench/phase_loads.spice
+
+.control
+set num_threads=1
+save v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.railc) v(xdut.railr)
+tran 2p 66n 0 2p
+meas tran railc_pp_mv pp v(xdut.railc) from=26n to=66n
+meas tran railr_pp_mv pp v(xdut.railr) from=26n to=66n
+let ph0 = v(ph0)
+let ph90 = v(ph90)
+let ph180 = v(ph180)
+let ph270 = v(ph270)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt ph0 ph90 ph180 ph270
+.endc
+.end

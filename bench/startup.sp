@@ -1,0 +1,40 @@
+startup: enable at 5 ns with the rails settled, run to 45 ns
+* supply through 0.1 ohm and the bench's reference and bias
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+vrefs vrefs 0 {vref}
+rref vrefs vref 1k
+iiref vdd iref {iref}
+
+* enable from a kit inverter on vdd, edges near 100 ps
+ven en_n 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 en vref iref ph0 ph90 ph180 ph270 ready rotor
+
+xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
+.include bench/phase_loads.spice
+
+.control
+set num_threads=1
+save v(en) i(vsup) v(xdut.a0) v(xdut.b0) v(xdut.a14) v(xdut.b14) v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.railc) v(xdut.railr) v(ready)
+tran 2p 45n 0 4p
+meas tran railc_min_v min v(xdut.railc) from=5n to=45n
+meas tran railc_max_v max v(xdut.railc) from=5n to=45n
+meas tran railr_v avg v(xdut.railr) from=40n to=45n
+meas tran ready_ns when v(ready)=0.9 rise=1
+let idd = -i(vsup)
+let a0 = v(xdut.a0)
+let b0 = v(xdut.b0)
+let a14 = v(xdut.a14)
+let b14 = v(xdut.b14)
+let en = v(en)
+let ph0 = v(ph0)
+let ph90 = v(ph90)
+let ph180 = v(ph180)
+let ph270 = v(ph270)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt en idd a0 b0 a14 b14 ph0 ph90 ph180 ph270
+.endc
+.end

@@ -1,0 +1,30 @@
+.subckt error_amp vdd vss nbias inp inn out wmiller=50
+
+* input pair, split tail
+xpair_n dn inn source_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 5 uA
+xpair_p first inp source_p vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpair_n
+xtail_n source_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, one unit of the bias diode
+xtail_p source_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, one unit of the bias diode
+xdegen source_n source_p vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kohm cuts gm1 by four, so the miller cap sets a loop under 1 mhz and still slews at 2 v/us; no dc drop across it
+
+* mirror load
+xload_d dn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps the pair drains high at ss_cold; the standard pfet needs 1.3 V at l 1
+xload_o first dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xload_d
+
+* output stage from vdd
+xdrive out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ eight times xload_d, near the density of xload_d at the xsink current, so little systematic offset
+xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ about 50 uA; sets how fast the pass gate falls
+
+* miller compensation
+xmiller first out sky130_fd_pr__cap_mim_m3_1 w={wmiller} l=50 $ 5 pf at the default width, 5.7 pf at wmiller 57
+
+* overshoot boost
+xboost_p boost_d inp boost_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide and undegenerated, so it sits in weak inversion and switches within about 60 mV at every corner
+xboost_n vdd inn boost_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches xboost_p
+xboost_tail boost_s nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 10 uA, two units of the bias diode
+xboost_load boost_d boost_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ xboost_copy passes on two thirds of this
+xboost_copy excess boost_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3.5 uA here with the inputs balanced, well under the threshold
+xboost_threshold excess nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA; xboost_out stays off until xboost_p takes three quarters of the tail, with inp about 40 mV above inn
+xboost_diode excess excess vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the excess over the threshold
+xboost_out first excess vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the excess pulls first down and unwinds the miller cap after a start-up overshoot; more than this undershoots at light load
+.ends error_amp

@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from cases.meas_signals import NS, PHASES, PS, VDD, corners, grid, run, square, write_waves
+
+import toggles
+
+PERIOD = 1 / 3.0e9
+ENABLED = ((3 * NS, 33 * NS), (35 * NS, 65 * NS), (85 * NS, 115 * NS))
+STOP = 115 * NS
+OPENS = 12.05 * NS
+
+
+def enabled_outputs(lags):
+    # Outputs open OPENS after en rises and the last pulse before en falls
+    # finishes after it, as the clock gates do.
+    outputs = {name: ([], []) for name in PHASES}
+    for (rise, fall), lag in zip(ENABLED, lags):
+        for name, offset in zip(PHASES, (0, lag, 180, 180 + lag)):
+            starts = np.arange(rise + OPENS + offset / 360 * PERIOD, fall, PERIOD)
+            outputs[name][0].extend(starts)
+            outputs[name][1].extend(starts + 0.5 * PERIOD)
+    return {name: (np.array(r), np.array(f)) for name, (r, f) in outputs.items()}
+
+
+def toggles_case(directory, lags=(90, 90, 90), glitch=None, quiet_column=None, drop=None):
+    outputs = enabled_outputs(lags)
+    if glitch:
+        name, at = glitch
+        rises, falls = outputs[name]
+        outputs[name] = (np.append(rises, at), np.append(falls, at + 0.2 * NS))
+    enable = ([rise for rise, _ in ENABLED], [fall for _, fall in ENABLED[:-1]])
+    time = grid(STOP, 50 * PS, corners(*enable), *[corners(*edges) for edges in outputs.values()])
+    columns = {"time": time, "en": square(time, *enable)}
+    for name, edges in outputs.items():
+        columns[name] = square(time, *edges)
+    if quiet_column is not None:
+        columns["quiet"] = quiet_column(time, columns["en"])
+    if drop:
+        del columns[drop]
+    return write_waves(directory, columns), outputs
+
+
+def trailing_falls(outputs):
+    ends = [fall for _, fall in ENABLED[:-1]]
+    return sum(int(np.count_nonzero((falls > end) & (falls < end + PERIOD)))
+               for _, falls in outputs.values() for end in ends)
+
+
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def test_quiet_between_enables(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path)
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5], capsys)
+    assert status == 0, errors
+    assert figures["toggles"] == 0
+    assert figures["lag90_deg"] == pytest.approx(90, abs=0.2)
+    assert {name for name in figures if name.startswith("lag90_enable")} == {
+        "lag90_enable1_deg", "lag90_enable2_deg", "lag90_enable3_deg"}
+
+
+def test_glitch_while_disabled(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path, glitch=("ph270", 75 * NS))
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5], capsys)
+    assert status == 0, errors
+    assert figures["toggles"] == 2
+
+
+def test_settle_time_counts(tmp_path, capsys):
+    case, outputs = toggles_case(tmp_path)
+    expected = trailing_falls(outputs)
+    assert expected > 0
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0, "--no-lag"], capsys)
+    assert status == 0, errors
+    assert figures["toggles"] == expected
+    assert "lag90_deg" not in figures
+
+
+def test_explicit_windows(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path, glitch=("ph0", 8 * NS))
+    status, figures, errors = run(toggles, [case, "--quiet", ":10", "--quiet", "70:80", "--no-lag"], capsys)
+    assert status == 0, errors
+    assert figures["toggles"] == 2
+    status, figures, errors = run(toggles, [case, "--quiet", "10:14.9", "--no-lag"], capsys)
+    assert status == 0, errors
+    assert figures["toggles"] == 0
+
+
+def test_quiet_column(tmp_path, capsys):
+    case, outputs = toggles_case(tmp_path, glitch=("ph90", 34 * NS),
+                                 quiet_column=lambda time, en: (en < 0.5 * VDD).astype(float))
+    status, figures, errors = run(toggles, [case, "--no-lag"], capsys)
+    assert status == 0, errors
+    assert figures["toggles"] == 2 + trailing_falls(outputs)
+
+
+def test_garbled_quiet_column(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path, quiet_column=lambda time, en: en / VDD)
+    status, figures, errors = run(toggles, [case, "--no-lag"], capsys)
+    assert status != 0 and "toggles" not in figures
+    assert "quiet" in errors
+
+
+@pytest.mark.parametrize("lags, worst", [
+    ((90, 100, 130), 130), ((130, 100, 90), 130), ((95, 40, 120), 40), ((90, 270, 80), 270), ((350, 200, 90), 200),
+])
+def test_worst_lag_in_any_place(tmp_path, capsys, lags, worst):
+    case, _ = toggles_case(tmp_path, lags=lags)
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5], capsys)
+    assert status == 0, errors
+    assert figures["lag90_deg"] == pytest.approx(worst, abs=0.2)
+    for number, lag in enumerate(lags, start=1):
+        assert figures[f"lag90_enable{number}_deg"] == pytest.approx(lag, abs=0.2)
+
+
+def test_no_quiet_source(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path)
+    status, figures, errors = run(toggles, [case], capsys)
+    assert status != 0 and "toggles" not in figures
+    assert "no quiet window" in errors
+
+
+def test_bad_window_text(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path)
+    status, figures, errors = run(toggles, [case, "--quiet", "20-30", "--no-lag"], capsys)
+    assert status != 0 and "toggles" not in figures
+
+
+def test_missing_enable(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path, drop="en")
+    status, figures, errors = run(toggles, [case, "--quiet", "0:3"], capsys)
+    assert status != 0 and not figures
+    assert "en" in errors
+
+
+def test_span_shorter_than_window(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path)
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--window-ns", 40], capsys)
+    assert status != 0 and "lag90_deg" not in figures
+    assert "window" in errors
+
+
+def test_help_names_the_interface(capsys):
+    with pytest.raises(SystemExit) as leaving:
+        toggles.main(["--help"])
+    assert leaving.value.code == 0
+    text = capsys.readouterr().out
+    for option in ("--quiet", "--quiet-en-low", "--no-lag", "--window-ns", "quiet"):
+        assert option in text

@@ -1,0 +1,23 @@
+# Design failures
+
+Each entry is a failure met in simulation, with its cause and the fix that went into the design. Runs are schematic simulations at tt unless stated.
+
+## Crossing capacitance undid the kick
+
+With the lines overlapping at full width (40 um) in the Möbius crossing, the kick launched the commanded wave about six times stronger than the reverse one, yet the reverse wave won after about 2 ns. The 150 fF of met5-over-met4 overlap is a lumped shunt across the line, and its reflection fed the reverse wave from the forward one, so the two directions traded energy until the array saturated. Both lines now narrow to 10 um where they cross, which leaves about 11 fF, and the commanded direction then wins with the reverse wave below 1% of it. Four equal corners spaced a quarter lap apart do not need this, because their reflections cancel at the fundamental.
+
+## Kick pulse lost in the wire
+
+The first kick made one 80 ps pulse at the one-shot and sent it 1 mm to each sink. An inv_4 could not charge the 300 fF of wire within the pulse, so the sink gates rose to 0.1 V and the kick did nothing. The step is now distributed from an inv_16, and each sink site makes its own pulse from it.
+
+## One-shot that never fired
+
+The one-shot gated the step with a copy of itself delayed through an even number of inverters, so the NAND never saw both inputs high. The delayed copy now comes from the other polarity.
+
+## Third-harmonic mode took over
+
+A sharp 80 ps kick seeded the ring's own third-harmonic mode (about 9.3 GHz) at 60% of the fundamental, and that mode grew while the fundamental died away over 20 ns. The line model has the same loss at all frequencies, so nothing else holds the harmonic back. The kick pulse is now about a third of a period wide at tt, which puts a null of its spectrum at the third harmonic, and its sink gates are driven by an inv_1 for soft edges. The harmonic then stays at the level that the fundamental's own waveform carries.
+
+## Late enable fell too slowly
+
+The pull-down that times the quench after a disable (0.42/4 um into a 4/4 um MOS capacitor) took over 5 ns to reach mid-rail. It is now 0.42/0.65 um, which gives about 2.3 ns at tt.
