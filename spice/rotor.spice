@@ -2,7 +2,7 @@
 * bias and rails
 xbias vdd vss iref nbias bias_gen
 xregc vdd vss vref nbias railc railc good_c regulator
-xregr vdd vss vref nbias railr railr good_r regulator ltop=73.3 wmiller=57
+xregr vdd vss vref nbias railr railr good_r regulator ltop=73.3 wmiller=57 wcap=500
 
 * enable and quench
 xquench vdd vss en good_c good_r en_int en_late q0 q1 q2 q3 quench_ctrl
@@ -18,8 +18,15 @@ xrx180 railr vss b0 a0 r180 receiver
 xrx90 railr vss a14 b14 r90 receiver
 xrx270 railr vss b14 a14 r270 receiver
 
+* each receiver output sees its gate and one tap buffer, so all four carry equal loads
+* only the ph0 tap buffer drives anything: the synchroniser and the prescaler
+xtap0 r0 r0b railr vss rotor_tap
+xtap90 r90 r90b railr vss rotor_tap
+xtap180 r180 r180b railr vss rotor_tap
+xtap270 r270 r270b railr vss rotor_tap
+
 * open is retimed to ph0, then handed from gate to gate in phase order
-xsync railr vss r0 open en_late open0 gate_sync
+xsync railr vss r0b open en_late open0 gate_sync
 xgate0 railr vss r0 open0 en_late g0 go0 clock_gate
 xgate90 railr vss r90 go0 en_late g90 go90 clock_gate
 xgate180 railr vss r180 go90 en_late g180 go180 clock_gate
@@ -32,14 +39,15 @@ xdrv180 vdd railr vss g180 ph180 out_driver
 xdrv270 vdd railr vss g270 ph270 out_driver
 
 * prescaler and sequencer
-xpre vdd vss r0 en_int pck prescaler
+xpre vdd vss r0b en_int pck prescaler
 xseq vdd vss pck en_int open ready sequencer
 
 * estimated wire loads of the routes between blocks
-cw_r0 r0 vss 30f
-cw_r90 r90 vss 20f
-cw_r180 r180 vss 20f
-cw_r270 r270 vss 20f
+cw_r0 r0 vss 10f
+cw_r0b r0b vss 20f
+cw_r90 r90 vss 10f
+cw_r180 r180 vss 10f
+cw_r270 r270 vss 10f
 cw_open open vss 40f
 cw_open0 open0 vss 10f
 cw_go0 go0 vss 10f
@@ -53,3 +61,12 @@ cw_g90 g90 vss 10f
 cw_g180 g180 vss 10f
 cw_g270 g270 vss 10f
 .ends rotor
+
+.subckt rotor_tap in out vrx vss
+* input stage as small as a gate input
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp1 mid in vrx vrx sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* drives the synchroniser, the prescaler and 20 fF of wire at 3 GHz
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2 out mid vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends rotor_tap

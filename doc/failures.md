@@ -21,3 +21,7 @@ A sharp 80 ps kick seeded the ring's own third-harmonic mode (about 9.3 GHz) at 
 ## Late enable fell too slowly
 
 The pull-down that times the quench after a disable (0.42/4 um into a 4/4 um MOS capacitor) took over 5 ns to reach mid-rail. It is now 0.42/0.65 um, which gives about 2.3 ns at tt.
+
+## Rail droop after enable
+
+At enable the compensator array moves from its quenched to its running current (10.6 to 12.4 mA at tt) and the receivers start to switch. The regulators' loops cross over near 0.6 MHz, so the 1.25 nF on each rail carries the difference for the first few hundred nanoseconds, and in the startup bench the compensator rail falls from 1.450 to about 1.42 V and the receiver rail from 1.600 to about 1.57 V by 25 ns after enable. Adding 3.75 nF of MOS decoupling to each rail cut the droop rate but took the phase margin at light load down to 31 degrees at ss_cold, so it was taken out again. The droop moves the frequency by about 0.5% for each 100 mV of rail, measured on the core with a fixed rail at tt, and stands as a known limitation of the first cut.
