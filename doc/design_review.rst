@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second set of cases was read from the plan and the specification later. Each finding below was worked through with the first-cut schematic. The status column gives what the named run showed in the sign-off run recorded in the README, at the corners that the row covers.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - L1
+     - With the array cut off while disabled, the regulator's only load was its divider, its output pole fell near 20 kHz and the rail took about 50 us to come back after power-up.
+     - high
+     - The array stays powered and quenched at its metastable point while disabled, so it always loads the rail. The amplifier starts with the pass gate at VDD.
+     - reg_loop pm_deg with the real quenched array (case pm_comp_array_deg) and stand-in loads; powerup settle_us at every corner.
+   * - L2
+     - Enable stepped the rail load by over 12 mA in under 1 ns and had to charge both lines, so the rail would droop by about 1.9 V.
+     - high
+     - Quenching keeps the lines at their common mode. The first cut still found steps of -6.6 to +8.1 mA between quenched and running current across corners, which drooped the rail by 170 mV at ss_cold, so the amplifier's Miller network gained a zero and the rail 10 nF of MOS decoupling, raising the crossover from 0.6 MHz to 2 to 8 MHz.
+     - startup prints railc_min_v after enable at every corner.
+   * - L3
+     - A PMOS source and an NMOS sink kicked a line resting at 0 V, the sink sat in triode and the direction ratio fell to 1.5.
+     - high
+     - Two identical NMOS sinks, one on each line, both working from the quenched common mode.
+     - startup lag90_deg at every corner; duty lag90_deg over ten seeds.
+   * - L4
+     - The output latches had no defined state at power-up, so one toggle appeared.
+     - high
+     - The gate latches and the synchroniser are cleared while the late enable is low, which it is from power-up.
+     - powerup toggles; reenable toggles.
+   * - L5
+     - After a 2 ns disable, 44 mV of the old wave was left to fight the kick.
+     - medium
+     - The A-to-B quench switches damp the wave within a fraction of a nanosecond.
+     - reenable lag90_deg after a 2 ns disable. The run at eight disable instants over a period is not built yet and is listed in signoff/pending.
+   * - O1
+     - Firing the sink on A at section 3 first made the wave reach tap 14 through the crossing, so lag90 read 270 degrees.
+     - high
+     - The sink on B at section 10 fires first and the sink on A at section 3 a quarter-lap travel time later.
+     - startup lag90_deg.
+   * - O2
+     - With standard devices V_TN + abs(V_TP) is above the 1.45 V rail at ss_cold, so the pair has almost no gm at the metastable point.
+     - high
+     - Low-threshold pairs sized from a gm sweep at the metastable point.
+     - comp_gm margin at every corner.
+   * - O3
+     - Sizing near threshold put about 200 fF on each line a section and pulled the frequency to 1.7 GHz.
+     - high
+     - gm per line capacitance of about 37 uS/fF at tt, lap set from the measured device capacitance (12 mm).
+     - startup freq_ghz at tt. The run with the extracted array is not built yet.
+   * - O4
+     - The lines rest below the NMOS input range of the Bazes amplifier.
+     - high
+     - Inputs coupled through MIM capacitors and biased at the amplifier's own level through poly.
+     - duty at tt over ten seeds; startup out_swing_frac at every corner.
+   * - O5
+     - Receivers, gates and buffers on raw VDD moved the period by about 12 ps for 50 mV of ripple.
+     - high
+     - Receivers and gates on their own regulated rail, only the final driver on VDD.
+     - ripple pdev_pp_ps at tt and ss_cold.
+   * - B2
+     - A pass device sized for 12 mA at ss_cold dropped 0.54 V at ff_hot with VDD at 1.71 V.
+     - medium
+     - Pass device of 1000 um sized for 35 mA at ff_hot and 1.71 V.
+     - vdd_step prints railc_min_v at every corner; reg_loop at ff_hot.
+   * - B4
+     - The power-up bench at a 2 ps step was about 50 minutes a corner.
+     - high
+     - A 100 ps step limit while en is low.
+     - powerup CPU time is recorded in the README. The comparison against a fine-step run is not made yet and is listed in signoff/pending.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 1
+     - An enable before the rails settle fires the kick into a ring that cannot sustain a wave, and the direction is left to chance.
+     - high
+     - Each regulator reports rail-good with hysteresis. The quench control holds the shorts closed, the kick unfired and the sequencer reset until en and both rail-good signals are high.
+     - Built. The bench with en tied high from the start of the ramp is not built yet and is listed in signoff/pending.
+   * - 2
+     - The open signal reached the gate latches unsynchronised, so a latch could resolve late and cut a pulse.
+     - high
+     - open is retimed by a two-stage synchroniser on ph0 and handed from gate to gate in phase order, each gate retiming it so that the next gate sees it settle during its shut half.
+     - reenable min_pulse_ps, a row of the project's own.
+   * - 3
+     - Clearing the gate latches with en low cut the pulse in progress at every disable.
+     - high
+     - The latches are cleared by the late enable, which falls about 2 ns after en, once every gate has shut.
+     - reenable min_pulse_ps, with the 2 ns disable placed mid-pulse at tt.
+   * - 4
+     - The frequency row can pass on the schematic array while the extracted array runs below 2.7 GHz.
+     - high
+     - The frequency row is met on the schematic only until the drawn array is back in the ring.
+     - Not built yet (layout), listed in signoff/pending.
+   * - 5
+     - Quench and kick timing ignored the millimetres of wire around the ring.
+     - medium
+     - The quench net reaches each quarter through its own balanced branch of 1.4 mm of met3 with a local buffer, and the kick step runs on two equal 1 mm routes to local one-shots. Their wire resistance and estimated capacitance are in the netlist that every direction bench uses.
+     - startup, reenable and duty lag90_deg. The quarters' own 2.6 mm runs are lumped at their drivers.
