@@ -1,5 +1,5 @@
 * enable gating, quench timing and the quench distribution to the four quarters of the ring
-.subckt quench_ctrl vdd vss en good_c good_r en_int en_late hold q0 q1 q2 q3
+.subckt quench_ctrl vdd vss en good_c good_r en_int en_late q0 q1 q2 q3
 * enable only with both rails good
 xg en good_c good_r vss vss vdd vdd en_n sky130_fd_sc_hd__nand3_1
 xgi en_n vss vss vdd vdd en_int sky130_fd_sc_hd__inv_2
@@ -12,9 +12,6 @@ xdn d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.12 as=0.12 pd=1.42 
 xdc vss d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd3 d2 vss vss vdd vdd d3 sky130_fd_sc_hd__inv_1
 xd4 d3 vss vss vdd vdd en_late sky130_fd_sc_hd__inv_2
-
-* hold keeps the output drivers low while the gates are cleared
-xhold en_late vss vss vdd vdd hold sky130_fd_sc_hd__inv_4
 
 * quench root, then a balanced branch to the middle of each quarter
 * each branch is about 1.4 mm of 1 um met3 (res_generic_m3 plus 0.2 fF/um estimated wire load)

@@ -25,3 +25,23 @@ The pull-down that times the quench after a disable (0.42/4 um into a 4/4 um MOS
 ## Rail droop after enable
 
 At enable the compensator array moves from its quenched to its running current (10.6 to 12.4 mA at tt) and the receivers start to switch. The regulators' loops cross over near 0.6 MHz, so the 1.25 nF on each rail carries the difference for the first few hundred nanoseconds, and in the startup bench the compensator rail falls from 1.450 to about 1.42 V and the receiver rail from 1.600 to about 1.57 V by 25 ns after enable. Adding 3.75 nF of MOS decoupling to each rail cut the droop rate but took the phase margin at light load down to 31 degrees at ss_cold, so it was taken out again. The droop moves the frequency by about 0.5% for each 100 mV of rail, measured on the core with a fixed rail at tt, and stands as a known limitation of the first cut.
+
+## Compensator rail drooped at enable
+
+Between the quenched and the running state the array's current changes by -6.6 to +8.1 mA across corners (19.7 to 13.1 mA at ff_hot, 4.1 to 12.2 mA at ss_cold), not by the few percent that the plan assumed. With the regulator's loop crossing over near 0.6 MHz, the compensator rail fell from 1.45 to 1.28 V within 40 ns of enable at ss_cold, and the swing shrank with it. A zero in the amplifier's Miller network moved the crossover to 2 to 8 MHz, and the rail now carries 10 nF of MOS decoupling. A stand-in step of the same size then moves the rail by 18 mV at ss_cold.
+
+## Kit buffers too slow for the prescaler clock
+
+A sky130_fd_sc_hd__buf_2, and then a clkbuf_4, between the ph0 receiver and the synchroniser and prescaler swung only 0.5 to 1.5 V at 3 GHz on the 1.60 V rail, so the prescaler never counted and ready never rose. The tap buffer is now a hand-sized two-stage inverter. Its first stage at 0.84/1.68 um still left the output stuck above 0.7 V at ss_cold, and it is now 1.5/3 um.
+
+## ph0 late behind its extra load
+
+With the ph0 receiver driving the synchroniser and the prescaler directly, ph0 came out about 42 ps late, and the lag of ph90 behind ph0 read 44 degrees instead of 90. Each receiver output now drives its gate, one tap buffer and one synchroniser's clock input, and only ph0's tap buffer (to the prescaler) and synchroniser are used. Clocking the synchroniser from behind the tap buffer delayed open0 so far that the first ph0 pulse came out at 116 ps instead of about 165 ps, so the synchroniser takes the receiver output directly.
+
+## Outputs toggled during power-up
+
+In the powerup bench every output went high for a while as VDD ramped (eight toggles at every corner). The final driver stage is an inverter on VDD whose input comes from the receiver rail, which is still at 0 V early in the ramp. A final stage made a NOR with a VDD-level hold signal kept the outputs low during the ramp, but with its doubled series pull-up the predriver could no longer pull it down in the whole macro at ss_cold, and the outputs stuck high after release. It was taken out again, and the power-up toggles stay open.
+
+## Phases released one cycle apart
+
+The clock gates hand open from gate to gate, each stage retiming it by one cycle so that every latch sees its input settle during its shut half. At release ph0 therefore gives three pulses before ph270 gives its first, which the startup bench counts as three order faults. Releasing all four in the same cycle from one retimed signal needs gate latches faster than about 60 ps, because any edge of that signal falls inside two latches' transparent windows, one of which closes within a quarter period. The latches take about 100 ps, so this stays open.
