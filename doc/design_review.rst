@@ -19,62 +19,62 @@ Findings on the plan
      - With the array cut off while disabled, the regulator's only load was its divider, its output pole fell near 20 kHz and the rail took about 50 us to come back after power-up.
      - high
      - The array stays powered and quenched at its metastable point while disabled, so it always loads the rail. The amplifier starts with the pass gate at VDD.
-     - reg_loop pm_deg with the real quenched array (case pm_comp_array_deg) and stand-in loads; powerup settle_us at every corner.
+     - reg_loop pm_deg with the real quenched array (case pm_comp_array_deg) and stand-in loads: met, worst 56.6 deg at ss_cold. powerup settle_us: met, 0.49 to 0.59 us.
    * - L2
      - Enable stepped the rail load by over 12 mA in under 1 ns and had to charge both lines, so the rail would droop by about 1.9 V.
      - high
      - Quenching keeps the lines at their common mode. The first cut still found steps of -6.6 to +8.1 mA between quenched and running current across corners, which drooped the rail by 170 mV at ss_cold, so the amplifier's Miller network gained a zero and the rail 10 nF of MOS decoupling, raising the crossover from 0.6 MHz to 2 to 8 MHz.
-     - startup prints railc_min_v after enable at every corner.
+     - startup railc_min_v after enable: 1.445 V at tt, 1.432 V at ss_cold, 1.448 V at ff_hot, within the 5% budget.
    * - L3
      - A PMOS source and an NMOS sink kicked a line resting at 0 V, the sink sat in triode and the direction ratio fell to 1.5.
      - high
      - Two identical NMOS sinks, one on each line, both working from the quenched common mode.
-     - startup lag90_deg at every corner; duty lag90_deg over ten seeds.
+     - startup lag90_deg: met at tt and ff_hot, no value at ss_cold (outputs stick high there, pending). duty lag90_deg: met, 80 to 97 deg.
    * - L4
      - The output latches had no defined state at power-up, so one toggle appeared.
      - high
      - The gate latches and the synchroniser are cleared while the late enable is low, which it is from power-up.
-     - powerup toggles; reenable toggles.
+     - powerup toggles: open, 8 at every corner, from the drivers during the VDD ramp (pending). reenable toggles: open (pending).
    * - L5
      - After a 2 ns disable, 44 mV of the old wave was left to fight the kick.
      - medium
      - The A-to-B quench switches damp the wave within a fraction of a nanosecond.
-     - reenable lag90_deg after a 2 ns disable. The run at eight disable instants over a period is not built yet and is listed in signoff/pending.
+     - reenable lag90_deg after a 2 ns disable: met at tt and ff_hot, no value at ss_cold. The run at eight disable instants over a period is not built yet (pending).
    * - O1
      - Firing the sink on A at section 3 first made the wave reach tap 14 through the crossing, so lag90 read 270 degrees.
      - high
      - The sink on B at section 10 fires first and the sink on A at section 3 a quarter-lap travel time later.
-     - startup lag90_deg.
+     - startup lag90_deg: 87.4 deg at tt.
    * - O2
      - With standard devices V_TN + abs(V_TP) is above the 1.45 V rail at ss_cold, so the pair has almost no gm at the metastable point.
      - high
      - Low-threshold pairs sized from a gm sweep at the metastable point.
-     - comp_gm margin at every corner.
+     - comp_gm margin: met, 2.41 at ss_cold to 4.53 at ff_hot.
    * - O3
      - Sizing near threshold put about 200 fF on each line a section and pulled the frequency to 1.7 GHz.
      - high
      - gm per line capacitance of about 37 uS/fF at tt, lap set from the measured device capacitance (12 mm).
-     - startup freq_ghz at tt. The run with the extracted array is not built yet.
+     - startup freq_ghz: 3.048 GHz at tt. The run with the extracted array is not built yet (pending).
    * - O4
      - The lines rest below the NMOS input range of the Bazes amplifier.
      - high
      - Inputs coupled through MIM capacitors and biased at the amplifier's own level through poly.
-     - duty at tt over ten seeds; startup out_swing_frac at every corner.
+     - duty: duty_high open, up to 58.7% (pending). startup out_swing_frac: met at tt and ff_hot, open at ss_cold.
    * - O5
      - Receivers, gates and buffers on raw VDD moved the period by about 12 ps for 50 mV of ripple.
      - high
      - Receivers and gates on their own regulated rail, only the final driver on VDD.
-     - ripple pdev_pp_ps at tt and ss_cold.
+     - ripple pdev_pp_ps: 0.81 ps at tt, no value at ss_cold (pending).
    * - B2
      - A pass device sized for 12 mA at ss_cold dropped 0.54 V at ff_hot with VDD at 1.71 V.
      - medium
      - Pass device of 1000 um sized for 35 mA at ff_hot and 1.71 V.
-     - vdd_step prints railc_min_v at every corner; reg_loop at ff_hot.
+     - vdd_step railc_min_v: 1.433 V at ss_cold, the lowest; reg_loop at ff_hot 79.8 deg.
    * - B4
      - The power-up bench at a 2 ps step was about 50 minutes a corner.
      - high
      - A 100 ps step limit while en is low.
-     - powerup CPU time is recorded in the README. The comparison against a fine-step run is not made yet and is listed in signoff/pending.
+     - powerup takes 9 to 10 min a corner (README). The comparison against a fine-step run is not made yet (pending).
 
 Cases from the second reading
 -----------------------------
@@ -97,12 +97,12 @@ Cases from the second reading
      - The open signal reached the gate latches unsynchronised, so a latch could resolve late and cut a pulse.
      - high
      - open is retimed by a two-stage synchroniser on ph0 and handed from gate to gate in phase order, each gate retiming it so that the next gate sees it settle during its shut half.
-     - reenable min_pulse_ps, a row of the project's own.
+     - reenable min_pulse_ps, a row of the project's own: 148 ps at tt, 145 ps at ff_hot. At release the gates open one cycle apart, which startup counts as order faults (pending).
    * - 3
      - Clearing the gate latches with en low cut the pulse in progress at every disable.
      - high
      - The latches are cleared by the late enable, which falls about 2 ns after en, once every gate has shut.
-     - reenable min_pulse_ps, with the 2 ns disable placed mid-pulse at tt.
+     - reenable min_pulse_ps, with the 2 ns disable placed mid-pulse at tt: 148 ps.
    * - 4
      - The frequency row can pass on the schematic array while the extracted array runs below 2.7 GHz.
      - high
