@@ -71,7 +71,7 @@ cw_g270 g270 vss 10f
 * input stage near a gate input in size, and strong enough for the second stage at ss_cold
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xp1 mid in vrx vrx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* drives the synchroniser, the prescaler and 20 fF of wire at 3 GHz
+* drives the prescaler and 20 fF of wire at 3 GHz; the other three copies are equal loads only
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2 out mid vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends rotor_tap

@@ -45,3 +45,23 @@ In the powerup bench every output went high for a while as VDD ramped (eight tog
 ## Phases released one cycle apart
 
 The clock gates hand open from gate to gate, each stage retiming it by one cycle so that every latch sees its input settle during its shut half. At release ph0 therefore gives three pulses before ph270 gives its first, which the startup bench counts as three order faults. Releasing all four in the same cycle from one retimed signal needs gate latches faster than about 60 ps, because any edge of that signal falls inside two latches' transparent windows, one of which closes within a quarter period. The latches take about 100 ps, so this stays open.
+
+## Outputs stuck high at ss_cold (open)
+
+In the whole macro at ss_cold every output rises once after release and then stays high, while the lines swing 1.29 V and the gate outputs toggle (startup, schematic). The output driver alone at ss_cold swings rail to rail with a 2.95 GHz input, so the fault lies in how the gates drive it in place. The cause is not found, and the rows it voids are in the pending list.
+
+## Receiver amplifier starved on standard devices
+
+With standard devices the thresholds of the Bazes amplifier add up to about 1.45 V on the 1.60 V rail, and each half ran on 18 uA. The amplifier now uses low-threshold devices. The plain self-biased amplifier then took 160 to 200 ps because its bias node swung and its output slewed rail to rail, so the bias node is decoupled and a 1.9 kOhm poly load limits the output swing.
+
+## Gate latches too slow for a quarter-period chain
+
+Chaining the plain gate latches cut pulses at every corner, down to 45 ps on ph270 at ss_cold, because a latch's clock-to-output delay of 110 to 150 ps is longer than a quarter period and the lateness grew down the chain. Each gate now retimes its output through a second latch, open while its clock is high, so the next gate sees it settle during its shut half. A transmission-gate latch and static flip-flops were tried first and gave a runt at ss_cold and about 300 ps clock-to-output, because the standard PMOS is weak on 1.6 V.
+
+## Synchroniser clear too slow
+
+A 0.5 um set device in the second synchroniser stage took 400 ps to clear its output at ss_cold. At 1.5 um it takes 137 ps.
+
+## Regulator faults met while sizing
+
+The standard PMOS mirror needed about 1.3 V of source-gate voltage and pushed the input pair into triode, so the mirror uses low-threshold devices. A single decap device of several mm width found no model, because the kit's models bin on total width, so the decap is many devices of at most 1000 um. The rail-good output rose to 0.5 to 0.7 V during the VDD ramp while nbias was still down, and low-threshold output inverters, bleeds from nbias and small hold capacitors keep it low now. After a light-load overshoot at power-up the receiver rail sat near VDD for up to 2 us, which a boost stage in the amplifier now unwinds.
