@@ -2,21 +2,35 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 KIT_CELLS_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all sequencer test startup signoff clean
+# the measurements and their tests run in the project's own environment
+VENV = build/venv
+VENV_PYTHON = $(VENV)/bin/python3
+PACKAGES = numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
 
-all: sequencer
+.PHONY: all venv sequencer test startup signoff clean
+
+all: venv sequencer
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 sequencer: build/spice/sequencer.spice
 
 build/synth/sequencer.json: rtl/sequencer.sv rtl/synth.tcl
 	mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -l build/synth/sequencer.log -c rtl/synth.tcl
+	yosys -q -l build/synth/sequencer.log -c rtl/synth.tcl
 
-build/spice/sequencer.spice: build/synth/sequencer.json rtl/spice_netlist.py
-	$(PYTHON) rtl/spice_netlist.py build/synth/sequencer.json $(KIT_CELLS_SPICE) -o $@
+build/spice/sequencer.spice: build/synth/sequencer.json rtl/spice_netlist.py | venv
+	$(VENV_PYTHON) rtl/spice_netlist.py build/synth/sequencer.json $(KIT_CELLS_SPICE) -o $@
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VENV_PYTHON) -m pytest -q tests
 
 startup: all
 	signoff sim signoff/rotor.toml startup --corner tt

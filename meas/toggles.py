@@ -33,10 +33,14 @@ record. The direction of each span is measured over its last --window-ns.
   lag90_enableN_deg    mean delay of each ph90 rising edge after the ph0 rising
                        edge before it, in degrees of the ph0 period, span N
   lag90_deg            the span whose lag is farthest from 90 degrees
+  latency_ns           with --latency-span, the longest time from a falling
+                       edge of en to the last output crossing before en rises
+                       again, over every span where en stays low at least
+                       LATENCY_SPAN_NS
 
 Examples:
   powerup:   toggles.py DIR --quiet-en-low 0
-  reenable:  toggles.py DIR --quiet-en-low 0.5
+  reenable:  toggles.py DIR --quiet-en-low 3.5 --latency-span 10
 """
 
 
@@ -48,6 +52,8 @@ def parse(argv):
                         help="a quiet window in ns (repeatable)")
     parser.add_argument("--quiet-en-low", type=float, metavar="SETTLE_NS",
                         help="quiet while en is low, from SETTLE_NS after each falling edge")
+    parser.add_argument("--latency-span", type=float, metavar="LATENCY_SPAN_NS",
+                        help="measure the disable latency over low spans of en at least this long")
     parser.add_argument("--no-lag", action="store_true", help="count toggles only")
     parser.add_argument("--window-ns", type=float, default=5.0,
                         help="end of each enabled span that sets its lag, in ns (default: 5)")
@@ -90,6 +96,25 @@ def count_toggles(time, outputs, threshold, windows):
     return total
 
 
+def disable_latency(time, enable, outputs, threshold, span):
+    if span <= 0:
+        raise MeasurementError("--latency-span must be positive")
+    rises = waves.crossings(time, enable, threshold, "rise")
+    falls = waves.crossings(time, enable, threshold, "fall")
+    edges = np.concatenate([waves.crossings(time, outputs[name], threshold, "both") for name in PHASES])
+    latencies = []
+    for fall in falls:
+        later = rises[rises > fall]
+        end = later[0] if later.size else time[-1]
+        if end - fall < span:
+            continue
+        inside = edges[(edges > fall) & (edges < end)]
+        latencies.append(float(inside.max() - fall) if inside.size else 0.0)
+    if not latencies:
+        raise MeasurementError(f"en is never low for {span / NS:.3g} ns, so no disable latency can be read")
+    return max(latencies)
+
+
 def enabled_spans(time, enable, threshold, window):
     rises = waves.crossings(time, enable, threshold, "rise")
     if rises.size == 0:
@@ -111,7 +136,7 @@ def measure(report, argv):
     args = parse(argv)
     vdd = waves.supply_voltage()
     threshold = 0.5 * vdd
-    need_enable = args.quiet_en_low is not None or not args.no_lag
+    need_enable = args.quiet_en_low is not None or args.latency_span is not None or not args.no_lag
     data = waves.load(args.directory, COLUMNS + (("en",) if need_enable else ()), optional=("quiet",))
     time = data["time"]
 
@@ -130,6 +155,9 @@ def measure(report, argv):
         return count_toggles(time, data, threshold, windows)
 
     report.figure("toggles", toggles)
+    if args.latency_span is not None:
+        report.figure("latency_ns", lambda: disable_latency(time, data["en"], data, threshold,
+                                                            args.latency_span * NS) / NS)
     if args.no_lag:
         return
 

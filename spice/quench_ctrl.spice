@@ -1,18 +1,17 @@
 * enable gating, quench timing and the quench distribution to the four quarters of the ring
-.subckt quench_ctrl vdd vss en good_c good_r en_int en_late q0 q1 q2 q3
+.subckt quench_ctrl vdd vss en good_c good_r busy en_int en_late q0 q1 q2 q3
 * enable only with both rails good
 xg en good_c good_r vss vss vdd vdd en_n sky130_fd_sc_hd__nand3_1
 xgi en_n vss vss vdd vdd en_int sky130_fd_sc_hd__inv_2
 
-* late enable: rises a few hundred ps after en_int, falls about 2 ns after it
-* the long-l pull-down discharges the mos capacitor slowly so that the gates shut before the shorts close
+* late enable: follows en_int up and stays high until the clock gates report shut (busy low)
+* the rc node behind it only times out a ring that has stopped, so it must outlast the slowest shutdown
 xd1 en_int vss vss vdd vdd d1 sky130_fd_sc_hd__inv_1
-* strong pull-up, so the late enable rises within a few hundred ps
-xdp d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 0.2 pF with the inverter input; with the 0.42/0.65 um pull-down it sets about 2.3 ns at tt
-xdc vss d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3 d2 vss vss vdd vdd d3 sky130_fd_sc_hd__inv_1
+xdp d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the timeout rearms within a few hundred ps
+xdn d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 5 ns to mid-rail at tt, twice the shutdown
+xdc vss d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 pf
+* busy comes from the receiver rail, high enough for the nmos input and leaving the pmos nearly off
+xd3 en_int busy d2 vss vss vdd vdd d3 sky130_fd_sc_hd__o21ai_1
 xd4 d3 vss vss vdd vdd en_late sky130_fd_sc_hd__inv_2
 
 * quench root, then a balanced branch to the middle of each quarter

@@ -150,3 +150,41 @@ def test_help_names_the_interface(capsys):
     text = capsys.readouterr().out
     for option in ("--quiet", "--quiet-en-low", "--no-lag", "--window-ns", "quiet"):
         assert option in text
+
+
+def last_edge_after(outputs, start, stop):
+    edges = np.concatenate([np.concatenate(edges) for edges in outputs.values()])
+    return edges[(edges > start) & (edges < stop)].max() - start
+
+
+def test_latency_of_the_long_disable(tmp_path, capsys):
+    case, outputs = toggles_case(tmp_path)
+    expected = last_edge_after(outputs, 65 * NS, 85 * NS)
+    assert 0 < expected < PERIOD
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--latency-span", 10], capsys)
+    assert status == 0, errors
+    assert figures["latency_ns"] == pytest.approx(expected / NS, abs=0.01)
+
+
+def test_late_pulse_sets_the_latency(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path, glitch=("ph90", 67 * NS))
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 3, "--latency-span", 10], capsys)
+    assert status == 0, errors
+    assert figures["latency_ns"] == pytest.approx(2.2, abs=0.01)
+    assert figures["toggles"] == 0
+
+
+@pytest.mark.parametrize("late, worst", [(33.5, 0.7), (65.9, 1.1)])
+def test_worst_latency_in_either_disable(tmp_path, capsys, late, worst):
+    case, _ = toggles_case(tmp_path, glitch=("ph180", late * NS))
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--latency-span", 1.5], capsys)
+    assert status == 0, errors
+    assert figures["latency_ns"] == pytest.approx(worst, abs=0.01)
+
+
+def test_no_disable_long_enough(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path)
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--latency-span", 25], capsys)
+    assert status == 1
+    assert "latency_ns" not in figures
+    assert "never low" in errors

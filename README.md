@@ -90,11 +90,11 @@ make test        # the tests of the measurement scripts
 |---|---|---|---|
 | Ring | ring.spice, ring_section.spice, ring_crossing.spice | | 28 pi sections of met5 over met1, corners 0, 7, 14, 21, crossing 27 |
 | Compensator array | comp_array.spice, comp_pair.spice | railc | Low-threshold pairs, W_N 6 um, W_P 16.2 um, with an A-to-B quench switch each |
-| Quench control | quench_ctrl.spice | vdd | Gates en with both rails good, times the quench, drives four balanced branches |
+| Quench control | quench_ctrl.spice | vdd | Gates en with both rails good, holds the late enable until the clock gates report shut (with an RC timeout for a stopped ring), drives four balanced branches |
 | Kick | kick.spice | vdd | Two 4 um NMOS sinks, b at section 10 first and a at section 3 later |
 | Regulators | regulator.spice, error_amp.spice, bias_gen.spice | vdd | PMOS pass, two-stage Miller amplifier, poly divider, MOS decap, rail-good comparator |
 | Receivers | receiver.spice | railr | Bazes amplifier with MIM-coupled inputs (99 fF, 41 kOhm to its own bias), then two inverters |
-| Clock gates | clock_gate.spice, gate_sync.spice | railr | Latch and AND per phase, handed from gate to gate in phase order behind a two-stage synchroniser on ph0 |
+| Clock gates | clock_gate.spice, gate_flop.spice, gate_sync.spice | railr | Latch and AND per phase. open is retimed by a two-stage synchroniser on ph0 and handed from phase to phase through flip-flops, and each phase's enable is held back three, two, one and no further cycles, so the gates open and shut in phase order within one cycle |
 | Output drivers | out_driver.spice | vdd | Only the final stage on vdd |
 | Prescaler | prescaler.spice | vdd | Divide by eight, true single-phase flip-flops |
 | Sequencer | rtl/sequencer.sv | vdd | Kit cells, simulated as transistors |

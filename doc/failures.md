@@ -44,7 +44,15 @@ In the powerup bench every output went high for a while as VDD ramped (eight tog
 
 ## Phases released one cycle apart
 
-The clock gates hand open from gate to gate, each stage retiming it by one cycle so that every latch sees its input settle during its shut half. At release ph0 therefore gives three pulses before ph270 gives its first, which the startup bench counts as three order faults. Releasing all four in the same cycle from one retimed signal needs gate latches faster than about 60 ps, because any edge of that signal falls inside two latches' transparent windows, one of which closes within a quarter period. The latches take about 100 ps, so this stays open.
+The clock gates handed open from gate to gate, each stage retiming it by a cycle and a quarter so that every latch saw its input settle during its shut half. At release ph0 therefore gave three pulses before ph270 gave its first, which the startup bench counted as three order faults, and at disable ph0 stopped about 1.4 ns before ph270. Releasing all four in the same cycle from one retimed signal would need gate latches faster than about 60 ps, because any edge of that signal falls inside two latches' transparent windows, one of which closes within a quarter period. The hand-off now runs through one flip-flop a phase, and each phase's own enable is held back by three, two, one and no further flip-flops clocked by that phase, so the four gates open and shut in phase order within one cycle. The startup bench at tt then counts no order fault.
+
+## Enable flip-flops behind the tap buffers
+
+The first cut of the enable flip-flops took its clock from the tap buffers, to keep their load off the receivers. With three flip-flops and a synchroniser on it, a tap buffer's output lagged its receiver by about 100 ps, and each flip-flop's output reached its gate latch 0.64 to 0.99 of a period after the gate's own rising edge, too late for the latch to settle before the next one. In a bench of the clock path alone with ideal 3 GHz receiver outputs, ph270 opened a cycle late at tt and the order broke at ss_cold. The flip-flops are now clocked by the receiver outputs, like the gates, and reach their gate latches 0.33 to 0.42 of a period after the edge at the three corners.
+
+## Enable flip-flop missed edges at ss_cold
+
+Upsizing the output stage of the true single-phase flip-flop, to drive a gate latch input by mid-cycle, loaded its precharged node, which the 0.75 um precharge device could no longer raise within half a period at ss_cold, so every rising enable took two cycles to pass a stage. A wider pull-down on that node then loaded the first stage, whose 1 um series pull-up missed falling enables. The precharge device and the series pull-up are now 1.5 um and the pull-down is back at 2 um, and the clock path bench passes every stage in one cycle at tt, ss_cold and ff_hot.
 
 ## Outputs stuck high at ss_cold (open)
 
