@@ -16,7 +16,7 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .control
 set num_threads=1
 save v(en) v(ph0) v(ph90) v(ph180) v(ph270)
-tran 2p 117n 0 4p
+tran 2p 117n 0 8p
 let en = v(en)
 let ph0 = v(ph0)
 let ph90 = v(ph90)

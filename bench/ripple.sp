@@ -16,7 +16,7 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .control
 set num_threads=1
 save v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.railc) v(xdut.railr)
-tran 2p 67n 0 2p
+tran 2p 67n 0 4p
 meas tran railc_pp_v pp v(xdut.railc) from=26n to=66n
 meas tran railr_pp_v pp v(xdut.railr) from=26n to=66n
 let ph0 = v(ph0)

@@ -1,5 +1,5 @@
-vdd_step: vdd steps from 1.71 to 1.89 V and back with 100 ps edges while running
-vsup vsup 0 pwl(0 1.71 25n 1.71 25.1n 1.89 85n 1.89 85.1n 1.71)
+vdd_step: vdd steps from 1.71 to 1.89 V with a 100 ps edge while running
+vsup vsup 0 pwl(0 1.71 25n 1.71 25.1n 1.89)
 rsup vsup vdd 0.1
 vrefs vrefs 0 {vref}
 rref vrefs vref 1k
@@ -15,9 +15,9 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .control
 set num_threads=1
 save v(vdd) v(xdut.a0) v(xdut.b0) v(xdut.railc)
-tran 2p 143n 0 4p
-meas tran railc_min_v min v(xdut.railc) from=25n to=143n
-meas tran railc_max_v max v(xdut.railc) from=25n to=143n
+tran 2p 83n 0 4p
+meas tran railc_min_v min v(xdut.railc) from=25n to=83n
+meas tran railc_max_v max v(xdut.railc) from=25n to=83n
 let vdd = v(vdd)
 let a0 = v(xdut.a0)
 let b0 = v(xdut.b0)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second set of cases was read from the plan and the specification later. Each finding below was worked through with the first-cut schematic. The status column gives what the named run showed in the sign-off run recorded in the README, at the corners that the row covers.
+The plan was reviewed before design work began, and a second set of cases was read from the plan and the specification later. Each finding below was worked through with the first-cut schematic. The status column gives what the named run showed in the sign-off run recorded in the README, at the corners that the row covers, unless another run is named.
 
 Findings on the plan
 --------------------
@@ -96,13 +96,13 @@ Cases from the second reading
    * - 2
      - The open signal reached the gate latches unsynchronised, so a latch could resolve late and cut a pulse.
      - high
-     - open is retimed by a two-stage synchroniser on ph0 and handed from gate to gate in phase order, each gate retiming it so that the next gate sees it settle during its shut half.
-     - reenable min_pulse_ps, a row of the project's own: 148 ps at tt, 145 ps at ff_hot. At release the gates open one cycle apart, which startup counts as order faults (pending).
+     - open is retimed by a two-stage synchroniser on ph0 and handed from phase to phase through flip-flops, each landing in the next phase's shut half (see W1 below for the release order).
+     - reenable min_pulse_ps, a row of the project's own: REENABLE_PULSE.
    * - 3
      - Clearing the gate latches with en low cut the pulse in progress at every disable.
      - high
-     - The latches are cleared by the late enable, which falls about 2 ns after en, once every gate has shut.
-     - reenable min_pulse_ps, with the 2 ns disable placed mid-pulse at tt: 148 ps.
+     - The latches and flip-flops are cleared by the late enable, which falls only once the last gate has shut (see W3 below).
+     - reenable min_pulse_ps, with the 2 ns disable placed mid-pulse at tt: REENABLE_PULSE.
    * - 4
      - The frequency row can pass on the schematic array while the extracted array runs below 2.7 GHz.
      - high
@@ -113,3 +113,56 @@ Cases from the second reading
      - medium
      - The quench net reaches each quarter through its own balanced branch of 1.4 mm of met3 with a local buffer, and the kick step runs on two equal 1 mm routes to local one-shots. Their wire resistance and estimated capacitance are in the netlist that every direction bench uses.
      - startup, reenable and duty lag90_deg. The quarters' own 2.6 mm runs are lumped at their drivers.
+
+Findings on the first whole-macro schematic
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - W1
+     - The enable was handed from gate to gate a cycle and a quarter a stage, so ph0 gave three pulses before ph270 gave its first, and at disable the phases stopped 1.4 ns apart.
+     - high
+     - The hand-off stays, and each phase's own enable is held back three, two, one and no further cycles by flip-flops clocked by that phase (gate_flop). Every receiver carries three flip-flops, its gate and one synchroniser, with dummies.
+     - startup order_faults: STARTUP_ORDER. reenable min_pulse_ps: REENABLE_PULSE.
+   * - W2
+     - At ss_cold the outputs stick high after release, because the open-loop path distorts the duty until the gate output's low level no longer reaches ground.
+     - high
+     - Set through the own gated path and reset through an always-open copy of the complementary path, every stage sized for equal edges at ss_cold.
+     - Not built yet. startup at ss_cold still gives no ph0 edge, and duty DUTY_STATUS (pending).
+   * - W3
+     - The late enable was an RC delay of about 2.3 ns that cleared every latch at once and could cut the last pulses or dip during a short disable.
+     - high
+     - The late enable follows en up and falls only when the last gate has shut (busy, from two flip-flops on ph270 behind the ph270 gate's enable). The RC node, now about 5 ns at tt, only times out a stopped ring.
+     - reenable min_pulse_ps and lag90_deg with en low for 2 ns, less than the disable latency: REENABLE_SHORT.
+   * - W4
+     - The final drivers on VDD drive their outputs high during the VDD ramp.
+     - high
+     - PMOS header and output pull-down on a VDD-domain hold signal.
+     - Not built yet. powerup toggles: POWERUP_TOGGLES (pending).
+   * - W5
+     - Toggles while disabled were counted from a 2 ns window chosen in the bench, shorter than the shutdown.
+     - medium
+     - The reenable bench prints the disable latency (latency_ns, from en falling to the last output edge, over disables of at least 10 ns) and counts toggles from 3.5 ns after each fall of en.
+     - reenable latency_ns and toggles: REENABLE_QUIET.
+   * - W6
+     - On a fresh machine the README's two commands failed for want of pytest, numpy and scipy.
+     - medium
+     - The make targets create build/venv with pinned packages and run the measurements and tests from it.
+     - make test on a clean clone with an empty HOME and a bare PATH: 124 passed. make startup on a clean clone: STARTUP_CLEAN.
+   * - W7
+     - Scratch files were committed at the root.
+     - low
+     - Removed, and such files at the root are ignored.
+     - The tree.
+   * - W8
+     - Each regulator writes out 64 identical decoupling devices.
+     - low
+     - Fewer device instances, once a run shows that m reaches the kit's device.
+     - Not built yet.

@@ -6,70 +6,8 @@ xpass1 rail gate vdd vdd sky130_fd_pr__pfet_01v8 w={wpass/2} l=0.15 nf={wpass/20
 xpass2 rail gate vdd vdd sky130_fd_pr__pfet_01v8 w={wpass/2} l=0.15 nf={wpass/20} ad={0.0725*wpass} as={0.0725*wpass+2.9} pd={0.5145*wpass} ps={0.5145*wpass+20.58} $ matches xpass1
 
 * rail decoupling
-xdecap1 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ sixty-four of these; 7.8 ff/um2, so wcap 1000 gives 10 nf in all; l 20 keeps the channel resistance near 0.1 ohm
-xdecap2 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap3 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap4 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap5 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap6 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap7 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap8 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap9 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap10 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap11 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap12 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap13 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap14 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap15 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap16 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap17 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap18 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap19 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap20 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap21 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap22 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap23 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap24 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap25 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap26 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap27 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap28 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap29 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap30 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap31 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap32 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap33 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap34 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap35 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap36 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap37 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap38 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap39 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap40 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap41 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap42 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap43 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap44 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap45 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap46 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap47 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap48 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap49 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap50 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap51 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap52 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap53 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap54 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap55 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap56 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap57 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap58 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap59 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap60 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap61 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap62 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap63 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
-xdecap64 vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} $ matches xdecap1
+xdecap vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0.145*wcap} as={0.145*wcap+2.9} pd={1.029*wcap} ps={1.029*wcap+20.58} m=64 $ 7.8 ff/um2, so wcap 1000 gives 10 nf; l 20 keeps the channel resistance near 0.1 ohm
+* m reaches the kit's device (one instance with m=2 gives twice the capacitance of one), and the copies sharing one mismatch draw does not matter for a decoupling capacitor
 
 * feedback divider
 xtop sense threshold vss sky130_fd_pr__res_high_po w=0.69 l={ltop} $ 41.4 um sets 1.45 V; 73.3 um sets 1.60 V

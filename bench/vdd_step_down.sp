@@ -1,0 +1,28 @@
+vdd_step_down: vdd steps from 1.89 to 1.71 V with a 100 ps edge while running
+vsup vsup 0 pwl(0 1.89 25n 1.89 25.1n 1.71)
+rsup vsup vdd 0.1
+vrefs vrefs 0 {vref}
+rref vrefs vref 1k
+iiref vdd iref {iref}
+
+ven en_n 0 pwl(0 1.89 5n 1.89 5.1n 0)
+xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 en vref iref ph0 ph90 ph180 ph270 ready rotor
+xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
+.include bench/phase_loads.spice
+
+.control
+set num_threads=1
+save v(vdd) v(xdut.a0) v(xdut.b0) v(xdut.railc)
+tran 2p 83n 0 4p
+meas tran railc_min_v min v(xdut.railc) from=25n to=83n
+meas tran railc_max_v max v(xdut.railc) from=25n to=83n
+let vdd = v(vdd)
+let a0 = v(xdut.a0)
+let b0 = v(xdut.b0)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt vdd a0 b0
+.endc
+.end

@@ -62,14 +62,16 @@ The whole sign-off run is about 190 CPU-minutes in 30 runs and took 26 minutes o
 
 ## Getting started
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, yosys with read_slang, Python 3.11 with numpy and scipy, and `signoff`, the sign-off command. `signoff run` judges every row of the specification; only its last line `SIGNOFF PASS` is a sign-off.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, yosys with read_slang, Python 3.11 with its venv module, and `signoff`, the sign-off command. `signoff run` judges every row of the specification, and only its last line `SIGNOFF PASS` is a sign-off.
 
-On a fresh machine, after `python3 -m venv build/venv && build/venv/bin/pip install numpy scipy pytest` and with `build/venv/bin` on the `PATH`:
+On a fresh machine:
 
 ```
 make startup     # the start-up bench at tt
 make test        # the tests of the measurement scripts
 ```
+
+Both targets first create `build/venv` and install the measurements' Python packages (numpy, scipy and pytest, at pinned versions) into it, and `make startup` also synthesises the sequencer. `make startup` prints the figures and rows of the start-up bench at tt and leaves its waveforms under `build/signoff/rotor.sim.startup`.
 
 `.ci/run` installs what it needs, builds the sequencer netlist, runs the tests and then `signoff run` on every configuration in `signoff/`. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`.
 

@@ -73,3 +73,7 @@ A 0.5 um set device in the second synchroniser stage took 400 ps to clear its ou
 ## Regulator faults met while sizing
 
 The standard PMOS mirror needed about 1.3 V of source-gate voltage and pushed the input pair into triode, so the mirror uses low-threshold devices. A single decap device of several mm width found no model, because the kit's models bin on total width, so the decap is many devices of at most 1000 um. The rail-good output rose to 0.5 to 0.7 V during the VDD ramp while nbias was still down, and low-threshold output inverters, bleeds from nbias and small hold capacitors keep it low now. After a light-load overshoot at power-up the receiver rail sat near VDD for up to 2 us, which a boost stage in the amplifier now unwinds.
+
+## Whole-macro runs over the run limit
+
+With the enable flip-flops in place, the 143 ns supply-step run and the 67 ns ripple run of the whole macro ran past signoff's 30-minute limit on eight cores with eight runs at once, and the startup run took 13.5 minutes against about 7 minutes alone. The flip-flops cost about 20% a time point (192 s against 159 s of CPU for the first 12 ns of startup with both running together), and eight runs at once slow each by nearly half again. Every run now factors its matrix with KLU (134 s for the same 12 ns and the same time points), the supply-step bench runs its two steps as two benches of 83 ns, and the 64 decoupling devices of each regulator are one instance with m=64 (111 s against 126 s for the same 12 ns, with the same rail figures to the last printed digit). The ripple bench's step limit went from 2 ps to 4 ps, as in the other benches, after a run at tt gave 0.8013 ps of period deviation against 0.8030 ps at 2 ps (855 s against 1178 s, ripple, schematic, outside CI), and the reenable bench, whose rows count edges and read the lag and the shortest pulse, now runs at an 8 ps step limit.
