@@ -97,12 +97,12 @@ Cases from the second reading
      - The open signal reached the gate latches unsynchronised, so a latch could resolve late and cut a pulse.
      - high
      - open is retimed by a two-stage synchroniser on ph0 and handed from phase to phase through flip-flops, each landing in the next phase's shut half (see W1 below for the release order).
-     - reenable min_pulse_ps, a row of the project's own: REENABLE_PULSE.
+     - reenable min_pulse_ps, a row of the project's own: 150.8 ps at tt, 149.9 ps at ff_hot, no value at ss_cold (pending).
    * - 3
      - Clearing the gate latches with en low cut the pulse in progress at every disable.
      - high
      - The latches and flip-flops are cleared by the late enable, which falls only once the last gate has shut (see W3 below).
-     - reenable min_pulse_ps, with the 2 ns disable placed mid-pulse at tt: REENABLE_PULSE.
+     - reenable min_pulse_ps, with the 2 ns disable placed mid-pulse at tt: 150.8 ps at tt, 149.9 ps at ff_hot, no value at ss_cold (pending).
    * - 4
      - The frequency row can pass on the schematic array while the extracted array runs below 2.7 GHz.
      - high
@@ -130,31 +130,31 @@ Findings on the first whole-macro schematic
      - The enable was handed from gate to gate a cycle and a quarter a stage, so ph0 gave three pulses before ph270 gave its first, and at disable the phases stopped 1.4 ns apart.
      - high
      - The hand-off stays, and each phase's own enable is held back three, two, one and no further cycles by flip-flops clocked by that phase (gate_flop). Every receiver carries three flip-flops, its gate and one synchroniser, with dummies.
-     - startup order_faults: STARTUP_ORDER. reenable min_pulse_ps: REENABLE_PULSE.
+     - startup order_faults: 0 at tt and ff_hot, no value at ss_cold, where the outputs stick high (pending). reenable min_pulse_ps: 150.8 ps at tt, 149.9 ps at ff_hot, no value at ss_cold (pending). A bench of the clock path alone with ideal 3 GHz receiver outputs (outside CI) gave no order fault and pulses of at least 135 ps at tt, ss_cold and ff_hot.
    * - W2
      - At ss_cold the outputs stick high after release, because the open-loop path distorts the duty until the gate output's low level no longer reaches ground.
      - high
      - Set through the own gated path and reset through an always-open copy of the complementary path, every stage sized for equal edges at ss_cold.
-     - Not built yet. startup at ss_cold still gives no ph0 edge, and duty DUTY_STATUS (pending).
+     - Not built yet. startup at ss_cold still gives no ph0 edge, and duty over ten samples reads 46.7 to 55.3%, one sample above 55% (pending).
    * - W3
      - The late enable was an RC delay of about 2.3 ns that cleared every latch at once and could cut the last pulses or dip during a short disable.
      - high
      - The late enable follows en up and falls only when the last gate has shut (busy, from two flip-flops on ph270 behind the ph270 gate's enable). The RC node, now about 5 ns at tt, only times out a stopped ring.
-     - reenable min_pulse_ps and lag90_deg with en low for 2 ns, less than the disable latency: REENABLE_SHORT.
+     - reenable min_pulse_ps and lag90_deg with en low for 2 ns, less than the disable latency: 150.8 ps and 87.8 deg at tt, 149.9 ps and 88.3 deg at ff_hot, no value at ss_cold (pending).
    * - W4
      - The final drivers on VDD drive their outputs high during the VDD ramp.
      - high
      - PMOS header and output pull-down on a VDD-domain hold signal.
-     - Not built yet. powerup toggles: POWERUP_TOGGLES (pending).
+     - Not built yet. powerup toggles: 8 at every corner (pending).
    * - W5
      - Toggles while disabled were counted from a 2 ns window chosen in the bench, shorter than the shutdown.
      - medium
      - The reenable bench prints the disable latency (latency_ns, from en falling to the last output edge, over disables of at least 10 ns) and counts toggles from 3.5 ns after each fall of en.
-     - reenable latency_ns and toggles: REENABLE_QUIET.
+     - reenable latency_ns and toggles: latency 2.55 ns at tt and 2.46 ns at ff_hot, 0 toggles at both; no value at ss_cold (pending).
    * - W6
      - On a fresh machine the README's two commands failed for want of pytest, numpy and scipy.
      - medium
-     - The make targets create build/venv with pinned packages and run the measurements and tests from it.
+     - The make targets create build/venv with pinned packages and run the measurements and tests from it, and .ci/run uses the same targets.
      - make test on a clean clone with an empty HOME and a bare PATH: 124 passed. make startup on a clean clone: STARTUP_CLEAN.
    * - W7
      - Scratch files were committed at the root.
@@ -164,5 +164,5 @@ Findings on the first whole-macro schematic
    * - W8
      - Each regulator writes out 64 identical decoupling devices.
      - low
-     - Fewer device instances, once a run shows that m reaches the kit's device.
-     - Not built yet.
+     - One instance with m=64 a regulator. One kit device with m=2 gives exactly twice the capacitance of one (AC run at tt, outside CI), so m reaches the device, and a shared mismatch draw does not matter for a decoupling capacitor.
+     - The first 12 ns of startup at tt took 111 s of CPU against 126 s with 64 instances, both with KLU and run side by side, with the same rail figures (outside CI). The ten duty samples draw their mismatch differently since.

@@ -18,17 +18,16 @@ xrx180 railr vss b0 a0 r180 receiver
 xrx90 railr vss a14 b14 r90 receiver
 xrx270 railr vss b14 a14 r270 receiver
 
-* each receiver output sees its gate and one tap buffer, so all four carry equal loads
-* only the ph0 tap buffer drives anything, the prescaler
+* tap buffers, one a receiver for equal loads; only ph0's drives anything (the prescaler)
 xtap0 r0 r0b railr vss rotor_tap
 xtap90 r90 r90b railr vss rotor_tap
 xtap180 r180 r180b railr vss rotor_tap
 xtap270 r270 r270b railr vss rotor_tap
 
-* open is retimed to ph0 and handed from phase to phase in order, each hand-off a cycle and a quarter later;
-* each phase's own enable is then held back three, two, one and no further cycles, so the four gates
-* open in the order ph0, ph90, ph180, ph270 within one cycle, and shut the same way
-* every receiver carries one synchroniser, three flip-flops and its gate, dummies where its phase needs fewer
+* open is retimed to ph0 and handed from phase to phase, a cycle and a quarter a hand-off. Each phase's
+* own enable is then held back three, two, one and no further cycles, so the gates open in phase order
+* within one cycle and shut the same way. Every receiver carries one synchroniser, three flip-flops and
+* its gate, with dummies where its phase needs fewer.
 xsync railr vss r0 open en_late open0 gate_sync
 xsync90 railr vss r90 vss vss idle90 gate_sync
 xsync180 railr vss r180 vss vss idle180 gate_sync

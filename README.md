@@ -17,48 +17,54 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from one `signoff run signoff/rotor.toml` of the commit before the last (its tree differed from this one only in the pending list and in the names of two informative lines of the ripple bench), run by `.ci/run`. A dash means the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
+Every figure below is from the schematic (no layout exists yet), from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 35f42db (the commits after it change comments and documents only). A dash means that the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Line swing, each line at each tap (startup) | at least 1.0 V | 1.349 V | 1.287 V (run void) | 1.346 V |
-| Enable to 90% swing (startup) | at most 15 ns | 4.76 ns | 6.94 ns (run void) | 4.18 ns |
-| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 87.4 deg | - | 87.8 deg |
-| Order faults (startup) | 0 | 3 | 1 | 3 |
-| Output swing over VDD (startup) | at least 0.9 | 1.039 | 0.0005 | 1.026 |
-| Frequency (startup) | 2.7 to 3.3 GHz at tt | 3.048 GHz | 2.954 GHz | 3.107 GHz |
-| VDD current (startup) | at most 30 mA at tt (stretch 15 mA) | 17.6 mA | 11.5 mA | 21.9 mA |
-| Frequency shift after a VDD step (vdd_step) | at most 1.5% (stretch 0.5%) | 0.032% | 0.046% | 0.068% |
-| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 0.81 ps | - | |
+| Line swing, each line at each tap (startup) | at least 1.0 V | 1.350 V | 1.287 V (run void) | 1.345 V |
+| Enable to 90% swing (startup) | at most 15 ns | 4.92 ns | 7.11 ns (run void) | 4.35 ns |
+| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 87.7 deg | - | 88.3 deg |
+| Order faults (startup) | 0 | 0 | - | 0 |
+| Output swing over VDD (startup) | at least 0.9 | 1.037 | 0.000003 (run void) | 1.025 |
+| Frequency (startup) | 2.7 to 3.3 GHz at tt | 3.048 GHz | | |
+| VDD current (startup) | at most 30 mA at tt (stretch 15 mA) | 18.0 mA | | |
+| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.017% | 0.047% | 0.069% |
+| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.046% | 0.095% | 0.008% |
+| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 0.80 ps | - | |
 | Regulator phase margin, worst case (reg_loop) | at least 45 deg | 75.9 deg | 56.6 deg | 79.8 deg |
-| Rail settling after power-up (powerup) | at most 2 us | 0.49 us | 0.55 us | 0.59 us |
-| Toggles during power-up (powerup) | 0 | 8 | 8 | 8 |
-| Direction at the first enable (powerup) | 45 to 135 deg | 87.4 deg | 147.1 deg | 87.8 deg |
-| Toggles while disabled (reenable) | 0 | 8 | 4 | 6 |
-| Direction after each re-enable (reenable) | 45 to 135 deg | 87.4 deg | - | 87.8 deg |
-| Shortest output pulse (reenable, own row) | at least 100 ps | 148 ps | - | 145 ps |
+| Rail settling after power-up (powerup) | at most 2 us | 0.49 us | 0.55 us (run void) | 0.59 us |
+| Toggles during power-up (powerup) | 0 | 8 | 8 (run void) | 8 |
+| Direction at the first enable (powerup) | 45 to 135 deg | 87.9 deg | - | 88.3 deg |
+| Toggles while disabled (reenable) | 0 | 0 | 0 (run void) | 0 |
+| Direction after each re-enable (reenable) | 45 to 135 deg | 87.8 deg | - | 88.3 deg |
+| Shortest output pulse (reenable, own row) | at least 100 ps | 150.8 ps | - | 149.9 ps |
 | Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.82 | 2.41 | 4.53 |
-| Duty cycle, ten mismatch samples at tt (duty) | 45 to 55% | 51.6 to 58.7% | | |
-| Direction under mismatch (duty) | 45 to 135 deg | 80.2 to 96.8 deg | | |
+| Duty cycle, ten mismatch samples at tt (duty) | 45 to 55% | 46.7 to 55.3% | | |
+| Direction under mismatch (duty) | 45 to 135 deg | 84.7 to 99.2 deg | | |
 | Model against transistors, sequencer bench and flow | | not built | | |
+
+At ss_cold the outputs rise once after release and then stay high, so every run there that measures the outputs fails as a whole, and its other figures, given in the table as run void, do not count. The lines still swing 1.29 V there and reach 90% of it within 7.1 ns. The cause is the open-loop duty distortion of the receiver, gate and driver path, and the set-reset output stage that removes it is not built yet.
+
+The clock gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. The disable latency, from en falling to the last output edge, is 2.55 ns at tt and 2.46 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 3.5 ns after each fall of en. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again.
 
 The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 16.8 Ohm and L_total 6.65 nH for both lines over the 12 mm lap). The array adds 0.98 pF of differential capacitance to the line's 2.81 pF, and the loss-compensation figure R_total C_total / L_total is 9.56 mS against a measured 36.5 mS of array gm (comp_gm, tt). The compensator rail stays within 1.445 to 1.449 V through the enable at tt (startup).
 
 ### CPU time
 
-Each bench is one ngspice process on one thread. The times are the wall times of each run in that sign-off run, with up to eight runs at once on eight cores, so they are upper bounds on CPU time.
+Each bench is one ngspice process on one thread, with KLU as its solver. The times are the wall times of each run in that sign-off run, with up to eight runs at once on eight cores, so they are upper bounds on CPU time. A run alone takes about half as long (startup at tt took 7.3 min alone and 13.5 min among eight, both before KLU).
 
-| Bench | Simulated | Each run |
-|---|---|---|
-| startup | 45 ns | 5.0 min |
-| vdd_step | 143 ns | 16 to 18 min |
-| ripple | 67 ns | 14 to 15 min |
-| powerup | 2.23 us (100 ps step limit while en is low) | 9 to 10 min |
-| reenable | 117 ns | 11 min |
-| duty, each of ten samples | 35 ns | 3.0 to 3.8 min |
-| reg_loop, comp_gm | ac | under 10 s |
+| Bench | Simulated | Step limit | tt | Every run |
+|---|---|---|---|---|
+| startup | 45 ns | 4 ps | 7.5 min | 6.9 to 7.7 min |
+| vdd_step | 83 ns | 4 ps | 13.3 min | 12.5 to 13.4 min |
+| vdd_step_down | 83 ns | 4 ps | 10.3 min | 10.0 to 10.7 min (three at once) |
+| ripple | 67 ns | 4 ps | 11.2 min | 9.6 to 11.2 min |
+| powerup | 2.23 us | 100 ps | 11.1 min | 10.3 to 11.4 min |
+| reenable | 117 ns | 8 ps | 11.9 min | 8.9 to 12.0 min |
+| duty, each of ten samples | 35 ns | 4 ps | | 4.6 to 6.6 min |
+| reg_loop, comp_gm | ac | | under 15 s | under 15 s |
 
-The whole sign-off run is about 190 CPU-minutes in 30 runs and took 26 minutes on eight cores. That is over the 160 CPU-minute budget. vdd_step and ripple are the longest, because each simulates 67 to 143 ns of the whole macro with a 2 to 4 ps step limit, and on a machine with two cores the run would take about 100 minutes.
+The whole sign-off run is 33 runs and about 230 CPU-minutes, and `.ci/run` took 36 minutes on eight cores. vdd_step_down runs last, once the other runs are done, with three runs at once. On a machine with two cores the same run would take roughly 70 to 115 minutes, close to the 120-minute limit of CI.
 
 ## Getting started
 
