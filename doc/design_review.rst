@@ -155,7 +155,7 @@ Findings on the first whole-macro schematic
      - On a fresh machine the README's two commands failed for want of pytest, numpy and scipy.
      - medium
      - The make targets create build/venv with pinned packages and run the measurements and tests from it, and .ci/run uses the same targets.
-     - make test on a clean clone with an empty HOME and a bare PATH: 124 passed. make startup on a clean clone: STARTUP_CLEAN.
+     - make test on a clean clone with an empty HOME and a bare PATH: 124 passed. make startup on a clean clone of e4dec50 with an empty HOME and a bare PATH: ran as written, the environment, the sequencer and the bench at tt in 4.8 min, every startup row met.
    * - W7
      - Scratch files were committed at the root.
      - low

@@ -56,7 +56,7 @@ Upsizing the output stage of the true single-phase flip-flop, to drive a gate la
 
 ## Outputs stuck high at ss_cold (open)
 
-In the whole macro at ss_cold every output rises once after release and then stays high, while the lines swing 1.29 V and the gate outputs toggle (startup, schematic). The output driver alone at ss_cold swings rail to rail with a 2.95 GHz input, so the fault lies in how the gates drive it in place. The cause is not found, and the rows it voids are in the pending list.
+In the whole macro at ss_cold every output rises once after release and then stays high, while the lines swing 1.29 V and the gate outputs toggle (startup, schematic). The output driver alone at ss_cold swings rail to rail with a 2.95 GHz input. The duty grows along the open-loop path at ss_cold, from 55 to 59% at the ph0 receiver to 75 to 89% at the gate output, until the gate output's low level no longer reaches ground and the predriver stays low. The repair, a set-reset output stage set through its own gated path and reset through an always-open copy of the complementary path, is not built yet, and the rows it voids are in the pending list. The enable flip-flops did not change this.
 
 ## Receiver amplifier starved on standard devices
 
@@ -76,4 +76,4 @@ The standard PMOS mirror needed about 1.3 V of source-gate voltage and pushed th
 
 ## Whole-macro runs over the run limit
 
-With the enable flip-flops in place, the 143 ns supply-step run and the 67 ns ripple run of the whole macro ran past signoff's 30-minute limit on eight cores with eight runs at once, and the startup run took 13.5 minutes against about 7 minutes alone. The flip-flops cost about 20% a time point (192 s against 159 s of CPU for the first 12 ns of startup with both running together), and eight runs at once slow each by nearly half again. Every run now factors its matrix with KLU (134 s for the same 12 ns and the same time points), the supply-step bench runs its two steps as two benches of 83 ns, and the 64 decoupling devices of each regulator are one instance with m=64 (111 s against 126 s for the same 12 ns, with the same rail figures to the last printed digit). The ripple bench's step limit went from 2 ps to 4 ps, as in the other benches, after a run at tt gave 0.8013 ps of period deviation against 0.8030 ps at 2 ps (855 s against 1178 s, ripple, schematic, outside CI), and the reenable bench, whose rows count edges and read the lag and the shortest pulse, now runs at an 8 ps step limit.
+With the enable flip-flops in place, the 143 ns supply-step run, the 67 ns ripple run and the 117 ns reenable run of the whole macro ran past signoff's 30-minute limit on eight cores with eight runs at once, and the startup run took 13.5 minutes against about 7 minutes alone. The flip-flops cost about 20% a time point (192 s against 159 s of CPU for the first 12 ns of startup with both running together), and eight runs at once slow each by nearly half again. Every run now factors its matrix with KLU (134 s for the same 12 ns and the same time points), the supply-step bench runs its two steps as two benches of 83 ns, and the 64 decoupling devices of each regulator are one instance with m=64 (111 s against 126 s for the same 12 ns, with the same rail figures to the last printed digit). The ripple bench's step limit went from 2 ps to 4 ps, as in the other benches, after a run at tt gave 0.8013 ps of period deviation against 0.8030 ps at 2 ps (855 s against 1178 s, ripple, schematic, outside CI), and the reenable bench, whose rows count edges and read the lag and the shortest pulse, now runs at an 8 ps step limit.
