@@ -149,7 +149,7 @@ Findings on the first whole-macro schematic
    * - W5
      - Toggles while disabled were counted from a 2 ns window chosen in the bench, shorter than the shutdown.
      - medium
-     - The reenable bench prints the disable latency (latency_ns, from en falling to the last output edge, over disables of at least 10 ns) and counts toggles from 3.5 ns after each fall of en.
+     - The reenable bench prints the disable latency (latency_ns, from en falling to the last output edge, over disables of at least 10 ns, and no value when no output edge follows the fall) and counts toggles from 3.5 ns after each fall of en.
      - reenable latency_ns and toggles: latency 2.55 ns at tt and 2.46 ns at ff_hot, 0 toggles at both; no value at ss_cold (pending).
    * - W6
      - On a fresh machine the README's two commands failed for want of pytest, numpy and scipy.

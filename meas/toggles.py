@@ -109,7 +109,10 @@ def disable_latency(time, enable, outputs, threshold, span):
         if end - fall < span:
             continue
         inside = edges[(edges > fall) & (edges < end)]
-        latencies.append(float(inside.max() - fall) if inside.size else 0.0)
+        if inside.size == 0:
+            raise MeasurementError(f"no output edge follows the fall of en at {fall / NS:.4g} ns, "
+                                   "so the outputs were already still and no disable latency can be read")
+        latencies.append(float(inside.max() - fall))
     if not latencies:
         raise MeasurementError(f"en is never low for {span / NS:.3g} ns, so no disable latency can be read")
     return max(latencies)

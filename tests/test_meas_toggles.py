@@ -188,3 +188,19 @@ def test_no_disable_long_enough(tmp_path, capsys):
     assert status == 1
     assert "latency_ns" not in figures
     assert "never low" in errors
+
+
+def test_still_outputs_give_no_latency(tmp_path, capsys):
+    folder, _ = toggles_case(tmp_path)
+    text = (folder / "waves.txt").read_text().splitlines()
+    header = text[0].split()
+    rows = [line.split() for line in text[1:]]
+    for name in PHASES:
+        column = header.index(name)
+        for row in rows:
+            row[column] = str(VDD)
+    (folder / "waves.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    status, figures, errors = run(toggles, [folder, "--quiet-en-low", 3, "--latency-span", 10, "--no-lag"], capsys)
+    assert status == 1
+    assert "latency_ns" not in figures
+    assert "already still" in errors

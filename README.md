@@ -17,7 +17,7 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 35f42db (the commits after it change comments and documents only). A dash means that the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
+Every figure below is from the schematic (no layout exists yet), from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 35f42db. The commits after it change comments and documents, and make the reenable bench's latency figure fail, instead of reading 0, when no output edge follows a disable. A dash means that the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
