@@ -17,7 +17,7 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 35f42db. The commits after it change comments and documents, and make the reenable bench's latency figure fail, instead of reading 0, when no output edge follows a disable. A dash means that the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
+Every figure below is from the schematic (no layout exists yet), from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 35f42db. A second run on a clean clone of 6f7452a, which also makes the reenable bench's latency figure fail instead of reading 0 when no output edge follows a disable, gave the same figures except that latency at ss_cold, where it now gives no value. The commits after 6f7452a change comments and documents only. A dash means that the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
