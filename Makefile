@@ -9,7 +9,7 @@ PACKAGES = numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer test startup signoff clean
+.PHONY: all venv sequencer test startup signoff crossings crossing_runs clean
 
 all: venv sequencer
 
@@ -37,6 +37,29 @@ startup: all
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# shortest benches at the crossing corners, never run by CI
+CROSSING_CONFIG = crossings/crossings.toml
+CROSSING_CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' $(CROSSING_CONFIG))
+BENCHES ?= comp_gm reg_loop startup duty
+CROSSING_JOBS ?= 2
+CROSSING_LOGS = $(foreach bench,$(BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing_runs
+	$(VENV_PYTHON) meas/crossings.py build/crossings --limits signoff/rotor.limits.toml --limits signoff/rotor.toml \
+		--benches "$(BENCHES)" --corners "$(CROSSING_CORNERS)" --output build/crossings/table.md
+
+crossing_runs: $(CROSSING_LOGS)
+
+# a missed row makes signoff sim exit 1, so the status is ignored here and the table judges the printed figures
+# duty runs its nominal sample, as --samples 0 leaves the mismatch rows out
+build/crossings/%.log:
+	mkdir -p build/crossings/runs
+	-/usr/bin/time -f 'cpu_s %U %S' -o build/crossings/$*.time \
+		signoff sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 \
+		--out build/crossings/runs/$* > $@ 2>&1
 
 clean:
 	rm -rf build spec
