@@ -81,6 +81,8 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `.ci/run` installs what it needs, builds the sequencer netlist, runs the tests and then `signoff run` on every configuration in `signoff/`. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
+`make crossings` runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, and writes its table to `build/crossings/table.md`. The corners and the figures of the last run are in the document Crossing runs.
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -90,7 +92,8 @@ Both targets first create `build/venv` and install the measurements' Python pack
 | bench/ | ngspice benches, one for each bench that the specification's rows name |
 | meas/ | Python measurements that read the benches' waveforms, with their tests in tests/ |
 | signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review, failure notes |
+| crossings/ | The crossing corners, which CI does not run |
+| doc/ | Design review, failure notes, crossing runs |
 
 ## Blocks
 
