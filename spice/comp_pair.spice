@@ -2,11 +2,28 @@
 .subckt comp_pair a b rail vss q wn=6 wp=16.2
 * lvt devices, because at the trip point both standard devices sit near threshold on a 1.45 V rail
 * wp/wn about 2.7 puts the trip point near the middle of the line swing
-* wn 6 um gives a gm margin of 2.41 at ss_cold (comp_gm), above the 1.5 aimed for, at 10.6 mA quenched at tt
-xna a b vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xpa a b rail rail sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xnb b a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xpb b a rail rail sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+* wn 6 um gives a gm margin of 2.41 at ss_cold (comp_gm) as one 6 um device, above the 1.5 aimed for, at 10.6 mA quenched at tt
+* each device is four parallel fingers as drawn (columns a b b a), because the models bin on finger width
+* and 1.5 um nmos fingers give about 14% less gm at ss_cold than one 6 um device
+* junctions as drawn: two fingers share each drain strip (nmos 0.33 um, pmos 0.29 um), sources are end strips (0.31 um, 0.29 um)
+.param wnf = {wn/4}
+.param wpf = {wp/4}
+xna1 a b vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}
+xna2 a b vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}
+xna3 a b vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}
+xna4 a b vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}
+xpa1 a b rail rail sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.145*wpf} as={0.29*wpf} pd={wpf+0.29} ps={2*wpf+0.58}
+xpa2 a b rail rail sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.145*wpf} as={0.29*wpf} pd={wpf+0.29} ps={2*wpf+0.58}
+xpa3 a b rail rail sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.145*wpf} as={0.29*wpf} pd={wpf+0.29} ps={2*wpf+0.58}
+xpa4 a b rail rail sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.145*wpf} as={0.29*wpf} pd={wpf+0.29} ps={2*wpf+0.58}
+xnb1 b a vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}
+xnb2 b a vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}
+xnb3 b a vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}
+xnb4 b a vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}
+xpb1 b a rail rail sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.145*wpf} as={0.29*wpf} pd={wpf+0.29} ps={2*wpf+0.58}
+xpb2 b a rail rail sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.145*wpf} as={0.29*wpf} pd={wpf+0.29} ps={2*wpf+0.58}
+xpb3 b a rail rail sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.145*wpf} as={0.29*wpf} pd={wpf+0.29} ps={2*wpf+0.58}
+xpb4 b a rail rail sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.145*wpf} as={0.29*wpf} pd={wpf+0.29} ps={2*wpf+0.58}
 
 * quench: 4 um, so the 28 switches in parallel damp the line within a fraction of a nanosecond
 * while adding only a few fF of drain to each line when open

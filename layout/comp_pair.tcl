@@ -1,0 +1,137 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comp_pair.tcl
+
+set out build/layout
+file mkdir $out
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# one device cell of each kind, placed by its own origin
+proc device {gencell params} {
+    box values 0 0 0 0
+    magic::gencell $gencell scratch {*}$params
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $def
+}
+
+proc place {def name x y} {
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+load comp_pair -silent
+
+# each nmos cell is two 1.5 um fingers sharing the drain; min_allc 0 puts both gate contacts on top
+set ncell [device sky130::sky130_fd_pr__nfet_01v8_lvt {w 1.5 l 0.15 nf 2 guard 0 topc 1 botc 0 min_allc 0}]
+set pcell [device sky130::sky130_fd_pr__pfet_01v8_lvt {w 4.05 l 0.35 nf 2 guard 0 topc 0 botc 1}]
+set qcell [device sky130::sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
+
+# rows
+# columns A B B A, so each half of the pair has its centroid on the axis
+set pitch 1.9
+set columns [list [expr {-1.5 * $pitch}] a [expr {-0.5 * $pitch}] b [expr {0.5 * $pitch}] b [expr {1.5 * $pitch}] a]
+set ny 0.0
+set py 3.595
+set qx 4.65
+set qy 1.25
+
+set index 0
+foreach {x side} $columns {
+    incr index
+    place $ncell xn$side$index $x $ny
+    place $pcell xp$side$index $x $py
+}
+place $qcell xq $qx $qy
+rect m1 [expr {$qx - 0.145}] 3.255 [expr {$qx + 0.145}] 3.6
+
+# gate contacts
+# the two nmos pads sit 0.15 um apart, under poly and li spacing, so they are merged
+foreach {x side} $columns {
+    rect poly [expr {$x - 0.075}] 0.705 [expr {$x + 0.075}] 1.035
+    rect li [expr {$x - 0.075}] 0.785 [expr {$x + 0.075}] 0.955
+    rect m1 [expr {$x - 0.095}] 0.755 [expr {$x + 0.095}] 0.985
+    rect m1 [expr {$x - 0.165}] 1.315 [expr {$x + 0.165}] 1.545
+    rect m1 [expr {$x - 0.18}] 0.74 [expr {$x + 0.18}] 1.56
+}
+
+# gates join the nearest drain bus of the other line
+foreach {x side} $columns {
+    if {$side eq "a"} {
+        via1 $x 0.87
+        rect m2 [expr {$x - 0.13}] 0.26 [expr {$x + 0.13}] 0.87
+    } else {
+        via1 $x 1.43
+        rect m2 [expr {$x - 0.13}] 1.43 [expr {$x + 0.13}] 2.43
+    }
+}
+
+# drains
+foreach {x side} $columns {
+    if {$side eq "a"} {
+        via1 $x -0.67
+        via1 $x 2.43
+    } else {
+        via1 $x 0.26
+        via1 $x 4.83
+    }
+}
+via1 [expr {$qx - 0.22}] -0.67
+via1 [expr {$qx + 0.22}] 0.26
+rect m2 -4.3 -0.85 [expr {$qx - 0.04}] -0.49
+rect m2 -3.05 0.08 5.7 0.44
+rect m2 -4.3 2.25 3.05 2.61
+rect m2 -1.15 4.65 5.7 5.01
+
+# straps joining each line's three buses
+rect m2 -4.3 -0.85 -3.9 2.61
+rect m2 5.3 0.08 5.7 5.01
+
+# substrate tap under the nmos row and the quench switch
+rect psd -3.72 -1.56 5.12 -1.21
+rect psc -3.6 -1.47 5.0 -1.30
+rect li -3.68 -1.47 5.08 -1.30
+rect mcon -3.6 -1.47 5.0 -1.30
+rect m1 -3.66 -1.55 5.06 -1.22
+foreach {x side} $columns {
+    rect m1 [expr {$x - 0.595}] -1.3 [expr {$x - 0.365}] -0.905
+    rect m1 [expr {$x + 0.365}] -1.3 [expr {$x + 0.595}] -0.905
+}
+
+# well and its tap over the pmos row
+rect nwell -3.9 1.25 3.9 6.64
+rect nsd -3.72 6.11 3.72 6.46
+rect nsc -3.6 6.2 3.6 6.37
+rect li -3.68 6.2 3.68 6.37
+rect mcon -3.6 6.2 3.6 6.37
+rect m1 -3.66 6.12 3.66 6.45
+foreach {x side} $columns {
+    rect m1 [expr {$x - 0.755}] 5.8 [expr {$x - 0.525}] 6.14
+    rect m1 [expr {$x + 0.525}] 5.8 [expr {$x + 0.755}] 6.14
+}
+
+# ports
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+pin a m2 -4.3 0.0 -3.9 0.4
+pin b m2 5.3 2.4 5.7 2.8
+pin rail m1 -0.2 6.12 0.2 6.45
+pin vss m1 -0.2 -1.55 0.2 -1.22
+pin q m1 [expr {$qx - 0.145}] 3.255 [expr {$qx + 0.145}] 3.485
+
+select top cell
+gds write $out/comp_pair.gds
+quit -noprompt
