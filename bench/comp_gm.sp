@@ -1,4 +1,5 @@
 comp_gm: compensator gm at the metastable point against the loss-compensation condition
+.include spice/comp_array.spice
 * rail from the macro's own regulator
 vsup vdd 0 {vdd}
 vrefs vrefs 0 {vref}

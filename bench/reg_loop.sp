@@ -1,4 +1,5 @@
 reg_loop: loop gain of both rail regulators, with the quenched compensator array and with light and full stand-in loads
+.include spice/comp_array.spice
 
 * stand-in for the quenched compensator array: self-biased low-threshold inverters, as a pair sits with its lines shorted
 .subckt reg_loop_array_load rail vss wn=100

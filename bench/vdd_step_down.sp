@@ -12,6 +12,10 @@ xdut vdd 0 en vref iref ph0 ph90 ph180 ph270 ready rotor
 xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .include bench/phase_loads.spice
 
+* levels above the compensator pair
+.include spice/rotor.spice
+.include spice/comp_array.spice
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.a0) v(xdut.b0) v(xdut.railc)
