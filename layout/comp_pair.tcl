@@ -1,4 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comp_pair.tcl
+# run from the project's root (make layout)
 
 set out build/layout
 file mkdir $out
@@ -32,9 +32,11 @@ proc place {def name x y} {
 
 load comp_pair -silent
 
-# each nmos cell is two 1.5 um fingers sharing the drain; min_allc 0 puts both gate contacts on top
+# each nmos cell is two 1.5 um fingers that share the drain
+# min_allc 0 puts both of its gate contacts on top, where they are merged below
 set ncell [device sky130::sky130_fd_pr__nfet_01v8_lvt {w 1.5 l 0.15 nf 2 guard 0 topc 1 botc 0 min_allc 0}]
 set pcell [device sky130::sky130_fd_pr__pfet_01v8_lvt {w 4.05 l 0.35 nf 2 guard 0 topc 0 botc 1}]
+# the quench switch stays one finger, so a and b each see one strip
 set qcell [device sky130::sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 
 # rows
@@ -53,6 +55,8 @@ foreach {x side} $columns {
     place $pcell xp$side$index $x $py
 }
 place $qcell xq $qx $qy
+
+# the quench gate contact alone is under the metal 1 minimum area
 rect m1 [expr {$qx - 0.145}] 3.255 [expr {$qx + 0.145}] 3.6
 
 # gate contacts

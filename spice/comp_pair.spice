@@ -2,10 +2,11 @@
 .subckt comp_pair a b rail vss q wn=6 wp=16.2
 * lvt devices, because at the trip point both standard devices sit near threshold on a 1.45 V rail
 * wp/wn about 2.7 puts the trip point near the middle of the line swing
-* wn 6 um gives a gm margin of 2.41 at ss_cold (comp_gm) as one 6 um device, above the 1.5 aimed for, at 10.6 mA quenched at tt
-* each device is four parallel fingers as drawn (columns a b b a), because the models bin on finger width
-* and 1.5 um nmos fingers give about 14% less gm at ss_cold than one 6 um device
-* junctions as drawn: two fingers share each drain strip (nmos 0.33 um, pmos 0.29 um), sources are end strips (0.31 um, 0.29 um)
+* wn 6 um, as four 1.5 um fingers, gives a gm margin of 2.11 at ss_cold on the schematic and 2.01 drawn (comp_gm), above the 1.5 aimed for
+* the 28 pairs draw 9.7 mA quenched at tt (comp_pair_gm)
+* each device is written as its four drawn fingers, because the models bin on finger width
+* and four 1.5 um fingers give about 14% less gm at ss_cold than one 6 um device
+* two fingers share each drain strip (nmos 0.33 um, pmos 0.29 um), and the sources are end strips (0.31 um, 0.29 um)
 .param wnf = {wn/4}
 .param wpf = {wp/4}
 xna1 a b vss vss sky130_fd_pr__nfet_01v8_lvt w={wnf} l=0.15 ad={0.165*wnf} as={0.31*wnf} pd={wnf+0.33} ps={2*wnf+0.62}

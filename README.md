@@ -17,7 +17,7 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 35f42db. A second run on a clean clone of 6f7452a, which also makes the reenable bench's latency figure fail instead of reading 0 when no output edge follows a disable, gave the same figures except that latency at ss_cold, where it now gives no value. The commits after 6f7452a change comments and documents only. A dash means that the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
+Every figure below is from the schematic, from before the compensator pair was drawn and written as its drawn fingers, from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 35f42db. A second run on a clean clone of 6f7452a, which also makes the reenable bench's latency figure fail instead of reading 0 when no output edge follows a disable, gave the same figures except that latency at ss_cold, where it now gives no value. The commits after 6f7452a change comments and documents only. A dash means that the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -79,7 +79,9 @@ make test        # the tests of the measurement scripts
 
 Both targets first create `build/venv` and install the measurements' Python packages (numpy, scipy and pytest, at pinned versions) into it, and `make startup` also synthesises the sequencer. `make startup` prints the figures and rows of the start-up bench at tt and leaves its waveforms under `build/signoff/rotor.sim.startup`.
 
-`.ci/run` installs what it needs, builds the sequencer netlist, runs the tests and then `signoff run` on every configuration in `signoff/`. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`.
+`make layout` draws the compensator pair into build/layout/comp_pair.gds with Magic. Its floorplan, checks and figures are in the document Drawn compensator pair, under doc/.
+
+`.ci/run` installs what it needs, builds the sequencer netlist and the pair's layout, runs the tests and then `signoff run` on every configuration in `signoff/`. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 ## Layout of the sources
 
@@ -89,8 +91,9 @@ Both targets first create `build/venv` and install the measurements' Python pack
 | rtl/ | The sequencer in SystemVerilog, its yosys script and the netlister that writes it as kit cells |
 | bench/ | ngspice benches, one for each bench that the specification's rows name |
 | meas/ | Python measurements that read the benches' waveforms, with their tests in tests/ |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review, failure notes |
+| layout/ | The Magic script that draws the compensator pair, and the script that plots it |
+| signoff/ | The configurations, the locked limits and the pending list |
+| doc/ | Design review, failure notes, the drawn compensator pair |
 
 ## Blocks
 

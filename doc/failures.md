@@ -77,3 +77,12 @@ The standard PMOS mirror needed about 1.3 V of source-gate voltage and pushed th
 ## Whole-macro runs over the run limit
 
 With the enable flip-flops in place, the 143 ns supply-step run, the 67 ns ripple run and the 117 ns reenable run of the whole macro ran past signoff's 30-minute limit on eight cores with eight runs at once, and the startup run took 13.5 minutes against about 7 minutes alone. The flip-flops cost about 20% a time point (192 s against 159 s of CPU for the first 12 ns of startup with both running together), and eight runs at once slow each by nearly half again. Every run now factors its matrix with KLU (134 s for the same 12 ns and the same time points), the supply-step bench runs its two steps as two benches of 83 ns, and the 64 decoupling devices of each regulator are one instance with m=64 (111 s against 126 s for the same 12 ns, with the same rail figures to the last printed digit). The ripple bench's step limit went from 2 ps to 4 ps, as in the other benches, after a run at tt gave 0.8013 ps of period deviation against 0.8030 ps at 2 ps (855 s against 1178 s, ripple, schematic, outside CI), and the reenable bench, whose rows count edges and read the lag and the shortest pulse, now runs at an 8 ps step limit.
+
+## Narrow fingers lost gm
+
+The pair was sized as one 6 um NMOS and one 16.2 um PMOS per side. Drawn as four fingers each (1.5 um and 4.05 um), to put both halves on one centroid, it gave 14% less gm at ss_cold (0.742 against 0.861 mS a pair, comp_pair_gm, schematic), because the kit's models bin on finger width. Two 3 um fingers gave 0.793 mS. The comp_gm margin at ss_cold fell from 2.41 to 2.11 on the schematic and to 2.01 with the extracted pair, still above the 1.5 aimed for, so the sizes stand. The schematic now lists the fingers as drawn, so that schematic runs predict the layout.
+
+## Drawn wiring on the lines
+
+The extracted pair carries about 7 fF more differential capacitance than its schematic (40.3 against 33.2 fF at tt, comp_pair_gm), 3.7 fF of it between a and b, mostly the drain strips beside the gate fingers of the other line. Moving the gate buses out from between the rows onto the drain buses cut the a-to-b part from 4.2 to 3.7 fF. With the extracted pair in all 28 sections the startup bench at tt gave 2.992 GHz against 3.048 GHz on the first schematic.
+
