@@ -84,5 +84,5 @@ The pair was sized as one 6 um NMOS and one 16.2 um PMOS per side. Drawn as four
 
 ## Drawn wiring on the lines
 
-The extracted pair carries about 7 fF more differential capacitance than its schematic (40.3 against 33.2 fF at tt, comp_pair_gm), 3.7 fF of it between a and b, mostly the drain strips beside the gate fingers of the other line. Moving the gate buses out from between the rows onto the drain buses cut the a-to-b part from 4.2 to 3.7 fF. With the extracted pair in all 28 sections the startup bench at tt gave 2.992 GHz against 3.048 GHz on the first schematic.
+The extracted pair carries about 7 fF more differential capacitance than its schematic (40.3 against 33.2 fF at tt, comp_pair_gm), 3.7 fF of it between a and b, mostly the drain strips beside the gate fingers of the other line. Moving the gate buses out from between the rows onto the drain buses cut the a-to-b part from 4.2 to 3.7 fF. In a startup run at tt with the pair's layout listed in the macro's configuration, so that all 28 sections carry the extracted pair, the ring ran at 2.992 GHz against 3.048 GHz on the first schematic.
 
