@@ -39,7 +39,7 @@ Findings on the plan
      - After a 2 ns disable, 44 mV of the old wave was left to fight the kick.
      - medium
      - The A-to-B quench switches damp the wave within a fraction of a nanosecond.
-     - reenable lag90_deg after a 2 ns disable: met at tt and ff_hot, no value at ss_cold. The run at eight disable instants over a period is not built yet (pending).
+     - reenable lag90_deg after a 2 ns disable: met at tt and ff_hot, no value at ss_cold. reenable_core, the core alone with busy low, 2 ns off at eight disable instants an eighth of a period apart (signoff sim at each corner, schematic, outside the sign-off run): met, 89.4 to 89.6 deg after every re-enable at tt, ss_cold and ff_hot. The shorts close 1.5 to 2.5 ns after en falls, not within a fraction of a nanosecond, and open on 16 mV (tt), 60 mV (ss_cold) and 1 mV (ff_hot) of the old forward wave (Design failures, Quench later than planned).
    * - O1
      - Firing the sink on A at section 3 first made the wave reach tap 14 through the crossing, so lag90 read 270 degrees.
      - high

@@ -77,3 +77,11 @@ The standard PMOS mirror needed about 1.3 V of source-gate voltage and pushed th
 ## Whole-macro runs over the run limit
 
 With the enable flip-flops in place, the 143 ns supply-step run, the 67 ns ripple run and the 117 ns reenable run of the whole macro ran past signoff's 30-minute limit on eight cores with eight runs at once, and the startup run took 13.5 minutes against about 7 minutes alone. The flip-flops cost about 20% a time point (192 s against 159 s of CPU for the first 12 ns of startup with both running together), and eight runs at once slow each by nearly half again. Every run now factors its matrix with KLU (134 s for the same 12 ns and the same time points), the supply-step bench runs its two steps as two benches of 83 ns, and the 64 decoupling devices of each regulator are one instance with m=64 (111 s against 126 s for the same 12 ns, with the same rail figures to the last printed digit). The ripple bench's step limit went from 2 ps to 4 ps, as in the other benches, after a run at tt gave 0.8013 ps of period deviation against 0.8030 ps at 2 ps (855 s against 1178 s, ripple, schematic, outside CI), and the reenable bench, whose rows count edges and read the lag and the shortest pulse, now runs at an 8 ps step limit.
+
+## Quench later than planned (open)
+
+The core bench that re-enables the ring after 2 ns off (reenable_core, schematic, with busy low and the clock path's clear inputs on the late enable as a 180 fF load) shows the shorts of the quarter that carries the kick closing 2.48 ns after en falls at ss_cold, after en has already risen again, and opening 3.32 ns after en rises. At ff_hot the same figures are 1.48 and 1.91 ns. The architecture (section Compensator array) has the shorts close about 0.5 ns after en falls and open a few hundred picoseconds after it rises. The late enable is driven by an inv_2 into two inv_16 and that load, and the quench root and branches add their own slow edges. At ss_cold the shorts therefore open on up to 60 mV of the old wave, which runs forward, so every re-enable there still starts forward (89.4 deg). The quench control is unchanged, and the slow late enable stands as a known limitation.
+
+## Reverse restart with a few millivolts left (open)
+
+A first cut of reenable_core left the clock path's load off the late enable and the internal enable. At ff_hot the shorts then opened on about 5 mV of the old wave, the array raised it to 10 to 15 mV in the 0.4 ns before the kick fired, and the disable at 172 deg of tap 0's wave restarted the ring in reverse (lag 269.8 deg, 4 ps step limit). The ring then stayed reverse through the next four re-enables, whose residual was the reverse wave, until the eighth came back forward. The same case at a 2 ps step limit restarted forward, and with the clock path's load in place the shorts stay closed longer and open on about 1 mV at ff_hot, so all eight instants start forward. The kick thus does not set the direction with certainty once a few millivolts of old wave meet it, and a quench control whose shorts open sooner after en rises would bring this case back.
