@@ -86,3 +86,10 @@ The pair was sized as one 6 um NMOS and one 16.2 um PMOS per side. Drawn as four
 
 The extracted pair carries about 7 fF more differential capacitance than its schematic (40.3 against 33.2 fF at tt, comp_pair_gm), 3.7 fF of it between a and b, mostly the drain strips beside the gate fingers of the other line. Moving the gate buses out from between the rows onto the drain buses cut the a-to-b part from 4.2 to 3.7 fF. In a startup run at tt with the pair's layout listed in the macro's configuration, so that all 28 sections carry the extracted pair, the ring ran at 2.992 GHz against 3.048 GHz on the first schematic.
 
+## Quench later than planned (open)
+
+The core bench that re-enables the ring after 2 ns off (reenable_core, schematic, with busy low and the clock path's clear inputs on the late enable as a 180 fF load) shows the shorts of the quarter that carries the kick closing 2.48 ns after en falls at ss_cold, after en has already risen again, and opening 3.32 ns after en rises. At ff_hot the same figures are 1.48 and 1.91 ns. The architecture (section Compensator array) has the shorts close about 0.5 ns after en falls and open a few hundred picoseconds after it rises. The late enable is driven by an inv_2 into two inv_16 and that load, and the quench root and branches add their own slow edges. At ss_cold the shorts therefore open on up to 60 mV of the old wave, which runs forward, so every re-enable there still starts forward (89.4 deg). The quench control is unchanged, and the slow late enable stands as a known limitation.
+
+## Reverse restart with a few millivolts left (open)
+
+A first cut of reenable_core left the clock path's load off the late enable and the internal enable. At ff_hot the shorts then opened on about 5 mV of the old wave, the array raised it to 10 to 15 mV in the 0.4 ns before the kick fired, and the disable at 172 deg of tap 0's wave restarted the ring in reverse (lag 269.8 deg, 4 ps step limit). The ring then stayed reverse through the next four re-enables, whose residual was the reverse wave, until the eighth came back forward. The same case at a 2 ps step limit restarted forward, and with the clock path's load in place the shorts stay closed longer and open on about 1 mV at ff_hot, so all eight instants start forward. The kick thus does not set the direction with certainty once a few millivolts of old wave meet it, and a quench control whose shorts open sooner after en rises would bring this case back.
