@@ -39,12 +39,12 @@ vinject_ca sense_ca rail_ca dc 0 ac 0
 xload_ca aq0 aq1 aq2 aq3 aq4 aq5 aq6 aq7 aq8 aq9 aq10 aq11 aq12 aq13 aq14 aq15 aq16 aq17 aq18 aq19 aq20 aq21 aq22 aq23 aq24 aq25 aq26 aq27 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 bq9 bq10 bq11 bq12 bq13 bq14 bq15 bq16 bq17 bq18 bq19 bq20 bq21 bq22 bq23 bq24 bq25 bq26 bq27 rail_ca 0 vdd vdd vdd vdd comp_array
 
 * receiver rail, light load (about 2 mA at tt)
-xrx_light vdd 0 vref nbias rail_rl sense_rl good_rl regulator ltop=73.3 wmiller=57
+xrx_light vdd 0 vref nbias rail_rl sense_rl good_rl regulator ltop=73.3 wmiller=57 wcap=500 lzero=140
 vinject_rl sense_rl rail_rl dc 0 ac 0
 xload_rl rail_rl 0 reg_loop_receiver_load wn=165
 
 * receiver rail, full load (about 8 mA at tt)
-xrx_full vdd 0 vref nbias rail_rf sense_rf good_rf regulator ltop=73.3 wmiller=57
+xrx_full vdd 0 vref nbias rail_rf sense_rf good_rf regulator ltop=73.3 wmiller=57 wcap=500 lzero=140
 vinject_rf sense_rf rail_rf dc 0 ac 0
 xload_rf1 rail_rf 0 reg_loop_receiver_load wn=330
 xload_rf2 rail_rf 0 reg_loop_receiver_load wn=330

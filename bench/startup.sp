@@ -26,7 +26,7 @@ tran 2p 45n 0 4p
 meas tran railc_min_v min v(xdut.railc) from=5n to=45n
 meas tran railc_max_v max v(xdut.railc) from=5n to=45n
 meas tran railr_v avg v(xdut.railr) from=40n to=45n
-meas tran ready_ns when v(ready)=0.9 rise=1
+meas tran ready_s when v(ready)=0.9 rise=1
 let idd = -i(vsup)
 let a0 = v(xdut.a0)
 let b0 = v(xdut.b0)

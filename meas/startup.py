@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 import waves
+from duty import duty_pct
 from waves import NS, PHASES, MeasurementError
 
 LINES = ("a0", "b0", "a14", "b14")
@@ -25,6 +26,9 @@ threshold (half of it). The final window is the end of the record.
   order_faults    rising edges out of the order ph0, ph90, ph180, ph270 from
                   the first ph0 rising edge after enable
   out_swing_frac  smallest output swing over SIGNOFF_VDD, final window
+  duty_PHASE_pct  duty cycle of each phase, the mean over the whole cycles of
+                  the final window
+  duty_min_pct    lowest of the four, and duty_max_pct the highest
   freq_ghz        from the rising zero crossings of a0 - b0, final window
   idd_ma          mean idd over the whole periods of the final window
 """
@@ -124,6 +128,18 @@ def measure(report, argv):
     report.figure("lag90_deg", lag90)
     report.figure("order_faults", faults)
     report.figure("out_swing_frac", out_swing)
+    duties = {}
+    for name in PHASES:
+        try:
+            duties[name] = duty_pct(time, data[name], threshold, start, stop, name)
+        except MeasurementError as error:
+            report.fail(f"duty_{name}_pct: {error}")
+        else:
+            report.figure(f"duty_{name}_pct", lambda value=duties[name]: value)
+    if len(duties) == len(PHASES):
+        report.figure("duty_min_pct", lambda: min(duties.values()))
+        report.figure("duty_max_pct", lambda: max(duties.values()))
+
     report.figure("freq_ghz", frequency)
     report.figure("idd_ma", current)
 

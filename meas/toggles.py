@@ -33,6 +33,9 @@ record. The direction of each span is measured over its last --window-ns.
   lag90_enableN_deg    mean delay of each ph90 rising edge after the ph0 rising
                        edge before it, in degrees of the ph0 period, span N
   lag90_deg            the span whose lag is farthest from 90 degrees
+  order_faults         with --order, rising edges out of the order ph0, ph90,
+                       ph180, ph270 from the first ph0 rising edge of each
+                       enabled span, summed over the spans
   latency_ns           with --latency-span, the longest time from a falling
                        edge of en to the last output crossing before en rises
                        again, over every span where en stays low at least
@@ -41,6 +44,7 @@ record. The direction of each span is measured over its last --window-ns.
 Examples:
   powerup:   toggles.py DIR --quiet-en-low 0
   reenable:  toggles.py DIR --quiet-en-low 3.5 --latency-span 10
+  powerup_enable_tied:  toggles.py DIR --order (with a column quiet)
 """
 
 
@@ -55,6 +59,7 @@ def parse(argv):
     parser.add_argument("--latency-span", type=float, metavar="LATENCY_SPAN_NS",
                         help="measure the disable latency over low spans of en at least this long")
     parser.add_argument("--no-lag", action="store_true", help="count toggles only")
+    parser.add_argument("--order", action="store_true", help="count phase order faults in each enabled span")
     parser.add_argument("--window-ns", type=float, default=5.0,
                         help="end of each enabled span that sets its lag, in ns (default: 5)")
     return parser.parse_args(argv)
@@ -135,10 +140,23 @@ def enabled_spans(time, enable, threshold, window):
     return spans
 
 
+def order_faults(time, outputs, threshold, start, stop):
+    rising = [waves.inside(waves.crossings(time, outputs[name], threshold, "rise"), start, stop) for name in PHASES]
+    first = rising[0]
+    if first.size == 0:
+        raise MeasurementError(f"ph0 never rises in the enabled span from {start / NS:.4g} ns")
+    times = np.concatenate([edges[edges >= first[0]] for edges in rising])
+    labels = np.concatenate([np.full(np.count_nonzero(edges >= first[0]), k) for k, edges in enumerate(rising)])
+    labels = labels[np.argsort(times, kind="stable")]
+    return int(np.count_nonzero(labels[1:] != (labels[:-1] + 1) % 4))
+
+
 def measure(report, argv):
     args = parse(argv)
     vdd = waves.supply_voltage()
     threshold = 0.5 * vdd
+    if args.order and args.no_lag:
+        raise MeasurementError("--order needs the enabled spans, so it cannot go with --no-lag")
     need_enable = args.quiet_en_low is not None or args.latency_span is not None or not args.no_lag
     data = waves.load(args.directory, COLUMNS + (("en",) if need_enable else ()), optional=("quiet",))
     time = data["time"]
@@ -165,6 +183,12 @@ def measure(report, argv):
         return
 
     spans = enabled_spans(time, data["en"], threshold, args.window_ns * NS)
+    if args.order:
+        rises = waves.crossings(time, data["en"], threshold, "rise")
+        falls = waves.crossings(time, data["en"], threshold, "fall")
+        whole = [(rise, (falls[falls > rise][0] if np.any(falls > rise) else time[-1])) for rise in rises]
+        report.figure("order_faults", lambda: sum(order_faults(time, data, threshold, start, stop)
+                                                  for start, stop in whole))
     rising = {name: waves.crossings(time, data[name], threshold, "rise") for name in ("ph0", "ph90")}
     lags = []
     for number, (start, stop) in enumerate(spans, start=1):

@@ -17,10 +17,16 @@ xcbias vss bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=1
 xload amp bias vss sky130_fd_pr__res_high_po w=0.69 l=3 $ 1.9 kohm, limits the swing about the bias level
 
 * first inverter uses the amplifier's device types so that its trip point follows the bias level
-xn3 mid amp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ratio centres the duty at tt
-xp3 mid amp vrx vrx sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ ratio centres the duty at tt
+xn3 mid amp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xp3, puts the trip point at the amplifier's bias level
+xp3 mid amp vrx vrx sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ receiver duty 50 to 54% at ss_cold, 47% at tt and 48 to 50% at ff_hot into 100 ff; 3.8 um gave 61 to 64% at ss_cold
 
 * second inverter cancels the first one's rise and fall skew across corners
-xn4 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives a clock gate, a buffer and about 10 ff of route
-xp4 out mid vrx vrx sky130_fd_pr__pfet_01v8 w=8.3 l=0.15 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ drives a clock gate, a buffer and about 10 ff of route
+xn4 buf mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives the buffer only, so its edges stay sharp at ss_cold
+xp4 buf mid vrx vrx sky130_fd_pr__pfet_01v8 w=8.3 l=0.15 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ drives the buffer only, so its edges stay sharp at ss_cold
+
+* buffer for the clock path's load of a synchroniser, three flip-flops, the gate and its open copy, about 100 ff
+xn5 buf2 buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a third of the last stage
+xp5 buf2 buf vrx vrx sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=15.58 ps=15.58 $ a third of the last stage
+xn6 out buf2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ full swing into 100 ff at ss_cold, where the old single stage reached only 1.44 v
+xp6 out buf2 vrx vrx sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ full swing into 100 ff at ss_cold
 .ends receiver

@@ -2,7 +2,7 @@
 * bias and rails
 xbias vdd vss iref nbias bias_gen
 xregc vdd vss vref nbias railc railc good_c regulator
-xregr vdd vss vref nbias railr railr good_r regulator ltop=73.3 wmiller=57 wcap=500
+xregr vdd vss vref nbias railr railr good_r regulator ltop=73.3 wmiller=57 wcap=500 lzero=140
 
 * enable and quench
 xquench vdd vss en good_c good_r busy en_int en_late q0 q1 q2 q3 quench_ctrl
@@ -54,11 +54,17 @@ xf270a railr vss r270 go180 en_late f270a spare270a gate_flop
 xf270b railr vss r270 f270a en_late busy spare270b gate_flop
 xf270x railr vss r270 vss en_late idle270q idle270qd gate_flop
 
-* drivers on vdd
-xdrv0 vdd railr vss g0 ph0 out_driver
-xdrv90 vdd railr vss g90 ph90 out_driver
-xdrv180 vdd railr vss g180 ph180 out_driver
-xdrv270 vdd railr vss g270 ph270 out_driver
+* always-open copies of the gates, each resetting the complementary phase's output
+xopen0 railr vss r0 railr en_late open_r0 clock_gate
+xopen90 railr vss r90 railr en_late open_r90 clock_gate
+xopen180 railr vss r180 railr en_late open_r180 clock_gate
+xopen270 railr vss r270 railr en_late open_r270 clock_gate
+
+* set-reset output drivers on vdd
+xdrv0 vdd railr vss g0 open_r180 en_late good_r ph0 out_driver
+xdrv90 vdd railr vss g90 open_r270 en_late good_r ph90 out_driver
+xdrv180 vdd railr vss g180 open_r0 en_late good_r ph180 out_driver
+xdrv270 vdd railr vss g270 open_r90 en_late good_r ph270 out_driver
 
 * prescaler and sequencer
 xpre vdd vss r0b en_int pck prescaler
@@ -83,6 +89,10 @@ cw_g0 g0 vss 10f
 cw_g90 g90 vss 10f
 cw_g180 g180 vss 10f
 cw_g270 g270 vss 10f
+cw_open_r0 open_r0 vss 10f
+cw_open_r90 open_r90 vss 10f
+cw_open_r180 open_r180 vss 10f
+cw_open_r270 open_r270 vss 10f
 .ends rotor
 
 .subckt rotor_tap in out vrx vss

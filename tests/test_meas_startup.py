@@ -14,8 +14,8 @@ COMMON = 0.65
 
 
 def startup_case(directory, swings=(1.3, 1.1, 1.25, 1.2), ramps=(6, 7, 8, 9), lags=(0, 90, 180, 270),
-                 highs=(VDD,) * 4, extra=None, drop=None, edit=None):
-    outputs = four_phases(OUTPUTS_START, PERIOD, STOP, lags)
+                 highs=(VDD,) * 4, extra=None, drop=None, edit=None, duties=(0.5, 0.5, 0.5, 0.5)):
+    outputs = four_phases(OUTPUTS_START, PERIOD, STOP, lags, duties)
     if extra:
         name, fall, rise = extra
         rises, falls = outputs[name]
@@ -59,6 +59,18 @@ def test_nominal_figures(tmp_path, capsys):
     assert figures["out_swing_frac"] == pytest.approx(1.0, abs=1e-3)
     assert figures["freq_ghz"] == pytest.approx(2.9, abs=1e-3)
     assert figures["idd_ma"] == pytest.approx(12.0, abs=0.02)
+    for name in ("ph0", "ph90", "ph180", "ph270"):
+        assert figures[f"duty_{name}_pct"] == pytest.approx(50, abs=0.2)
+
+
+@pytest.mark.parametrize("duties", [(0.44, 0.5, 0.52, 0.57), (0.57, 0.52, 0.5, 0.44)])
+def test_duty_of_each_phase_either_order(tmp_path, capsys, duties):
+    status, figures, errors = run(startup, [startup_case(tmp_path, duties=duties)], capsys)
+    assert status == 0, errors
+    for name, duty in zip(("ph0", "ph90", "ph180", "ph270"), duties):
+        assert figures[f"duty_{name}_pct"] == pytest.approx(100 * duty, abs=0.2)
+    assert figures["duty_min_pct"] == pytest.approx(44, abs=0.2)
+    assert figures["duty_max_pct"] == pytest.approx(57, abs=0.2)
 
 
 @pytest.mark.parametrize("swings, ramps", [

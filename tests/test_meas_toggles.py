@@ -204,3 +204,32 @@ def test_still_outputs_give_no_latency(tmp_path, capsys):
     assert status == 1
     assert "latency_ns" not in figures
     assert "already still" in errors
+
+
+def test_order_in_every_span(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path)
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--order"], capsys)
+    assert status == 0, errors
+    assert figures["order_faults"] == 0
+
+
+@pytest.mark.parametrize("lags", [(270, 90, 90), (90, 90, 270)])
+def test_order_fault_in_either_span(tmp_path, capsys, lags):
+    case, _ = toggles_case(tmp_path, lags=lags)
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--order"], capsys)
+    assert status == 0, errors
+    assert figures["order_faults"] > 0
+
+
+def test_extra_first_pulse_is_an_order_fault(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path, glitch=("ph0", ENABLED[1][0] + OPENS + 0.2 * PERIOD))
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--order"], capsys)
+    assert status == 0, errors
+    assert figures["order_faults"] >= 1
+
+
+def test_order_needs_the_spans(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path)
+    status, _, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--order", "--no-lag"], capsys)
+    assert status != 0
+    assert errors

@@ -40,7 +40,7 @@ With the ph0 receiver driving the synchroniser and the prescaler directly, ph0 c
 
 ## Outputs toggled during power-up
 
-In the powerup bench every output went high for a while as VDD ramped (eight toggles at every corner). The final driver stage is an inverter on VDD whose input comes from the receiver rail, which is still at 0 V early in the ramp. A final stage made a NOR with a VDD-level hold signal kept the outputs low during the ramp, but with its doubled series pull-up the predriver could no longer pull it down in the whole macro at ss_cold, and the outputs stuck high after release. It was taken out again, and the power-up toggles stay open.
+In the powerup bench every output went high for a while as VDD ramped (eight toggles at every corner). The final driver stage is an inverter on VDD whose input comes from the receiver rail, which is still at 0 V early in the ramp. A final stage made a NOR with a VDD-level hold signal kept the outputs low during the ramp, but with its doubled series pull-up the predriver could no longer pull it down in the whole macro at ss_cold, and the outputs stuck high after release. It was taken out again. The final stage now has a PMOS header from VDD and an output pull-down, both driven by a hold signal made from the receiver rail's good output by an inverter whose low-threshold pull-up follows VDD from about 0.4 V, so neither touches the path while the macro runs. A 10 ns VDD ramp with en low gives no toggle at ss_cold or ff_hot (powerup_fast, schematic).
 
 ## Phases released one cycle apart
 
@@ -54,9 +54,17 @@ The first cut of the enable flip-flops took its clock from the tap buffers, to k
 
 Upsizing the output stage of the true single-phase flip-flop, to drive a gate latch input by mid-cycle, loaded its precharged node, which the 0.75 um precharge device could no longer raise within half a period at ss_cold, so every rising enable took two cycles to pass a stage. A wider pull-down on that node then loaded the first stage, whose 1 um series pull-up missed falling enables. The precharge device and the series pull-up are now 1.5 um and the pull-down is back at 2 um, and the clock path bench passes every stage in one cycle at tt, ss_cold and ff_hot.
 
-## Outputs stuck high at ss_cold (open)
+## Outputs stuck at ss_cold
 
-In the whole macro at ss_cold every output rises once after release and then stays high, while the lines swing 1.29 V and the gate outputs toggle (startup, schematic). The output driver alone at ss_cold swings rail to rail with a 2.95 GHz input. The duty grows along the open-loop path at ss_cold, from 55 to 59% at the ph0 receiver to 75 to 89% at the gate output, until the gate output's low level no longer reaches ground and the predriver stays low. The repair, a set-reset output stage set through its own gated path and reset through an always-open copy of the complementary path, is not built yet, and the rows it voids are in the pending list. The enable flip-flops did not change this.
+In the whole macro at ss_cold every output first rose once after release and then stayed high, while the lines swung 1.29 V. The duty grew along the open-loop path, from 55 to 59% at the ph0 receiver to 75 to 89% at the gate output, until the gate output's low level no longer reached ground. With the enable flip-flops in place the outputs then stayed low instead: the receivers' single output inverter (3.5 and 8.3 um) carried a synchroniser, three flip-flops, a gate and a tap buffer, about 100 fF, and at ss_cold its output swung only 0.24 to 1.44 V on the 1.6 V rail, so the flip-flops missed edges and the enable never reached the gates (startup at ss_cold with the receiver and flip-flop nodes saved, schematic). Each receiver now ends in a two-stage buffer (3 and 10 um NMOS), which swings rail to rail at every corner, and each output is a set-reset stage set through its own gate and reset through an always-open copy of the complementary gate, so the output's duty no longer follows the receiver's (receiver duty 62 to 66% and output duty 51% at ss_cold, with ideal line voltages on the real receivers, outside CI).
+
+## Set and reset paths differ by one inversion
+
+A rising edge of the own gate must raise the output through the final PMOS, and a rising edge of the complementary copy must lower it through the final NMOS, so the set path has one inverting stage more than the reset path whatever the circuit. A transmission gate in the reset path as the missing delay tracked badly: it hardly changed from ss_cold to ff_hot while the set path's extra PMOS stage sped up by 20 ps, and the output duty spread from 47.5% at ss_cold to 56.5% at ff_hot (clock path with ideal receiver outputs, outside CI). The first pulse generators, with 1 um devices ending the pulse, gave 140 to 300 ps pulses, longer than half a period, so set and reset fought. The reset path now has no transmission gate, and its PMOS pull-up on the set-reset node is made slower than the set path's NMOS by about one PMOS stage, so both paths hold the same mix of rising and falling stages, and 6 um devices end the pulses within 100 to 120 ps. The spread is then 51% at ss_cold to 53% at ff_hot with ideal lines.
+
+## Receiver regulator margin at slow transistors with low passives
+
+The crossing run of reg_loop at ss and -20 C with low R and C (outside CI) gave 43.0 degrees on the receiver regulator with its light load, which draws only 0.31 mA there. The loop crossed over at 0.63 MHz, next to the amplifier's Miller zero, which low passives move 1.67 times higher. The bench also gave that regulator the default 10 nF of decoupling, while the macro's receiver regulator has 5 nF (wcap 500). The bench now uses the macro's decoupling, and the receiver regulator's zero resistor is 140 um long instead of 100 um: 68.1 degrees at that crossing and 73.8, 78.2 and 76.7 degrees at tt, ss_cold and ff_hot (reg_loop, schematic).
 
 ## Receiver amplifier starved on standard devices
 
