@@ -13,8 +13,9 @@ COLUMNS = ("time",) + PHASES
 DESCRIPTION = """\
 Period deviation under VDD ripple, read from DIR/waves.txt with the columns
 time, ph0, ph90, ph180 and ph270. Edges are rising crossings of half of
-SIGNOFF_VDD. The window starts at --start-ns (or RIPPLE_START_NS) and lasts
---periods periods of the --ripple-mhz ripple.
+SIGNOFF_VDD. The window starts at --start-ns (or RIPPLE_START_NS), or
+--after-first-edge-ns after the latest of the four phases' first rising
+edges, and lasts --periods periods of the --ripple-mhz ripple.
 
   pdev_pp_ps   largest minus smallest period from rising edge to rising edge
                inside the window, worst of the four phases
@@ -28,10 +29,24 @@ def parse(argv):
     parser.add_argument("--start-ns", type=float, help="window start in ns (default: RIPPLE_START_NS)")
     parser.add_argument("--ripple-mhz", type=float, default=50.0, help="ripple frequency (default: 50)")
     parser.add_argument("--periods", type=float, default=2.0, help="ripple periods in the window (default: 2)")
+    parser.add_argument("--after-first-edge-ns", type=float, metavar="NS",
+                        help="start the window NS after every phase has given its first rising edge")
     return parser.parse_args(argv)
 
 
-def window_start(args):
+def window_start(args, time, data, vdd):
+    if args.after_first_edge_ns is not None:
+        if args.start_ns is not None:
+            raise MeasurementError("give either --start-ns or --after-first-edge-ns, not both")
+        if args.after_first_edge_ns < 0:
+            raise MeasurementError("--after-first-edge-ns must not be negative")
+        firsts = []
+        for name in PHASES:
+            edges = waves.crossings(time, data[name], 0.5 * vdd, "rise")
+            if edges.size == 0:
+                raise MeasurementError(f"{name} never rises, so the window has no start")
+            firsts.append(edges[0])
+        return max(firsts) + args.after_first_edge_ns * NS
     if args.start_ns is not None:
         return args.start_ns * NS
     text = os.environ.get("RIPPLE_START_NS")
@@ -54,9 +69,9 @@ def measure(report, argv):
     if not (args.ripple_mhz > 0 and args.periods > 0):
         raise MeasurementError("--ripple-mhz and --periods must be positive")
     vdd = waves.supply_voltage()
-    start = window_start(args)
     data = waves.load(args.directory, COLUMNS)
     time = data["time"]
+    start = window_start(args, time, data, vdd)
     stop = start + args.periods / (args.ripple_mhz * 1e6)
     if start < time[0] or stop > time[-1]:
         raise MeasurementError(

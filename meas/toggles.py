@@ -43,7 +43,7 @@ record. The direction of each span is measured over its last --window-ns.
 
 Examples:
   powerup:   toggles.py DIR --quiet-en-low 0
-  reenable:  toggles.py DIR --quiet-en-low 3.5 --latency-span 10
+  reenable:  toggles.py DIR --quiet-en-low 4.5 --latency-span 10
   powerup_enable_tied:  toggles.py DIR --order (with a column quiet)
 """
 

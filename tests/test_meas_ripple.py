@@ -97,3 +97,34 @@ def test_missing_column(tmp_path, capsys):
     status, figures, errors = run(ripple, [ripple_case(tmp_path, drop="ph270"), "--start-ns", 60], capsys)
     assert status != 0 and not figures
     assert "ph270" in errors
+
+
+def test_window_after_first_edges(tmp_path, capsys):
+    # ph270, the last to start, first rises at 1 ns plus three quarters of a period
+    start = 1 * NS + 0.75 * PERIOD + 59 * NS
+    glitches = ((start - 5 * NS, 10 * PS), (start + 35 * NS, 4 * PS), (start + 45 * NS, 20 * PS))
+    case = ripple_case(tmp_path, spreads=(0, 0, 0, 0), glitches=glitches)
+    status, figures, errors = run(ripple, [case, "--after-first-edge-ns", 59], capsys)
+    assert status == 0, errors
+    assert figures["pdev_pp_ps"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_both_starts_refused(tmp_path, capsys):
+    status, _, errors = run(ripple, [ripple_case(tmp_path), "--start-ns", 60, "--after-first-edge-ns", 59], capsys)
+    assert status != 0
+    assert "either" in errors
+
+
+def test_no_first_edge(tmp_path, capsys):
+    case = ripple_case(tmp_path)
+    path = case / "waves.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("ph90")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    status, _, errors = run(ripple, [case, "--after-first-edge-ns", 59], capsys)
+    assert status != 0
+    assert "never rises" in errors
