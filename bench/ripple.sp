@@ -1,6 +1,6 @@
 ripple: 50 mV peak, 50 MHz sine on vdd while running
 * the ripple runs from the start, and the window of two ripple periods opens 1 ns after every
-* phase has risen once; the run stops 43 ns after ready, which comes 22 to 30 ns after en
+* phase has risen once, about 2.4 ns after ready; the run stops 46 ns after ready
 vsup vsup 0 sin({vdd} 0.05 50meg 0 0 0)
 rsup vsup vdd 0.1
 vrefs vrefs 0 {vref}
@@ -24,9 +24,9 @@ save v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.railc) v(xdut.railr) v(ready)
 stop when v(ready) > 0.9
 tran 2p 100n 0 4p
 let ready_ns = time[length(time) - 1] * 1e9
-let window_start = time[length(time) - 1] + 2n
-let window_end = time[length(time) - 1] + 42n
-let end_time = time[length(time) - 1] + 43n
+let window_start = time[length(time) - 1] + 4n
+let window_end = time[length(time) - 1] + 44n
+let end_time = time[length(time) - 1] + 46n
 delete all
 stop when time > $&end_time
 resume

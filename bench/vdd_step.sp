@@ -19,7 +19,9 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .control
 set num_threads=1
 save v(vdd) v(xdut.a0) v(xdut.b0) v(xdut.railc)
-tran 2p 83n 0 4p
+* 8 ps step limit: both frequencies come from the same run, so the step's warping cancels; at tt the
+* shift read 0.0028% against 0.0102% at 4 ps, in 12.4 against 17.9 min of cpu (outside ci)
+tran 2p 83n 0 8p
 meas tran railc_min_v min v(xdut.railc) from=25n to=83n
 meas tran railc_max_v max v(xdut.railc) from=25n to=83n
 let vdd = v(vdd)

@@ -16,9 +16,10 @@ xd4 d3 vss vss vdd vdd en_late sky130_fd_sc_hd__inv_2
 
 * quench root, then a balanced branch to the middle of each quarter
 * each branch is about 1.4 mm of 1 um met3 (res_generic_m3 plus 0.2 fF/um estimated wire load)
-* two inv_16 in parallel for the 1.1 pF of the four branch wires
-xqr1 en_late vss vss vdd vdd qroot sky130_fd_sc_hd__inv_16
-xqr2 en_late vss vss vdd vdd qroot sky130_fd_sc_hd__inv_16
+* two inv_16's worth for the 1.1 pF of the four branch wires, written as one multi-finger device a
+* side, which simulates as two devices where the kit's cells take 64
+xqrn qroot en_late vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.15 nf=32 ad=3.2 as=3.3 pd=42 ps=44 $ two inv_16 of nmos, 0.65 um fingers
+xqrp qroot en_late vdd vdd sky130_fd_pr__pfet_01v8_hvt w=32 l=0.15 nf=32 ad=4.6 as=4.8 pd=56 ps=58 $ two inv_16 of pmos, 1 um fingers
 xb0 qroot q0 vdd vss quench_ctrl_branch
 xb1 qroot q1 vdd vss quench_ctrl_branch
 xb2 qroot q2 vdd vss quench_ctrl_branch
@@ -31,8 +32,10 @@ rw2 w1 w2 sky130_fd_pr__res_generic_m3 w=1 l=700
 cw0 in vss 70f
 cw1 w1 vss 140f
 cw2 w2 vss 70f
-xb1 w2 vss vss vdd vdd w3 sky130_fd_sc_hd__inv_4
-xb2 w3 vss vss vdd vdd out sky130_fd_sc_hd__inv_16
+xb1n w3 w2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4 ad=0.42 as=0.52 pd=6.5 ps=8.1 $ inv_4 sizes
+xb1p w3 w2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=4 ad=0.6 as=0.8 pd=8.6 ps=10.6 $ inv_4 sizes
+xb2n out w3 vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 nf=16 ad=1.6 as=1.7 pd=21 ps=23 $ inv_16 sizes, for the seven switches and 2.6 mm of wire
+xb2p out w3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=16 ad=2.3 as=2.5 pd=28 ps=30 $ inv_16 sizes
 * the quarter's own 2.6 mm run to its seven switches, as estimated wire load at the driver
 cwq out vss 500f
 .ends quench_ctrl_branch
