@@ -74,7 +74,7 @@ Findings on the plan
      - The power-up bench at a 2 ps step was about 50 minutes a corner.
      - high
      - A 100 ps step limit while en is low.
-     - powerup takes 9 to 10 min a corner (README). The comparison against a fine-step run is not made yet (pending).
+     - powerup takes 10 to 12 min of CPU a corner (README). Against a run at a 20 ps step limit at tt, outside CI (31 min of CPU), the 100 ps run reads settle_us 0.294 against 0.275 us, 0 toggles in both and lag90_deg 87.98 against 88.02 deg, so the coarse step reads the settling about 7% late and changes nothing else.
 
 Cases from the second reading
 -----------------------------
@@ -130,27 +130,27 @@ Findings on the first whole-macro schematic
      - The enable was handed from gate to gate a cycle and a quarter a stage, so ph0 gave three pulses before ph270 gave its first, and at disable the phases stopped 1.4 ns apart.
      - high
      - The hand-off stays, and each phase's own enable is held back three, two, one and no further cycles by flip-flops clocked by that phase (gate_flop). Every receiver carries three flip-flops, its gate and one synchroniser, with dummies.
-     - startup order_faults: 0 at tt and ff_hot, no value at ss_cold, where the outputs stick high (pending). reenable min_pulse_ps: 150.8 ps at tt, 149.9 ps at ff_hot, no value at ss_cold (pending). A bench of the clock path alone with ideal 3 GHz receiver outputs (outside CI) gave no order fault and pulses of at least 135 ps at tt, ss_cold and ff_hot.
+     - startup order_faults, reenable min_pulse_ps and powerup_enable_tied order_faults at every corner. Figures of the final sign-off run are in the README. Before it, with the set-reset drivers: 0 order faults at tt, ss_cold and ff_hot (startup), and a shortest pulse of 142 ps at ss_cold (reenable).
    * - W2
      - At ss_cold the outputs stick high after release, because the open-loop path distorts the duty until the gate output's low level no longer reaches ground.
      - high
-     - Set through the own gated path and reset through an always-open copy of the complementary path, every stage sized for equal edges at ss_cold.
-     - Not built yet. startup at ss_cold still gives no ph0 edge, and duty over ten samples reads 46.7 to 55.3%, one sample above 55% (pending).
+     - Set through the own gated path and reset through an always-open copy of the complementary path (out_driver), with the extra inversion of the set path matched by a slower reset pull-up. Each receiver ends in a two-stage buffer for the clock path's 100 fF, because its single inverter reached only 1.44 V at ss_cold and the flip-flops missed edges, and its first inverter's pull-up was widened from 3.8 to 4.5 um, which brings its duty at ss_cold from 61 to 64% down to 50 to 54%.
+     - startup duty_min_pct and duty_max_pct (own rows, 45 to 55% at every corner) and duty over ten samples at tt. Before the final run: 49.5 to 50.8% at ss_cold, 50.5 to 51.5% at tt and 53.4 to 54.3% at ff_hot (startup, 18 um reset pull-up, now 20 um).
    * - W3
      - The late enable was an RC delay of about 2.3 ns that cleared every latch at once and could cut the last pulses or dip during a short disable.
      - high
      - The late enable follows en up and falls only when the last gate has shut (busy, from two flip-flops on ph270 behind the ph270 gate's enable). The RC node, now about 5 ns at tt, only times out a stopped ring.
-     - reenable min_pulse_ps and lag90_deg with en low for 2 ns, less than the disable latency: 150.8 ps and 87.8 deg at tt, 149.9 ps and 88.3 deg at ff_hot, no value at ss_cold (pending).
+     - reenable min_pulse_ps and lag90_deg with en low for 2 ns, less than the disable latency, at every corner; at ss_cold before the final run, 142 ps and 87.3 deg. The timeout is 5.6 ns at ss_cold against a 4.0 ns disable latency there.
    * - W4
      - The final drivers on VDD drive their outputs high during the VDD ramp.
      - high
-     - PMOS header and output pull-down on a VDD-domain hold signal.
-     - Not built yet. powerup toggles: 8 at every corner (pending).
+     - PMOS header and output pull-down in each final stage, driven by a hold signal inverted from the receiver rail's good output by an inverter whose low-threshold pull-up follows VDD from about 0.4 V.
+     - powerup toggles with the 100 ns ramp and powerup_fast toggles with a 10 ns ramp, at every corner: 0 at tt, ss_cold and ff_hot before the final run.
    * - W5
      - Toggles while disabled were counted from a 2 ns window chosen in the bench, shorter than the shutdown.
      - medium
-     - The reenable bench prints the disable latency (latency_ns, from en falling to the last output edge, over disables of at least 10 ns, and no value when no output edge follows the fall) and counts toggles from 3.5 ns after each fall of en.
-     - reenable latency_ns and toggles: latency 2.55 ns at tt and 2.46 ns at ff_hot, 0 toggles at both; no value at ss_cold (pending).
+     - The reenable bench prints the disable latency (latency_ns, from en falling to the last output edge, over disables of at least 10 ns, and no value when no output edge follows the fall) and counts toggles from 4.5 ns after each fall of en.
+     - reenable latency_ns and toggles at every corner. With the set-reset drivers the latency at ss_cold is 4.0 ns, so the count starts at 4.5 ns, and 0 toggles remain there.
    * - W6
      - On a fresh machine the README's two commands failed for want of pytest, numpy and scipy.
      - medium

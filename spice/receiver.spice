@@ -18,7 +18,7 @@ xload amp bias vss sky130_fd_pr__res_high_po w=0.69 l=3 $ 1.9 kohm, limits the s
 
 * first inverter uses the amplifier's device types so that its trip point follows the bias level
 xn3 mid amp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xp3, puts the trip point at the amplifier's bias level
-xp3 mid amp vrx vrx sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ receiver duty 50 to 54% at ss_cold, 47% at tt and 48 to 50% at ff_hot into 100 ff; 3.8 um gave 61 to 64% at ss_cold
+xp3 mid amp vrx vrx sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ receiver duty 52 to 56% at ss_cold and 49 to 54% at ss with low passives on a 1.56 v rail, 46 to 48% at tt and ff_hot; 3.8 um gave 61 to 64% at ss_cold
 
 * second inverter cancels the first one's rise and fall skew across corners
 xn4 buf mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives the buffer only, so its edges stay sharp at ss_cold

@@ -28,42 +28,46 @@ Only rows that hold at every corner are judged. The frequency and supply current
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), made by `make crossings BENCHES="comp_gm reg_loop"` at commit 45f3619. CPU times are per run, with two runs at once.
+Every figure below is from a schematic run, with the compensator pair's extracted layout in all 28 sections, made by `make crossings CROSSING_JOBS=3` on the tree of commit d06b33f. Two changes landed while it ran: the duty deck that stops 9 ns after ready (every duty run but ss_hot's used it) and the quench drivers written as multi-finger devices (fc9cef2). CPU times are per run, with eight to ten runs at once on eight cores.
 
 | Block | Bench | Corner | Figure | Limit | Value | Status | CPU time |
 |---|---|---|---|---|---|---|---|
-| Compensator array | comp_gm | ss_hot | margin | at least 1 | 1.861 | met | 4.0 s |
-| Compensator array | comp_gm | ff_hot_low_vdd | margin | at least 1 | 4.529 | met | 4.2 s |
-| Compensator array | comp_gm | ss_cold_low_rc | margin | at least 1 | 4.318 | met | 4.1 s |
-| Compensator array | comp_gm | ff_hot_high_rc | margin | at least 1 | 2.535 | met | 4.0 s |
-| Compensator array | comp_gm | ff_cold | margin | at least 1 | 7.739 | met | 4.5 s |
-| Regulators | reg_loop | ss_hot | pm_deg | at least 45 deg | 81.7 deg | met | 6.7 s |
-| Regulators | reg_loop | ff_hot_low_vdd | pm_deg | at least 45 deg | 81.5 deg | met | 6.2 s |
-| Regulators | reg_loop | ss_cold_low_rc | pm_deg | at least 45 deg | 43.0 deg | missed | 8.6 s |
-| Regulators | reg_loop | ff_hot_high_rc | pm_deg | at least 45 deg | 79.9 deg | met | 7.2 s |
-| Regulators | reg_loop | ff_cold | pm_deg | at least 45 deg | 76.7 deg | met | 7.1 s |
+| Compensator array | comp_gm | ss_hot | margin | at least 1 | 1.660 | met | 14 s |
+| Compensator array | comp_gm | ff_hot_low_vdd | margin | at least 1 | 4.206 | met | 14 s |
+| Compensator array | comp_gm | ss_cold_low_rc | margin | at least 1 | 3.572 | met | 19 s |
+| Compensator array | comp_gm | ff_hot_high_rc | margin | at least 1 | 2.371 | met | 14 s |
+| Compensator array | comp_gm | ff_cold | margin | at least 1 | 7.015 | met | 13 s |
+| Regulators | reg_loop | ss_hot | pm_deg | at least 45 deg | 81.7 deg | met | 23 s |
+| Regulators | reg_loop | ff_hot_low_vdd | pm_deg | at least 45 deg | 81.5 deg | met | 16 s |
+| Regulators | reg_loop | ss_cold_low_rc | pm_deg | at least 45 deg | 68.1 deg | met | 19 s |
+| Regulators | reg_loop | ff_hot_high_rc | pm_deg | at least 45 deg | 63.0 deg | met | 20 s |
+| Regulators | reg_loop | ff_cold | pm_deg | at least 45 deg | 69.4 deg | met | 33 s |
+| Ring, kick, quench control | startup | ss_hot | swing_min_v | at least 1 V | 0.914 V | missed | 9.4 min |
+| Ring, kick, quench control | startup | ss_hot | t90_max_ns | at most 15 ns | 8.59 ns | met | |
+| Ring, kick, quench control | startup | ff_hot_low_vdd | swing_min_v, t90_max_ns | | 1.308 V, 4.93 ns | met | 9.8 min |
+| Ring, kick, quench control | startup | ff_hot_high_rc | swing_min_v, t90_max_ns | | 1.084 V, 5.36 ns | met | 9.8 min |
+| Ring, kick, quench control | startup | ff_cold | swing_min_v, t90_max_ns | | 1.509 V, 4.05 ns | met | 10.1 min |
+| Receivers, gates, drivers | startup | ss_hot | lag, order faults, output swing, duty | | 86.1 deg, 0, 1.088, 47.6 to 49.2% | met | |
+| Receivers, gates, drivers | startup | ff_hot_low_vdd | the same | | 88.3 deg, 0, 1.073, 50.2 to 51.0% | met | |
+| Receivers, gates, drivers | startup | ff_hot_high_rc | the same | | 88.2 deg, 0, 1.044, 52.7 to 53.4% | met | |
+| Receivers, gates, drivers | startup | ff_cold | the same | | 88.8 deg, 0, 1.071, 51.2 to 51.8% | met | |
+| Receivers, gates, drivers | startup | ss_cold_low_rc | all | | no value, outputs stuck high | missed | 9.4 min |
+| Receivers, gates, drivers | duty, nominal | ss_hot | duty, lag | 45 to 55%, 45 to 135 deg | 47.4 to 49.0%, 86.2 deg | met | 6.8 min |
+| Receivers, gates, drivers | duty, nominal | ff_hot_low_vdd | duty, lag | | 50.0 to 50.8%, 88.3 deg | met | 6.6 min |
+| Receivers, gates, drivers | duty, nominal | ff_hot_high_rc | duty, lag | | 52.5 to 53.2%, 88.2 deg | met | 6.6 min |
+| Receivers, gates, drivers | duty, nominal | ff_cold | duty, lag | | 51.1 to 51.7%, 88.8 deg | met | 6.0 min |
+| Receivers, gates, drivers | duty, nominal | ss_cold_low_rc | all | | no value, outputs stuck high | missed | 7.4 min |
 
-The compensator margin is lowest at ss_hot (1.86, against 2.41 at ss_cold), where slow transistors meet the highest line loss: R_total is 24.7 Ohm there and the line's Q at 3 GHz is 5.0 (comp_gm, ss_hot).
+The compensator margin is lowest at ss_hot (1.66), where slow transistors meet the highest line loss.
+
+### Outputs stuck high at slow transistors with low passives
+
+At ss_cold_low_rc the ring runs at 3.17 GHz, the receivers' duty was 60 to 64%, and the clock gates' outputs no longer reached ground in the short low phase, so the output drivers' pulse generators stopped re-arming and every output stayed high after its first pulse. The gates' and-stage and output inverter were then made about twice as wide and the receivers' first pull-up went from 4.5 to 4.8 um (the failure note Gate outputs short of ground at slow transistors with low passives). A startup run at ss_cold_low_rc with those changes, outside `make crossings`, then met every row: swing 1.403 V, 6.62 ns to 90%, lag 88.7 deg, no order fault, output swing 1.116, duty 47.6 to 48.6%, 3.172 GHz (schematic, extracted pair, 8.1 min). The duty bench has not been rerun there with the changes, and the other crossing corners' startup and duty figures above come from the weaker gates.
+
+### Line swing at slow and hot
+
+At ss_hot the lines settle at 0.914 V peak to peak, under the 1.0 V of line_swing, while the ring starts within 8.6 ns and the outputs meet their rows. Slow transistors at 100 C give the array the least gm (margin 1.66), and the met5 line's resistance is highest there, so the ring settles at a smaller amplitude. It has not been mended, and the miss stands in the pending list. Raising the compensator rail toward the 1.50 V the architecture allows, or a wider pair, are the candidates; both change the frequency, and the wider pair changes the drawn layout.
 
 ### Receiver regulator at slow transistors and low passives
 
-At ss_cold_low_rc the receiver regulator with its light stand-in load keeps 43.0 degrees of phase margin, under the 45 degrees of the regulator_phase_margin row. Its other loops there read 73.1 (compensator rail, light), 80.2 (with the quenched array), 82.3 (compensator rail, full) and 68.2 degrees (receiver rail, full). The same loop reads 56.6 degrees at ss_cold and 75.9 at tt.
-
-The light stand-in (self-biased inverters, wn 165) draws 1.85 mA at tt but only 0.31 mA at ss and -20 C, so the pass device's transconductance and the rail pole fall, and the loop crosses over at 0.63 MHz instead of 1.76 MHz. That is close to the zero that the Miller resistor xzero and capacitor xmiller set in the error amplifier (about 0.6 MHz with nominal passives). Below the zero the loop has two integrators and its phase falls to -146 degrees between 200 and 300 kHz, and it recovers only to -137 degrees by the crossover. With low passives the kit's res_high_po sheet resistance is 277 against 370 Ohm/sq at high, and the MIM capacitance 1.78 against 2.23 fF/um2, so the zero sits about 1.67 times higher than at ss_cold and gives less phase lead at the crossover.
-
-The cause was confirmed with a copy of the light-load receiver loop from reg_loop, run at ss_cold_low_rc with xzero's length and xmiller's width scaled to their high-corner values (the copy is not kept):
-
-| xzero | xmiller | Phase margin | Crossover |
-|---|---|---|---|
-| as drawn (lzero 100) | as drawn (wmiller 57) | 43.0 deg | 0.63 MHz |
-| lzero 133.6 | as drawn | 53.0 deg | 0.68 MHz |
-| as drawn | wmiller 71.4 | 47.3 deg | 0.58 MHz |
-| lzero 133.6 | wmiller 71.4 | 57.8 deg | 0.64 MHz |
-
-With both scaled, the margin is back to that of ss_cold (56.6 degrees), so the product of the Miller resistor and capacitor accounts for the whole loss. The circuit has not been changed, and the miss stands in the pending list.
-
-At ff_hot_low_vdd the full receiver stand-in draws 25.8 mA (7.4 mA at tt), the pass gate sits at 0.31 V with 116 mV across the pass device, and the rail is 1.594 V. The loop's DC gain there is 20.8 dB against 46.7 dB at tt. Its phase margin is 111 degrees, and the row is met.
-
-## Not run yet
-
-startup and duty have not been run at the crossing corners. The receiver, clock gate and output driver path is being changed to cure the outputs that stick high at ss_cold, and runs of the present path would measure a circuit that is about to be replaced. They are to be run with `make crossings BENCHES="startup duty"` once the new path is in place. At tt a startup run takes about 7.5 minutes and a nominal duty run about 5 minutes, so the ten runs take about an hour of CPU.
+The first crossing run of reg_loop gave 43.0 degrees at ss_cold_low_rc for the receiver regulator with its light stand-in load. The light stand-in draws 0.31 mA at ss and -20 C, so the loop crossed over at 0.63 MHz, next to the error amplifier's Miller zero, which low passives move 1.67 times higher than at ss_cold. A copy of that loop with xzero's length and xmiller's width scaled to their high-corner values gave 57.8 degrees, so the zero accounts for the loss. The bench also gave that regulator 10 nF of decoupling where the macro has 5 nF. The bench now uses the macro's 5 nF, and the receiver regulator's zero resistor is 140 um long instead of 100 um: 68.1 degrees at ss_cold_low_rc above.

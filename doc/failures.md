@@ -101,3 +101,15 @@ The core bench that re-enables the ring after 2 ns off (reenable_core, schematic
 ## Reverse restart with a few millivolts left (open)
 
 A first cut of reenable_core left the clock path's load off the late enable and the internal enable. At ff_hot the shorts then opened on about 5 mV of the old wave, the array raised it to 10 to 15 mV in the 0.4 ns before the kick fired, and the disable at 172 deg of tap 0's wave restarted the ring in reverse (lag 269.8 deg, 4 ps step limit). The ring then stayed reverse through the next four re-enables, whose residual was the reverse wave, until the eighth came back forward. The same case at a 2 ps step limit restarted forward, and with the clock path's load in place the shorts stay closed longer and open on about 1 mV at ff_hot, so all eight instants start forward. The kick thus does not set the direction with certainty once a few millivolts of old wave meet it, and a quench control whose shorts open sooner after en rises would bring this case back.
+
+## Gate outputs short of ground at slow transistors with low passives
+
+In the crossing run at ss, -20 C and low R and C the ring runs at 3.17 GHz and the outputs rose once after release and then stayed high (startup, schematic, outside CI). The receivers' duty there was 60 to 64%, and the gates' output stages, whose falling edge came through a 2.75 um PMOS and a 3.5 um NMOS, no longer pulled their outputs below 0.18 to 0.6 V in the short low phase, so the output drivers' pulse generators never re-armed. The same margin showed in the ripple run at ss_cold, where ph0 stopped high for 7.2 ns at the ripple's minimum. The gates' and-stage and output inverter are now about twice as wide, and the receivers' first pull-up went from 4.5 to 4.8 um, which moves the receivers' duty down by about 5 points (clock path with ideal line voltages on the real receivers, 1.56 V rail, outside CI: 47 to 49% output duty at ss_cold and at ss with low passives).
+
+## Receiver rail below its target under the new load
+
+With the receiver buffers, the open gate copies and the set-reset drivers, the receiver rail sits at 1.55 to 1.56 V at tt and ff_hot instead of 1.60 V (startup), and the receivers' duty moves by about 1 point for every 10 mV of rail. The rail's droop is not mended. The output duty does not follow the receivers' duty, but the gates need the receivers' low phase to be long enough.
+
+## Supply-step and ripple runs over the time budget
+
+With the extracted pair, the receiver buffers and the set-reset drivers, the 83 ns supply-step run took 17.9 min of CPU at tt at a 4 ps step limit, past the 15 minutes a run may take. At 8 ps it took 12.4 min and read a shift of 0.0028% against 0.0102%, because the two frequencies of one run share the step's warping (vdd_step, tt, outside CI). The ripple run now stops 46 ns after ready instead of at a fixed time, so the window after the last phase's first edge fits at every corner, and the duty run stops 9 ns after ready. The quench drivers, two kit inv_16 at the root and an inv_4 and an inv_16 in each branch, are written as multi-finger devices of the same sizes, which simulate as 12 devices instead of 224 (fall 128 against 129 ps and rise 250 against 269 ps into 500 fF at tt).
