@@ -6,7 +6,7 @@ rref vrefs vref 1k
 iiref vdd iref {iref}
 
 * the 2 ns disable lands mid-pulse of ph0 at typical
-ven en_n 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 35n 0 35.1n {vdd} 37n {vdd} 37.1n 0 67n 0 67.1n {vdd} 87n {vdd} 87.1n 0)
+ven en_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 31n 0 31.1n {vdd} 33n {vdd} 33.1n 0 63n 0 63.1n {vdd} 83n {vdd} 83.1n 0)
 xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
 xdut vdd 0 en vref iref ph0 ph90 ph180 ph270 ready rotor
@@ -20,7 +20,8 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .control
 set num_threads=1
 save v(en) v(ph0) v(ph90) v(ph180) v(ph270)
-tran 2p 117n 0 8p
+* 10 ps step limit: the rows count edges and read the lag and the shortest pulse
+tran 2p 113n 0 10p
 let en = v(en)
 let ph0 = v(ph0)
 let ph90 = v(ph90)

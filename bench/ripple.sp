@@ -22,7 +22,8 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 set num_threads=1
 save v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.railc) v(xdut.railr) v(ready)
 stop when v(ready) > 0.9
-tran 2p 100n 0 4p
+* 6 ps step limit: a constant warp of the period cancels in its spread
+tran 2p 100n 0 6p
 let ready_ns = time[length(time) - 1] * 1e9
 let window_start = time[length(time) - 1] + 4n
 let window_end = time[length(time) - 1] + 44n
