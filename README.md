@@ -17,54 +17,64 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the schematic, from before the compensator pair was drawn and written as its drawn fingers, from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 35f42db. A second run on a clean clone of 6f7452a, which also makes the reenable bench's latency figure fail instead of reading 0 when no output edge follows a disable, gave the same figures except that latency at ss_cold, where it now gives no value. The commits after 6f7452a change comments and documents only. A dash means that the run gave no value. The rows that are not met, and why, are in `signoff/pending`.
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 2e96608, with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0, 42.5 minutes on eight cores, about 304 CPU-minutes). Every whole-macro bench, comp_gm and reg_loop simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). The commits after 2e96608 change documents only. The rows that are not met, and the parts not built yet, are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Line swing, each line at each tap (startup) | at least 1.0 V | 1.350 V | 1.287 V (run void) | 1.345 V |
-| Enable to 90% swing (startup) | at most 15 ns | 4.92 ns | 7.11 ns (run void) | 4.35 ns |
-| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 87.7 deg | - | 88.3 deg |
-| Order faults (startup) | 0 | 0 | - | 0 |
-| Output swing over VDD (startup) | at least 0.9 | 1.037 | 0.000003 (run void) | 1.025 |
-| Frequency (startup) | 2.7 to 3.3 GHz at tt | 3.048 GHz | | |
-| VDD current (startup) | at most 30 mA at tt (stretch 15 mA) | 18.0 mA | | |
-| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.017% | 0.047% | 0.069% |
-| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.046% | 0.095% | 0.008% |
-| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 0.80 ps | - | |
-| Regulator phase margin, worst case (reg_loop) | at least 45 deg | 75.9 deg | 56.6 deg | 79.8 deg |
-| Rail settling after power-up (powerup) | at most 2 us | 0.49 us | 0.55 us (run void) | 0.59 us |
-| Toggles during power-up (powerup) | 0 | 8 | 8 (run void) | 8 |
-| Direction at the first enable (powerup) | 45 to 135 deg | 87.9 deg | - | 88.3 deg |
-| Toggles while disabled (reenable) | 0 | 0 | 0 (run void) | 0 |
-| Direction after each re-enable (reenable) | 45 to 135 deg | 87.8 deg | - | 88.3 deg |
-| Shortest output pulse (reenable, own row) | at least 100 ps | 150.8 ps | - | 149.9 ps |
-| Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.82 | 2.41 | 4.53 |
-| Duty cycle, ten mismatch samples at tt (duty) | 45 to 55% | 46.7 to 55.3% | | |
-| Direction under mismatch (duty) | 45 to 135 deg | 84.7 to 99.2 deg | | |
-| Model against transistors, sequencer bench and flow | | not built | | |
+| Line swing, each line at each tap (startup) | at least 1.0 V | 1.298 V | 1.239 V | 1.308 V |
+| Enable to 90% swing (startup) | at most 15 ns | 5.51 ns | 8.43 ns | 4.43 ns |
+| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.2 deg | 87.4 deg | 88.3 deg |
+| Order faults (startup) | 0 | 0 | 0 | 0 |
+| Output swing over VDD (startup) | at least 0.9 | 1.085 | 1.120 | 1.046 |
+| Duty of each phase, no mismatch (startup, own rows) | 45 to 55% | 50.2 % to 51.1 % | 47.3 % to 48.7 % | 52.9 % to 53.8 % |
+| Frequency (startup) | 2.7 to 3.3 GHz at tt | 2.992 GHz | - | - |
+| VDD current (startup) | at most 30 mA at tt (stretch 15 mA) | 29.0 mA | - | - |
+| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.010 % | 0.072 % | 0.032 % |
+| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.039 % | 0.125 % | 0.015 % |
+| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 0.92 ps | 1.57 ps | - |
+| Regulator phase margin, worst case (reg_loop) | at least 45 deg | 73.8 deg | 78.2 deg | 76.7 deg |
+| Rail settling after power-up (powerup) | at most 2 us | 0.29 us | 0.31 us | 0.31 us |
+| Toggles during power-up, 100 ns ramp (powerup) | 0 | 0 | 0 | 0 |
+| Toggles during power-up, 10 ns ramp (powerup_fast, own row) | 0 | 0 | 0 | 0 |
+| Direction at the first enable (powerup) | 45 to 135 deg | 88.1 deg | 87.5 deg | 88.3 deg |
+| Toggles before ready, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 |
+| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 88.0 deg | 87.4 deg | 88.3 deg |
+| Order faults, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 |
+| Toggles while disabled (reenable) | 0 | 0 | 0 | 0 |
+| Direction after each re-enable (reenable) | 45 to 135 deg | 88.0 deg | 87.4 deg | 88.3 deg |
+| Shortest output pulse (reenable, own row) | at least 100 ps | 163.2 ps | 146.6 ps | 152.0 ps |
+| Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.5 deg | 88.8 deg | 89.3 deg |
+| Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.5 deg | 89.3 deg | 89.4 deg |
+| Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.43 | 2.01 | 4.21 |
+| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 48.6 to 50.1 % | | |
+| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 51.1 to 53.1 % | | |
+| Direction under mismatch (duty) | 45 to 135 deg | 82.9 to 95.6 deg | | |
 
-At ss_cold the outputs rise once after release and then stay high, so every run there that measures the outputs fails as a whole, and its other figures, given in the table as run void, do not count. The lines still swing 1.29 V there and reach 90% of it within 7.1 ns. The cause is the open-loop duty distortion of the receiver, gate and driver path, and the set-reset output stage that removes it is not built yet.
+The lines settle at 1.24 to 1.31 V and the outputs toggle rail to rail at every corner. Each output is set by a pulse from its own clock gate and reset by a pulse from an always-open copy of the complementary phase's gate, so the output's duty holds 47 to 54% over the three corners while the receivers' own duty moves by several points. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The clock gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. The disable latency, from en falling to the last output edge, is 2.55 ns at tt and 2.46 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 3.5 ns after each fall of en. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again.
+The clock gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. The disable latency, from en falling to the last output edge, is 2.64 ns at tt, 3.68 ns at ss_cold and 2.60 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the macro enables itself about 345 to 365 ns after the ramp starts, once both rails are good, and releases the outputs about 20 ns later (powerup_enable_tied).
 
-The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 16.8 Ohm and L_total 6.65 nH for both lines over the 12 mm lap). The array adds 0.98 pF of differential capacitance to the line's 2.81 pF, and the loss-compensation figure R_total C_total / L_total is 9.56 mS against a measured 36.5 mS of array gm (comp_gm, tt). The compensator rail stays within 1.445 to 1.449 V through the enable at tt (startup).
+The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 16.8 Ohm and L_total 6.65 nH for both lines over the 12 mm lap). The extracted array adds 1.13 pF of differential capacitance to the line's 2.81 pF, and the loss-compensation figure R_total C_total / L_total is 9.93 mS against a measured 34.0 mS of array gm (comp_gm, tt). The supply current at tt, 29.0 mA, is within the 30 mA row by 1 mA; the receiver buffers, the open gate copies and the set-reset drivers added about 11 mA to the 18.0 mA of the first whole-macro schematic.
 
 ### CPU time
 
-Each bench is one ngspice process on one thread, with KLU as its solver. The times are the wall times of each run in that sign-off run, with up to eight runs at once on eight cores, so they are upper bounds on CPU time. A run alone takes about half as long (startup at tt took 7.3 min alone and 13.5 min among eight, both before KLU).
+Each bench is one ngspice process on one thread, with KLU as its solver. The times are the wall times of each run in that sign-off run, with up to eight runs at once on eight cores, so they are upper bounds on CPU time. One reenable run, at ff_hot, took 15.3 minutes, just over the 15 minutes a run may take.
 
 | Bench | Simulated | Step limit | tt | Every run |
 |---|---|---|---|---|
-| startup | 45 ns | 4 ps | 7.5 min | 6.9 to 7.7 min |
-| vdd_step | 83 ns | 4 ps | 13.3 min | 12.5 to 13.4 min |
-| vdd_step_down | 83 ns | 4 ps | 10.3 min | 10.0 to 10.7 min (three at once) |
-| ripple | 67 ns | 4 ps | 11.2 min | 9.6 to 11.2 min |
-| powerup | 2.23 us | 100 ps | 11.1 min | 10.3 to 11.4 min |
-| reenable | 117 ns | 8 ps | 11.9 min | 8.9 to 12.0 min |
-| duty, each of ten samples | 35 ns | 4 ps | | 4.6 to 6.6 min |
-| reg_loop, comp_gm | ac | | under 15 s | under 15 s |
+| startup | 45 ns | 4 ps | 10.2 min | 10.2 to 10.4 min |
+| vdd_step | 83 ns | 8 ps | 12.8 min | 10.5 to 13.7 min |
+| vdd_step_down | 83 ns | 8 ps | 10.8 min | 9.2 to 10.8 min |
+| ripple | 46 ns after ready | 6 ps | 10.6 min | 10.6 to 11.7 min |
+| powerup | 1.24 us | 100 ps | 11.1 min | 9.4 to 11.3 min |
+| powerup_fast | 600 ns | 100 ps | 3.7 min | 3.2 to 3.9 min |
+| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 5.6 min | 4.7 to 5.8 min |
+| reenable | 113 ns | 10 ps | 13.4 min | 10.7 to 15.3 min |
+| reenable_core | 110 ns | 4 ps | 8.3 min | 7.7 to 8.5 min |
+| duty | 9 ns after ready | 4 ps |  | 5.8 to 6.3 min |
+| reg_loop, comp_gm | ac | | under 1 min | under 1 min |
 
-The whole sign-off run is 33 runs and about 230 CPU-minutes, and `.ci/run` took 36 minutes on eight cores. vdd_step_down runs last, once the other runs are done, with three runs at once. On a machine with two cores the same run would take roughly 70 to 115 minutes, close to the 120-minute limit of CI.
+The whole sign-off run is 39 runs and about 304 CPU-minutes, and `.ci/run` took 42.5 minutes on eight cores, over the 30 minutes aimed at. On a machine with two cores the same run would take roughly 2.5 hours, past the 120-minute limit of CI.
 
 ## Getting started
 
@@ -103,13 +113,13 @@ Both targets first create `build/venv` and install the measurements' Python pack
 | Block | File | Supply | Notes |
 |---|---|---|---|
 | Ring | ring.spice, ring_section.spice, ring_crossing.spice | | 28 pi sections of met5 over met1, corners 0, 7, 14, 21, crossing 27 |
-| Compensator array | comp_array.spice, comp_pair.spice | railc | Low-threshold pairs, W_N 6 um, W_P 16.2 um, with an A-to-B quench switch each |
+| Compensator array | comp_array.spice, comp_pair.spice | railc | Low-threshold pairs, W_N 6 um and W_P 16.2 um as four fingers each, with an A-to-B quench switch each; the pair is drawn (layout/comp_pair.tcl) |
 | Quench control | quench_ctrl.spice | vdd | Gates en with both rails good, holds the late enable until the clock gates report shut (with an RC timeout for a stopped ring), drives four balanced branches |
 | Kick | kick.spice | vdd | Two 4 um NMOS sinks, b at section 10 first and a at section 3 later |
 | Regulators | regulator.spice, error_amp.spice, bias_gen.spice | vdd | PMOS pass, two-stage Miller amplifier, poly divider, MOS decap, rail-good comparator |
-| Receivers | receiver.spice | railr | Bazes amplifier with MIM-coupled inputs (99 fF, 41 kOhm to its own bias), then two inverters |
-| Clock gates | clock_gate.spice, gate_flop.spice, gate_sync.spice | railr | Latch and AND per phase. open is retimed by a two-stage synchroniser on ph0 and handed from phase to phase through flip-flops, and each phase's enable is held back three, two, one and no further cycles, so the gates open and shut in phase order within one cycle |
-| Output drivers | out_driver.spice | vdd | Only the final stage on vdd |
+| Receivers | receiver.spice | railr | Bazes amplifier with MIM-coupled inputs (99 fF, 41 kOhm to its own bias), then two inverters and a two-stage buffer for the clock path's load |
+| Clock gates | clock_gate.spice, gate_flop.spice, gate_sync.spice | railr | Latch and AND per phase, and an always-open copy per receiver. open is retimed by a two-stage synchroniser on ph0 and handed from phase to phase through flip-flops, and each phase's enable is held back three, two, one and no further cycles, so the gates open and shut in phase order within one cycle |
+| Output drivers | out_driver.spice | railr, vdd | Set-reset stage set by a pulse from the own gate and reset by a pulse from the complementary phase's open copy, so the output's duty does not follow the receivers'; only the final stage is on vdd, with a PMOS header and a pull-down held by the inverted rail-good signal while the receiver rail is down |
 | Prescaler | prescaler.spice | vdd | Divide by eight, true single-phase flip-flops |
 | Sequencer | rtl/sequencer.sv | vdd | Kit cells, simulated as transistors |
 | Top level | rotor.spice | | Ports vdd vss en vref iref ph0 ph90 ph180 ph270 ready |
