@@ -68,17 +68,6 @@ def start_time(time, values, enable, period, target):
     raise MeasurementError("swing never reaches 90% of its final value")
 
 
-def order_faults(time, outputs, threshold, enable):
-    rising = [waves.crossings(time, outputs[name], threshold, "rise") for name in PHASES]
-    first = rising[0][rising[0] > enable]
-    if first.size == 0:
-        raise MeasurementError("ph0 never rises after enable")
-    times = np.concatenate([edges[edges >= first[0]] for edges in rising])
-    labels = np.concatenate([np.full(np.count_nonzero(edges >= first[0]), k) for k, edges in enumerate(rising)])
-    labels = labels[np.argsort(times, kind="stable")]
-    return int(np.count_nonzero(labels[1:] != (labels[:-1] + 1) % 4))
-
-
 def measure(report, argv):
     args = parse(argv)
     vdd = waves.supply_voltage()
@@ -111,7 +100,7 @@ def measure(report, argv):
         return waves.lag_deg(rising["ph0"], rising["ph90"], start, stop)
 
     def faults():
-        return order_faults(time, data, threshold, enable_edge(time, data["en"], threshold))
+        return waves.order_faults(time, data, threshold, enable_edge(time, data["en"], threshold))
 
     def out_swing():
         return min(waves.peak_to_peak(time, data[name], start, stop) for name in PHASES) / vdd

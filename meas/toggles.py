@@ -140,17 +140,6 @@ def enabled_spans(time, enable, threshold, window):
     return spans
 
 
-def order_faults(time, outputs, threshold, start, stop):
-    rising = [waves.inside(waves.crossings(time, outputs[name], threshold, "rise"), start, stop) for name in PHASES]
-    first = rising[0]
-    if first.size == 0:
-        raise MeasurementError(f"ph0 never rises in the enabled span from {start / NS:.4g} ns")
-    times = np.concatenate([edges[edges >= first[0]] for edges in rising])
-    labels = np.concatenate([np.full(np.count_nonzero(edges >= first[0]), k) for k, edges in enumerate(rising)])
-    labels = labels[np.argsort(times, kind="stable")]
-    return int(np.count_nonzero(labels[1:] != (labels[:-1] + 1) % 4))
-
-
 def measure(report, argv):
     args = parse(argv)
     vdd = waves.supply_voltage()
@@ -187,7 +176,7 @@ def measure(report, argv):
         rises = waves.crossings(time, data["en"], threshold, "rise")
         falls = waves.crossings(time, data["en"], threshold, "fall")
         whole = [(rise, (falls[falls > rise][0] if np.any(falls > rise) else time[-1])) for rise in rises]
-        report.figure("order_faults", lambda: sum(order_faults(time, data, threshold, start, stop)
+        report.figure("order_faults", lambda: sum(waves.order_faults(time, data, threshold, start, stop)
                                                   for start, stop in whole))
     rising = {name: waves.crossings(time, data[name], threshold, "rise") for name in ("ph0", "ph90")}
     lags = []

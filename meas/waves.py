@@ -218,6 +218,18 @@ class Report:
         return 1 if self.failures else 0
 
 
+
+def order_faults(time, outputs, threshold, start, stop=None):
+    rising = [inside(crossings(time, outputs[name], threshold, "rise"), start, time[-1] if stop is None else stop)
+              for name in PHASES]
+    first = rising[0]
+    if first.size == 0:
+        raise MeasurementError(f"ph0 never rises after {start / NS:.4g} ns")
+    times = np.concatenate([edges[edges >= first[0]] for edges in rising])
+    labels = np.concatenate([np.full(np.count_nonzero(edges >= first[0]), k) for k, edges in enumerate(rising)])
+    labels = labels[np.argsort(times, kind="stable")]
+    return int(np.count_nonzero(labels[1:] != (labels[:-1] + 1) % 4))
+
 def run(tool, body, argv):
     report = Report(tool)
     try:

@@ -1,8 +1,10 @@
 * set by a rising edge of the own gated phase, reset by a rising edge of the always-open copy of the
-* complementary phase, so both output edges come through equal paths whatever the duty of either input
+* complementary phase, so both output edges come through equal paths and the output's duty does not follow
+* the receivers'; each gate must still fall to ground in its low phase for its pulse generator to re-arm
 .subckt out_driver vdd vrx vss set reset clr_n good out
 
-* set pulse, high from set's rising edge until the delayed inverse falls, 100 to 120 ps, under half a period at every corner
+* set pulse, high from set's rising edge until the delayed inverse falls, 100 to 120 ps on the clock-path bench
+* with ideal receiver outputs (outside ci), under half a period at every corner
 xns1 s1 set vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the pulse width
 xps1 s1 set vrx vrx sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the pulse width
 xns2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the pulse width
@@ -32,7 +34,7 @@ xprb reset_n r3 vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 * the set path has one inversion more than the reset path, so xpy is made slower than xny by one pmos
 * stage's delay, and both paths then hold the same mix of rising and falling stages across corners
 xny drive set_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pulls the final stage's gates down well within the pulse at ss_cold
-xpy drive reset_n vrx vrx sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ at 18 um the macro gave 49.5 to 50.8% duty at ss_cold, 50.5 to 51.5% at tt and 53.4 to 54.3% at ff_hot (startup); 20 um centres it
+xpy drive reset_n vrx vrx sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um: 47.3 to 48.7% duty at ss_cold, 50.2 to 51.1% at tt and 52.9 to 53.8% at ff_hot (startup, ci run of 2e96608)
 xpclear drive clr_n vrx vrx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clear holds the output low
 xnk1 keep drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper sense
 xpk1 keep drive vrx vrx sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper sense
