@@ -17,7 +17,7 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 2e96608, with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0, 42.5 minutes on eight cores, about 304 CPU-minutes). Every whole-macro bench, comp_gm and reg_loop simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). The commits after 2e96608 change documents only. The rows that are not met, and the parts not built yet, are in `signoff/pending`.
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 2e96608, with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0, 42.5 minutes on eight cores, about 304 CPU-minutes). Every whole-macro bench, comp_gm and reg_loop simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). The commits after 2e96608 change documents and comments, and one moves the phase-order count of startup.py and toggles.py into waves.py; re-reading that run's waveforms with the moved count gives the same figures, and .ci/run was not run again after it. The rows that are not met, and the parts not built yet, are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
