@@ -8,10 +8,11 @@ PYTHON_EXE ?= python3
 VENV = build/venv
 VENV_PYTHON = $(VENV)/bin/python3
 PACKAGES = numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+PLOT_PACKAGES = matplotlib==3.11.2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer layout plot test startup signoff crossings crossing_runs clean
+.PHONY: all venv sequencer layout plot plots test startup signoff crossings crossing_runs clean
 
 all: venv sequencer layout
 
@@ -42,6 +43,16 @@ build/layout/comp_pair.gds: layout/comp_pair.tcl
 
 plot: build/layout/comp_pair.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/comp_pair_layout.png
+
+# datasheet plots from a finished sign-off run, never run by CI
+RUNS ?= build/signoff/rotor/spec
+
+plots: $(VENV)/.plotting
+	$(VENV_PYTHON) doc/plots.py $(RUNS)
+
+$(VENV)/.plotting: $(VENV)/.installed
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check $(PLOT_PACKAGES)
+	touch $@
 
 test: venv
 	$(VENV_PYTHON) -m pytest -q tests
