@@ -12,7 +12,7 @@ PLOT_PACKAGES = matplotlib==3.11.2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer layout plot plots test startup signoff crossings crossing_runs clean
+.PHONY: all venv sequencer layout plot plots test startup noise signoff crossings crossing_runs clean
 
 all: venv sequencer layout
 
@@ -59,6 +59,10 @@ test: venv
 
 startup: all
 	signoff sim signoff/rotor.toml startup --corner tt
+
+# phase-noise and jitter estimate from .noise at tt, never run by CI
+noise: all
+	signoff sim noise/noise.toml noise --corner tt
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
