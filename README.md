@@ -95,6 +95,10 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `make crossings` runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, and writes its table to `build/crossings/table.md`. The corners and the figures of the last run are in the document Crossing runs.
 
+`make noise` runs the small-signal noise bench at tt through `noise/noise.toml`, outside CI, and prints the phase-noise and jitter estimate that the document Noise estimate describes.
+
+`make plots` installs matplotlib into `build/venv` and draws the datasheet plots `doc/startup.png`, `doc/supply_step.png` and `doc/phases.png` from the run folders of a finished `signoff run signoff/rotor.toml` (`RUNS=` names another run's spec folder). The committed plots are from the sign-off run of 2e96608.
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -106,7 +110,8 @@ Both targets first create `build/venv` and install the measurements' Python pack
 | layout/ | The Magic script that draws the compensator pair, and the script that plots it |
 | signoff/ | The configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, which CI does not run |
-| doc/ | Design review, failure notes, crossing runs, the drawn compensator pair |
+| noise/ | The configuration of the noise estimate, which CI does not run |
+| doc/ | Design review, failure notes, crossing runs, the drawn compensator pair, the noise estimate, the datasheet plots and their script |
 
 ## Blocks
 
