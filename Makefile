@@ -11,7 +11,7 @@ PACKAGES = numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer layout plot test startup signoff crossings crossing_runs clean
+.PHONY: all venv sequencer flow layout plot test startup signoff crossings crossing_runs clean
 
 all: venv sequencer layout
 
@@ -30,6 +30,12 @@ build/synth/sequencer.json: rtl/sequencer.sv rtl/synth.tcl
 
 build/spice/sequencer.spice: build/synth/sequencer.json rtl/spice_netlist.py | venv
 	$(VENV_PYTHON) rtl/spice_netlist.py build/synth/sequencer.json $(KIT_CELLS_SPICE) -o $@
+
+# the sequencer through the stock OpenROAD flow, afresh each time, with its slack and violations
+flow: venv
+	rm -rf build/flow
+	PDK_ROOT=$(PDK_ROOT) flow/run.sh build/flow > build/flow.log 2>&1 || { tail -20 build/flow.log; exit 1; }
+	$(VENV_PYTHON) meas/flow_figures.py build/flow
 
 layout: build/layout/comp_pair.gds
 
