@@ -78,7 +78,7 @@ The whole sign-off run is 39 runs and about 304 CPU-minutes, and `.ci/run` took 
 
 ## Getting started
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, yosys with read_slang, Python 3.11 with its venv module, and `signoff`, the sign-off command. `signoff run` judges every row of the specification, and only its last line `SIGNOFF PASS` is a sign-off.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, yosys with read_slang, OpenROAD and its flow scripts under `$FLOW_HOME`, Python 3.11 with its venv module, and `signoff`, the sign-off command. `signoff run` judges every row of the specification, and only its last line `SIGNOFF PASS` is a sign-off.
 
 On a fresh machine:
 
@@ -93,6 +93,8 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `.ci/run` installs what it needs, builds the sequencer netlist and the pair's layout, runs the tests and then `signoff run` on every configuration in `signoff/`. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
+`make flow` takes the sequencer through the kit's stock OpenROAD flow (sky130hd) into `build/flow`, anew each time, and prints its worst setup and hold slack over the slow and fast cell views and its count of violations. The run takes under two minutes on two threads. The command bench sequencer_flow runs the same script inside `signoff run`. The slow view is ss at 1.60 V and −40 C and the fast view ff at 1.95 V and −40 C, beyond the macro's ss_cold and ff_hot, and every delay carries a 5% derate. The violations are the router's DRC errors, the nets that break the antenna rule, the final report's max slew, capacitance and fanout violations, and the items of the flow's KLayout DRC, whose deck checks the metal and via rules. The flow's LVS fails as installed and is not run.
+
 `make crossings` runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, and writes its table to `build/crossings/table.md`. The corners and the figures of the last run are in the document Crossing runs.
 
 ## Layout of the sources
@@ -101,6 +103,7 @@ Both targets first create `build/venv` and install the measurements' Python pack
 |---|---|
 | spice/ | One block a file, hand-written SPICE |
 | rtl/ | The sequencer in SystemVerilog, its yosys script and the netlister that writes it as kit cells |
+| flow/ | The sequencer's OpenROAD flow script, its configuration and constraints |
 | bench/ | ngspice benches, one for each bench that the specification's rows name |
 | meas/ | Python measurements that read the benches' waveforms, with their tests in tests/ |
 | layout/ | The Magic script that draws the compensator pair, and the script that plots it |
