@@ -22,9 +22,9 @@ $(VENV)/.installed:
 	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
 
-sequencer: build/spice/sequencer.spice
+sequencer: build/spice/sequencer.spice build/synth/sequencer.v
 
-build/synth/sequencer.json: rtl/sequencer.sv rtl/synth.tcl
+build/synth/sequencer.json build/synth/sequencer.v &: rtl/sequencer.sv rtl/synth.tcl
 	mkdir -p build/synth
 	yosys -q -l build/synth/sequencer.log -c rtl/synth.tcl
 
