@@ -78,7 +78,7 @@ The whole sign-off run is 39 runs and about 304 CPU-minutes, and `.ci/run` took 
 
 ## Getting started
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, yosys with read_slang, Python 3.11 with its venv module, and `signoff`, the sign-off command. `signoff run` judges every row of the specification, and only its last line `SIGNOFF PASS` is a sign-off.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, yosys with read_slang, Icarus Verilog (iverilog and vvp, version 12 or later), Python 3.11 with its venv module, and `signoff`, the sign-off command. `signoff run` judges every row of the specification, and only its last line `SIGNOFF PASS` is a sign-off.
 
 On a fresh machine:
 
@@ -95,6 +95,36 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `make crossings` runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, and writes its table to `build/crossings/table.md`. The corners and the figures of the last run are in the document Crossing runs.
 
+## Behavioural model
+
+model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total)) with C_total = c_line + c_array + c_load, because the wave passes the Möbius crossing twice a period. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it limits at swing. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The prescaler, the sequencer, the gate hand-off and the set-reset drivers follow the schematic cycle for cycle. The envelope decays with a 50 ps time constant once the shorts close.
+
+The model reads its parameters from the file named by the plusarg `+params=PATH`. Each line holds one name and one value in SI units, separated by blanks, and `#` starts a comment. Every name below must appear exactly once with a finite positive number. A missing file, a missing, repeated or unknown name, a line with more or fewer than two words, or a value that is not a whole number token (`3.1e-9x`, `abc`) stops the run with `$fatal`, and vvp then exits with status 1.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| l_total | H | Loop inductance of one lap |
+| r_total | Ω | Resistance of one lap, both lines |
+| c_line | F | Line capacitance of one lap |
+| c_array | F | Compensator array capacitance on the line |
+| c_load | F | Other load on the line (receiver inputs, kick) |
+| g_array | S | Array conductance at its metastable point |
+| swing | V | Peak-to-peak swing of each line once limited |
+| t_quench | s | From en_int rising to the shorts opening |
+| t_path | s | From a line crossing at a tap to the receiver's edge |
+| duty | % | Output high time over the period, below 100 |
+| vdd_good | V | VDD at or above which the rails count as good |
+| t_settle | s | Time VDD must hold vdd_good before en is taken |
+
+tests/cases/model/tt.params holds typical transistor figures at tt. With them the model runs at 3.058 GHz and raises ready 18.4 ns after en (model/tb_frequency.sv, model). The parameters are not yet fitted to block simulations at each corner.
+
+The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) runs model/sequencer_bench.sh, which compiles model/tb_sequencer.sv and model/tb_reset.sv around the model twice, once with rtl/sequencer.sv and once with the synthesised build/synth/sequencer.v on the kit's functional cell models with a 1 ps unit delay. It prints the sums over both as `failures` and `reset_unknowns`.
+
+| Testbench | Checks |
+|---|---|
+| tb_sequencer | No output, open or ready while en is low (after a latency of 7 periods), with VDD below vdd_good, or before the rails have settled. Ready 44 r0 cycles (within one) after en_int rises, again after a 2 ns disable. First and last pulses in the order ph0, ph90, ph180, ph270 within one period, then a rise every period within 5%. Open and ready low within one r0 period of en falling. No high or low time under a third of the period |
+| tb_reset | Every macro output and the sequencer's open and ready are 0 or 1, sampled every 100 ps and at each change from 10 ps on, through power-up with en low, a 2 ns reset while running and a disable. `reset_unknowns` counts the samples (one output at one instant) that read x or z |
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -103,6 +133,7 @@ Both targets first create `build/venv` and install the measurements' Python pack
 | rtl/ | The sequencer in SystemVerilog, its yosys script and the netlister that writes it as kit cells |
 | bench/ | ngspice benches, one for each bench that the specification's rows name |
 | meas/ | Python measurements that read the benches' waveforms, with their tests in tests/ |
+| model/ | The behavioural model in SystemVerilog, its testbenches and the sequencer bench's script |
 | layout/ | The Magic script that draws the compensator pair, and the script that plots it |
 | signoff/ | The configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, which CI does not run |
