@@ -14,6 +14,7 @@ module rotor (
 );
 
   localparam real ns = 1.0e-9;
+  localparam real pi = 3.14159265358979;
 
   // fixed levels, not fitted
   localparam real v_kick = 1.0e-3;        // differential level the kick leaves on the line
@@ -30,7 +31,7 @@ module rotor (
   real t_quench, t_path, duty, vdd_good, t_settle;
 
   // derived figures
-  real c_total, frequency, period, g_need, sigma, high_time, handoff;
+  real c_total, loss, frequency, period, g_need, sigma, high_time, handoff;
   logic loaded = 1'b0;
 
   function automatic string parameter_name(int index);
@@ -154,9 +155,12 @@ module rotor (
   initial begin
     read_parameters();
 
-    // the wave passes the crossing twice a period
+    // The wave passes the crossing twice a period. The array cancels the line's loss, which leaves
+    // the wave slower than the lossless line by the root below, about 1% at a Q near 7.5.
     c_total = c_line + c_array + c_load;
-    frequency = 1.0 / (2.0 * $sqrt(l_total * c_total));
+    loss = r_total * r_total * c_total / (pi * pi * l_total);
+    if (loss >= 1.0) $fatal(1, "rotor: a line this lossy has no travelling wave (r^2 c / pi^2 l = %g)", loss);
+    frequency = 1.0 / (2.0 * $sqrt(l_total * c_total)) * $sqrt(1.0 - loss);
     period = 1.0 / frequency;
 
     // With g_array at or below g_need the envelope never grows past the kick, so nothing starts.

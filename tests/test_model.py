@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -30,19 +31,25 @@ def figures(output):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
 
 
+# 10 nH against 4 pF is 2.5 GHz without loss; 20 ohm slows the wave by sqrt(1 - r^2 c / (pi^2 l))
+KNOWN_GHZ = 2.5 * math.sqrt(1 - 20.0**2 * 4e-12 / (math.pi**2 * 10e-9))
+
+
 def test_known_frequency(image):
     status, output = run(image, f"+params={CASES / 'known_2g5.params'}")
     assert status == 0, output
-    assert figures(output)["freq_ghz"] == pytest.approx(2.5, rel=1e-3)
+    assert KNOWN_GHZ == pytest.approx(2.47966, rel=1e-5)
+    assert figures(output)["freq_ghz"] == pytest.approx(KNOWN_GHZ, rel=1e-3)
 
 
 def test_known_ready_time(image):
     # sigma = (30 - 8) mS / (2 * 4 pF) = 2.75 per ns, so the envelope passes 20 mV at the 12th quarter
-    # period (27 mV, the 8th gives 9 mV). r0 first rises 1.0 + 1.2 + 0.3 ns after en, and ready comes
-    # on its 44th falling edge, 0.2 + 43 * 0.4 ns later.
+    # period (28 mV, the 8th gives 9 mV). r0 first rises 1.0 + 12 quarters + 0.3 ns after en, and ready
+    # comes on its 44th falling edge, half a period and 43 periods later.
+    period = 1 / KNOWN_GHZ
     status, output = run(image, f"+params={CASES / 'known_2g5.params'}")
     assert status == 0, output
-    assert figures(output)["ready_ns"] == pytest.approx(19.9, abs=0.01)
+    assert figures(output)["ready_ns"] == pytest.approx(1.0 + 3 * period + 0.3 + 43.5 * period, abs=0.01)
 
 
 def test_typical_case(image):
@@ -51,6 +58,13 @@ def test_typical_case(image):
     printed = figures(output)
     assert 2.9 < printed["freq_ghz"] < 3.2
     assert 5.0 < printed["ready_ns"] < 40.0
+
+
+def test_line_past_any_travelling_wave_stops_the_run(image):
+    status, output = run(image, f"+params={CASES / 'too_lossy.params'}")
+    assert status != 0
+    assert "no travelling wave" in output
+    assert "freq_ghz" not in output
 
 
 def test_array_below_line_loss_never_starts(image):

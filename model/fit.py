@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "meas"))
+
+import waves
+from waves import NS, MeasurementError
+
+DESCRIPTION = """\
+Fits the behavioural model to block simulations at the corner of the run and
+compares it with the transistors. Needs SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR, as signoff sets them for a command bench.
+
+  1. model/blocks.sp: AC runs of the line at 1 MHz (r_total, l_total, c_line),
+     of the four receivers and the kick sinks at 3 GHz (c_load), and of the 28
+     extracted pairs at 3 GHz with their sides held apart by vd (g and c).
+  2. The swing is where the fundamental conductance of the pairs, averaged over
+     one cycle of a sine of that amplitude, meets the line's loss; c_array is
+     the pairs' capacitance averaged the same way.
+  3. model/core.sp: the core with its receivers, enabled at 1 ns, to 17 ns.
+  4. model/rotor.sv under Icarus, with those parameters in DIR/model.params.
+
+  core_freq_ghz   transistors, mean of the last 3 ns of a0 - b0 rising crossings
+  model_freq_ghz  the model's ph0 frequency
+  err_pct         100 |model - core| / core
+"""
+
+LINE_NAMES = ("r_total", "l_total", "c_line", "trip_v", "c_load")
+CORE_WINDOW = 3 * NS
+SWING_LIMIT = 1.5
+RECEIVER_THRESHOLD = 0.8  # half the receiver rail
+
+# these two only bear on power-up, not on the frequency; figures of the powerup bench at tt
+VDD_GOOD = 1.6
+T_SETTLE = 0.3e-6
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="fit.py", description=DESCRIPTION,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--iverilog", default="iverilog")
+    parser.add_argument("--vvp", default="vvp")
+    return parser.parse_args(argv)
+
+
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value or value.lower() == "none":
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{what} is {value}")
+    return value
+
+
+def read_blocks(text):
+    # "name = value" lines of the line and loads, and "pair vd g c" lines of the sweep
+    figures = {}
+    sweep = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in LINE_NAMES:
+            if match.group(1) in figures:
+                raise MeasurementError(f"{match.group(1)} is printed twice")
+            figures[match.group(1)] = number(match.group(2), match.group(1))
+            continue
+        if line.startswith("pair "):
+            fields = line.split()
+            if len(fields) != 4:
+                raise MeasurementError(f"pair line {line!r} does not hold vd, g and c")
+            sweep.append([number(field, "pair sweep") for field in fields[1:]])
+    missing = [name for name in LINE_NAMES if name not in figures]
+    if missing:
+        raise MeasurementError(f"block run printed no {', '.join(missing)}")
+    if len(sweep) < 8:
+        raise MeasurementError(f"pair sweep has {len(sweep)} points, at least 8 needed")
+    sweep = np.array(sweep)
+    if sweep[0, 0] > 1e-9 or np.any(np.diff(sweep[:, 0]) <= 0):
+        raise MeasurementError("pair sweep must start at vd = 0 and rise")
+    for name in ("r_total", "l_total", "c_line"):
+        if figures[name] <= 0:
+            raise MeasurementError(f"{name} is {figures[name]:g}, not positive")
+    return figures, sweep
+
+
+def fundamental_conductance(vd, g, amplitude, points=2048):
+    # for an odd current i(v) with incremental conductance g(v), the fundamental
+    # of i at v = A sin(t) over A is (1/pi) times the integral of g(A sin t) cos^2 t
+    if amplitude > vd[-1]:
+        raise MeasurementError(f"amplitude {amplitude:.3g} V is past the sweep's {vd[-1]:.3g} V")
+    theta = (np.arange(points) + 0.5) * 2 * np.pi / points
+    sample = np.interp(np.abs(amplitude * np.sin(theta)), vd, g)
+    return float(np.mean(sample * np.cos(theta) ** 2) * 2)
+
+
+def charge_capacitance(vd, c, amplitude, points=2048):
+    # charge moved over the swing, over the swing: the lines are close to square
+    # waves (third harmonic near a third of the fundamental), so an edge sees the
+    # whole swing's charge
+    if amplitude > vd[-1]:
+        raise MeasurementError(f"amplitude {amplitude:.3g} V is past the sweep's {vd[-1]:.3g} V")
+    grid = (np.arange(points) + 0.5) * amplitude / points
+    return float(np.mean(np.interp(grid, vd, c)))
+
+
+def swing(figures, sweep):
+    vd, g, c = sweep[:, 0], sweep[:, 1], sweep[:, 2]
+    fixed = figures["c_line"] + figures["c_load"]
+
+    def excess(amplitude):
+        c_total = fixed + charge_capacitance(vd, c, amplitude)
+        need = figures["r_total"] * c_total / figures["l_total"]
+        return -fundamental_conductance(vd, g, amplitude) - need
+
+    low, high = 1e-3, min(vd[-1], SWING_LIMIT)
+    if excess(low) <= 0:
+        raise MeasurementError("the pairs do not cover the line's loss at the trip point, so the ring cannot start")
+    if excess(high) >= 0:
+        raise MeasurementError(f"the pairs still gain at {high:.3g} V, past the sweep")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    amplitude = 0.5 * (low + high)
+    return amplitude, charge_capacitance(vd, c, amplitude)
+
+
+def run_ngspice(directory, name, body):
+    deck = directory / f"{name}.sp"
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    deck.write_text(f"model fit: {name}\n.include {header}\n.include {netlist}\n"
+                    f".include {ROOT / 'spice/comp_array.spice'}\n.include {ROOT / 'model' / body}\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+    (directory / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
+        raise MeasurementError(f"ngspice {name} failed, see {name}.log")
+    return result.stdout
+
+
+def core_figures(directory):
+    record = waves.load(directory, ("en", "q1", "vd", "r0", "r180"))
+    time = record["time"]
+    start, stop = waves.final_window(time, CORE_WINDOW)
+    rising = waves.inside(waves.crossings(time, record["vd"], 0.0, "rise"), start, stop)
+    period = waves.mean_period(rising, "core a0 - b0 rising crossings")
+    vdd = waves.supply_voltage()
+    enable = waves.crossings(time, record["en"], vdd / 2, "rise")
+    opened = waves.crossings(time, record["q1"], vdd / 2, "fall")
+    if enable.size == 0 or opened.size == 0:
+        raise MeasurementError("en never rises or the quench net q1 never falls in the core run")
+    # the set-reset drivers rise with r0 and fall with r180, so those edges give the outputs' duty
+    set_edges = waves.require_edges(
+        waves.inside(waves.crossings(time, record["r0"], RECEIVER_THRESHOLD, "rise"), start, stop), 3, "receiver r0 rising edges")
+    reset_edges = waves.crossings(time, record["r180"], RECEIVER_THRESHOLD, "rise")
+    path = np.mean([edge - rising[rising <= edge][-1] for edge in set_edges if np.any(rising <= edge)])
+    high = [reset_edges[reset_edges > edge][0] - edge for edge in set_edges[:-1] if np.any(reset_edges > edge)]
+    waves.require_edges(high, 2, "receiver r180 rising edges after r0")
+    return {
+        "frequency": 1 / period,
+        "t_quench": float(opened[0] - enable[0]),
+        "t_path": float(path),
+        "duty": float(100 * np.mean(high) / period),
+    }
+
+
+def model_frequency(directory, parameters, args):
+    params = directory / "model.params"
+    params.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    program = directory / "model.vvp"
+    sources = [str(ROOT / "model/rotor.sv"), str(ROOT / "rtl/sequencer.sv"), str(ROOT / "model/tb_frequency.sv")]
+    compiled = subprocess.run([args.iverilog, "-g2012", "-o", str(program)] + sources,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
+    result = subprocess.run([args.vvp, "-n", str(program), f"+params={params}"], cwd=directory,
+                            capture_output=True, text=True)
+    (directory / "model.log").write_text(result.stdout + result.stderr)
+    found = re.findall(r"^freq_ghz = (\S+)\s*$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(found) != 1:
+        raise MeasurementError("the model run failed or printed no single freq_ghz, see model.log")
+    return number(found[0], "model freq_ghz") * 1e9
+
+
+def body(report, argv):
+    args = parse(argv)
+    directory = Path(environment("SIGNOFF_DIR"))
+
+    figures, sweep = read_blocks(run_ngspice(directory, "blocks", "blocks.sp"))
+    amplitude, c_array = swing(figures, sweep)
+    g_array = -float(sweep[0, 1])
+    c_total = figures["c_line"] + c_array + figures["c_load"]
+    run_ngspice(directory, "core", "core.sp")
+    core = core_figures(directory)
+
+    parameters = {
+        "l_total": figures["l_total"],
+        "r_total": figures["r_total"],
+        "c_line": figures["c_line"],
+        "c_array": c_array,
+        "c_load": figures["c_load"],
+        "g_array": g_array,
+        "swing": amplitude,
+        "t_quench": core["t_quench"],
+        "t_path": core["t_path"],
+        "duty": core["duty"],
+        "vdd_good": VDD_GOOD,
+        "t_settle": T_SETTLE,
+    }
+    model = model_frequency(directory, parameters, args)
+
+    report.figure("l_total_nh", lambda: figures["l_total"] * 1e9)
+    report.figure("r_total_ohm", lambda: figures["r_total"])
+    report.figure("c_line_pf", lambda: figures["c_line"] * 1e12)
+    report.figure("c_array_pf", lambda: c_array * 1e12)
+    report.figure("c_array_trip_pf", lambda: sweep[0, 2] * 1e12)
+    report.figure("c_load_pf", lambda: figures["c_load"] * 1e12)
+    report.figure("g_array_ms", lambda: g_array * 1e3)
+    report.figure("g_need_ms", lambda: figures["r_total"] * c_total / figures["l_total"] * 1e3)
+    report.figure("q_line", lambda: 2 * math.pi * 3e9 * figures["l_total"] / figures["r_total"])
+    report.figure("swing_v", lambda: amplitude)
+    report.figure("core_freq_ghz", lambda: core["frequency"] / 1e9)
+    report.figure("model_freq_ghz", lambda: model / 1e9)
+    report.figure("err_pct", lambda: 100 * abs(model - core["frequency"]) / core["frequency"])
+
+
+if __name__ == "__main__":
+    sys.exit(waves.run("fit.py", body, sys.argv[1:]))
