@@ -101,6 +101,8 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `make plots` installs matplotlib into `build/venv` and draws the datasheet plots `doc/startup.png`, `doc/supply_step.png` and `doc/phases.png` from the run folders of a finished `signoff run signoff/rotor.toml` (`RUNS=` names another run's spec folder). The committed plots are from the sign-off run of 2e96608.
 
+The datasheet, doc/datasheet.md, carries the electrical-characteristics table that `doc/datasheet_tables.py` writes from a sign-off run's `spec/values.csv` and `spec/table.md` and the rows of `signoff/rotor.toml`. `python3 doc/datasheet_tables.py RUN/values.csv --update doc/datasheet.md --run-name NAME` replaces the table between its marker lines, and without `--update` the table is printed. The committed table is from the sign-off run of 2e96608.
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -114,7 +116,7 @@ Both targets first create `build/venv` and install the measurements' Python pack
 | signoff/ | The configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, which CI does not run |
 | noise/ | The configuration of the noise estimate, which CI does not run |
-| doc/ | Design review, failure notes, crossing runs, the drawn compensator pair, the noise estimate, the datasheet plots and their script |
+| doc/ | Datasheet and its table generator, design review, failure notes, crossing runs, the drawn compensator pair, the noise estimate, the datasheet plots and their script |
 
 ## Blocks
 

@@ -1,0 +1,222 @@
+# mallow-rotor datasheet
+
+mallow-rotor is a rotary traveling-wave oscillator clock macro in SKY130 for an application processor's core clock. It runs near 3 GHz from a VDD of 1.71 to 1.89 V that it shares with switching logic, and it delivers four rail-to-rail phases at 0, 90, 180 and 270 degrees. The resonator is a pair of met5 lines, A and B, laid out as a ring of 28 sections and closed through a Möbius crossing, so a wave travels the lap twice in each period. Twenty-eight cross-coupled inverter pairs of low-threshold devices, one per section, replace the energy that the line loses. They run from a regulated 1.45 V rail, so that logic noise on VDD does not reach the resonator.
+
+While the macro is disabled, a switch at every section shorts line A to line B and holds the whole array at its metastable point. At enable the shorts open and a direction kick launches the wave. The kick sinks current from line B at section 10 and, a quarter-lap travel time later, from line A at section 3, so the two waves running toward higher section numbers add and those running the other way cancel. The wave then grows from the point of highest gain and settles within a few nanoseconds. Four self-biased receivers on a second regulated rail at 1.60 V turn the line voltages at taps 0 and 14 into clocks. Each phase leaves through a glitch-free clock gate and a set-reset output driver on VDD. A prescaler and a small synthesised sequencer count the ring's first cycles and then open the gates.
+
+```
+ vdd, vref, iref
+   │
+   ├─> compensator regulator ─> railc 1.45 V ─> compensator array, 28 pairs <─ quench
+   │          │ good_c                                    ║
+   │   quench control (en, good_c, good_r) ─> kick ════ ring, 28 sections, lines A and B
+   │          ▲ good_r                                    ║ taps 0 and 14
+   ├─> receiver regulator ─> railr 1.60 V ─> receivers ×4 ─> clock gates ×4 ─> drivers ─> ph0 ph90 ph180 ph270
+   │                                              │                ▲ open
+   └──────────────────────────────────────────> prescaler /8 ─> sequencer ─> ready
+```
+
+The ring is a lumped model of the line and is not drawn. The compensator pair is the drawn block of the macro, and every other block is a hand-written SPICE schematic. The lap is 12 mm of 40 µm lines with a 40 µm gap over a met1 ground.
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 1.71 to 1.89 V | Supply, shared with switching logic |
+| vss | supply | 0 V | Ground and substrate |
+| en | input | VDD CMOS | Enable. High releases the ring and fires the kick |
+| vref | input | 1.20 V | Reference for both regulators |
+| iref | input | 10 µA | Bias current, sunk by the macro from VDD |
+| ph0, ph90, ph180, ph270 | output | VDD CMOS | Clock phases. Low while disabled and until released |
+| ready | output | VDD CMOS | High once the sequencer has raised open, about 2 ns before the first ph0 edge |
+
+The whole-macro benches drive en through a kit inverter (sky130_fd_sc_hd__inv_2) from VDD with edges near 100 ps, feed vref through 1 kΩ, and load each phase with 50 fF of wire and the input of a sky130_fd_sc_hd__clkbuf_16, as a processor's clock tree would.
+
+## Operation
+
+The figures in this section are from the sign-off run of 2e96608, schematic with the extracted pair.
+
+### Enable and start-up
+
+The quench control ANDs en with the good signals of both rails into the internal enable. The late enable follows it up, the A-to-B shorts open, and the kick fires once the shorts of the quarter that holds section 10 have opened. The lines grow from their common mode, near half the rail, to a swing of 1.2 to 1.3 V peak to peak on each line. ph90 lags ph0 by a quarter period when the wave runs in the commanded direction (the direction rows of the table), and a reversed wave would read 270 degrees.
+
+### Ready and the first pulses
+
+The prescaler divides the ph0 receiver's output by eight and clocks the sequencer, whose reset is the internal enable. After a two-stage synchroniser and four prescaled cycles the sequencer raises open and ready together. open is retimed on the ph0 receiver's output and handed from phase to phase, so each gate opens a few cycles after ready rises. The first pulses leave in the order ph0, ph90, ph180, ph270 within one period.
+
+| From en rising (startup bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ready rises | 17.6 ns | 24.3 ns | 16.3 ns |
+| First ph0 rising edge | 19.7 ns | 26.7 ns | 18.3 ns |
+| First ph270 rising edge | 20.0 ns | 26.9 ns | 18.5 ns |
+
+ready is generated on the prescaled clock, which is asynchronous to the processor's clocks, and must be synchronised before use. Logic that needs running clocks must allow for the 1.9 to 2.4 ns between ready and the first ph0 edge.
+
+### Disable
+
+When en falls, the internal enable falls and the sequencer drops open and ready at once. The clock gates then shut in phase order, each after completing the pulse in progress. One cycle after the last gate has shut, the late enable falls, which clears the gate latches and closes the shorts. An RC timeout in the quench control closes the shorts on its own if the ring has stopped and no gate reports back.
+
+The disable latency, from en falling to the last output edge, is 2.60 ns at tt, 3.68 ns at ss_cold and 2.64 ns at ff_hot (reenable latency_ns, 20 ns disable). The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
+
+### Power-up
+
+Both regulators run whenever VDD is present, whatever en does. Each one reports its rail good through a comparator with hysteresis, set to rise at 97% and fall at 95% of the rail's target. en has no effect until both rails are good, so en may be high during the VDD ramp. With en tied high through a 100 ns ramp the macro enabled itself 345 to 365 ns after the ramp began, and the first ph0 edge followed at 365 ns (tt), 391 ns (ss_cold) and 372 ns (ff_hot) (powerup_enable_tied).
+
+During the ramp the outputs are held low by a header and a pull-down in each output driver until the receiver rail is good. They stayed below 0.17 V (tt), 0.18 V (ss_cold) and 0.24 V (ff_hot) over the first 1.2 µs of the powerup bench, with en low.
+
+### Outputs while disabled
+
+While en is low every phase and ready are driven low. In the reenable bench, from 4.5 ns after en fell until it rose again, the phases stayed within 8 mV of ground at every corner. The array stays powered at its metastable point and the regulators keep both rails up, so the next enable needs no power-up.
+
+## Electrical characteristics
+
+The table holds every row of the configuration signoff/rotor.toml, with its locked limits. Rows that a corner does not judge show a dash, and rows with no figure in the run show "not run". Every deck bench simulates the schematic of each block with the compensator pair taken from its extracted layout (capacitance only) in all 28 sections. signoff's own table calls these runs schematic. The benches include spice/rotor.spice and spice/comp_array.spice above the listed pair, whose layout signoff extracts. The rows from the downward supply step on are the project's own. The corners are tt (1.80 V, 25 °C), ss_cold (1.71 V, −20 °C, high R and C) and ff_hot (1.89 V, 100 °C, low R and C). The status is signoff's own verdict, and a stretch row gates nothing.
+
+<!-- table: generated by doc/datasheet_tables.py from sign-off run of 2e96608; do not edit -->
+| Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.298 | 1.239 | 1.308 | met | schematic with comp_pair extracted |
+| Enable to 90% of final swing, worst line and tap | startup | at most 15 | ns | 5.515 | 8.430 | 4.434 | met | schematic with comp_pair extracted |
+| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 88.15 | 87.45 | 88.32 | met | schematic with comp_pair extracted |
+| Output rising edges out of the order 0, 90, 180, 270 after enable | startup | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.085 | 1.120 | 1.046 | met | schematic with comp_pair extracted |
+| Oscillation frequency | startup | 2.7 to 3.3 | GHz | 2.992 | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating | startup | at most 30 | mA | 28.97 | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 28.97 | - | - | missed (stretch) | schematic with comp_pair extracted |
+| Frequency shift after a VDD step, 20 cycles from 50 ns after the step | vdd_step | at most 1.5 | % | 0.009774 | 0.07189 | 0.03206 | met | schematic with comp_pair extracted |
+| Frequency shift after a VDD step (stretch) | vdd_step | at most 0.5 | % | 0.009774 | 0.07189 | 0.03206 | met (stretch) | schematic with comp_pair extracted |
+| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 0.9158 | 1.574 | - | met | schematic with comp_pair extracted |
+| Worst loop phase margin of the regulators, each with its own load (the compensator array quenched and running, and the receivers) | reg_loop | at least 45 | deg | 73.77 | 78.21 | 76.71 | met | schematic with comp_pair extracted |
+| Rail settling after VDD power-up | powerup | at most 2 | us | 0.2935 | 0.3129 | 0.3075 | met | schematic with comp_pair extracted |
+| Output toggles during power-up with enable low | powerup | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 88.08 | 87.49 | 88.30 | met | schematic with comp_pair extracted |
+| Output toggles while disabled between enables | reenable | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Direction after each re-enable | reenable | 45 to 135 | deg | 88.05 | 87.45 | 88.28 | met | schematic with comp_pair extracted |
+| Measured compensator gm over the loss-compensation figure | comp_gm | at least 1 |  | 3.428 | 2.007 | 4.208 | met | schematic with comp_pair extracted |
+| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 48.63 to 50.10 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 51.10 to 53.11 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Direction under mismatch | duty | 45 to 135 | deg | 82.93 to 95.62 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Model frequency against the transistors at the same corner | model | at most 2 | % | not run | not run | not run | not run | bench not built (pending) |
+| Failed checks of the sequencer testbench around the model | sequencer | at most 0 |  | not run | - | - | not run | bench not built (pending) |
+| Unknown outputs after reset in Icarus | sequencer | at most 0 |  | not run | - | - | not run | bench not built (pending) |
+| Worst setup slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | not run | - | - | not run | routed sequencer, OpenROAD |
+| Worst hold slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | not run | - | - | not run | routed sequencer, OpenROAD |
+| Routing and design-rule violations of the sequencer | sequencer_flow | at most 0 |  | not run | - | - | not run | routed sequencer, OpenROAD |
+| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.03913 | 0.1246 | 0.01531 | met | schematic with comp_pair extracted |
+| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.03913 | 0.1246 | 0.01531 | met (stretch) | schematic with comp_pair extracted |
+| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 163.2 | 146.6 | 152.0 | met | schematic with comp_pair extracted |
+| Smallest lag of tap 14 behind tap 0 after 2 ns off, at eight disable instants an eighth of a period apart (the core alone, with busy low) | reenable_core | at least 45 | deg | 89.49 | 88.77 | 89.34 | met | schematic with comp_pair extracted |
+| Largest lag of tap 14 behind tap 0 in the same runs (reverse rotation reads 270) | reenable_core | at most 135 | deg | 89.51 | 89.26 | 89.42 | met | schematic with comp_pair extracted |
+| Largest phase step between neighbouring disable instants of reenable_core, so that the eight cover the period | reenable_core | at most 55 | deg | 49.04 | 46.76 | 48.09 | met | schematic with comp_pair extracted |
+| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 50.21 | 47.27 | 52.93 | met | schematic with comp_pair extracted |
+| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 51.14 | 48.73 | 53.76 | met | schematic with comp_pair extracted |
+| Output toggles while VDD ramps from zero in 10 ns with en low, until 600 ns | powerup_fast | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Output toggles before ready with en tied high through the 100 ns VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 88.04 | 87.43 | 88.32 | met | schematic with comp_pair extracted |
+| Rising edges out of phase order from the first ph0 pulse with en tied high through the VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+<!-- end of table -->
+
+The run predates the model, the sequencer's testbench and the sequencer's flow bench, so their rows read "not run". The flow's own figures are under Sequencer.
+
+## Supply current
+
+| VDD current | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Running, mean over whole periods at the end of the startup run | 28.97 mA | 21.29 mA | 32.69 mA | startup idd_ma |
+| Disabled, en low | 11.02 mA | 4.20 mA | 21.94 mA | startup, first 5 ns |
+| Array of 28 pairs quenched, from a 1.45 V rail | 9.69 mA | 3.41 mA | 19.15 mA | comp_pair_gm |
+
+The running and disabled figures are from the startup bench of the sign-off run of 2e96608 (schematic with the extracted pair). The disabled figure is the mean of the VDD current over the first 5 ns of that run, before en rises, from an operating point that converged through gmin stepping at each corner. It includes the bench's enable inverter and phase loads and the 10 µA of iref. Most of it is the array's metastable current, which the last line gives for the drawn pair alone (comp_pair_gm, extracted, commit ba3f7c8, layout unchanged since). The supply current row holds at tt only, and the running current at ff_hot is above 30 mA.
+
+## Resonator
+
+The line model alone has a Q of 7.47 at 3 GHz at tt (7.60 at ss_cold, 7.44 at ff_hot), with R_total 16.8 Ω and L_total 6.65 nH for both lines over one lap (comp_gm, sign-off run of 2e96608). Q is ωL_total/R_total of the line's series impedance, taken at 1 MHz from the model, whose met5 resistance does not depend on frequency. The line's own differential capacitance is 2.81 pF, and the extracted array adds 1.13 pF at tt.
+
+| Oscillation frequency (startup freq_ghz) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Schematic with the extracted pair, sign-off run of 2e96608 | 2.992 GHz | 2.906 GHz | 3.045 GHz |
+
+Only the tt figure is judged.
+
+## Noise
+
+The phase noise is an estimate from .noise, not a periodic noise analysis. ngspice has neither a periodic noise analysis nor noisy devices in a transient run. The estimate takes the array's noise at its metastable point and the line's thermal noise from small-signal .noise runs and puts them into the linear time-invariant tank formula. The document Noise estimate gives the method and its limits.
+
+| Figure, tt, circuit of 2e96608 with the extracted pair (make noise) | Value |
+|---|---|
+| Phase noise at 1 MHz offset | −126.0 dBc/Hz |
+| Noise factor of the array and line | 6.3 |
+| Added jitter of one receiver | 146 fs rms |
+
+## Behavioural model
+
+model/rotor.sv is a timed real-number SystemVerilog model of the macro, module rotor, with the macro's ports. It runs in Icarus and instantiates the sequencer's RTL unchanged. Its frequency is 1/(2·sqrt(L_total·C_total)), with C_total the sum of the line's, the array's and the loads' capacitance. After the shorts open, the envelope grows at the rate (g_array − g_need)/(2·C_total), where g_need = R_total·C_total/L_total, until it limits at the measured swing. The ring never starts when g_array does not exceed g_need. The receivers' threshold, the prescaler, the gates, the hand-off of open and the disable sequence are modelled on the transistor circuit.
+
+The parameters are read from a plain text file named by the plusarg +params. Each line holds a name and a value in SI units (duty in percent), and `#` starts a comment. The names are l_total, r_total, c_line, c_array, c_load, g_array, swing, t_quench, t_path, duty, vdd_good and t_settle, each exactly once. A missing file, a missing, repeated or unknown name, or a value that does not parse stops the run with a non-zero exit. tests/cases/model/tt.params holds figures of the transistors at tt.
+
+```
+iverilog -g2012 -o build/model.vvp model/rotor.sv rtl/sequencer.sv model/tb_frequency.sv
+vvp build/model.vvp +params=tests/cases/model/tt.params
+```
+
+model/tb_frequency.sv enables the model at 5 ns, waits for ready and prints freq_ghz and ready_ns. The model's agreement with the transistors on frequency, at most 2% at each corner, is the row "Model frequency against the transistors at the same corner" of the table, whose bench takes the model's parameters from the block simulations of the same corner. That bench had not been built for the sign-off run of 2e96608.
+
+## Sequencer
+
+The sequencer (rtl/sequencer.sv) is synthesised to kit cells and simulated as transistors in every whole-macro bench. Its clock is ph0 divided by eight, about 375 MHz, and it is timed against a 2.7 ns period. `signoff sim signoff/rotor.toml sequencer_flow --corner tt` takes it through the kit's stock OpenROAD flow (sky130hd) at a slow view (ss, 1.60 V, −40 °C) and a fast view (ff, 1.95 V, −40 °C), each with a 5% derate.
+
+| Figure (sequencer_flow, commit d9972b6) | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow view | 0.157 ns | at least 0 |
+| Worst hold slack, fast view | 0.202 ns | at least 0 |
+| Routing, antenna, electrical and KLayout DRC violations | 0 | 0 |
+
+The flow's LVS fails as installed and is not run.
+
+## Design choices
+
+The figures in this section are from the sign-off run of 2e96608, schematic with the extracted pair, unless another source is named.
+
+### Frequency and the compensator's capacitance
+
+The pair must supply the line's loss, g_need = R_total·C_total/L_total, and every pair adds its own capacitance to C_total. The ratio that matters is the pair's gm per capacitance against the line's R_total/L_total, which is 2.5 µS/fF for the met5 line at every corner. The low-threshold pair gives 30.2 µS/fF at tt, 21.8 µS/fF at ss_cold and 33.4 µS/fF at ff_hot (comp_gm, array gm over array capacitance at 3 GHz). With gm per capacitance 9 to 13 times R_total/L_total, the array carries 2.0 to 4.2 times the loss while adding only 30% (ss_cold) to 47% (ff_hot) to the line's capacitance, 40% at tt. By f = 1/(2·sqrt(L_total·C_total)) this loading takes the line's own 3.66 GHz down to 3.09 GHz at tt. The startup run gives 2.99 GHz, about 3% lower, with the receivers and kick sinks on the line and the array at full swing rather than at its metastable point. A pair whose gm per capacitance came close to R_total/L_total would need ever more capacitance for the same margin, and the frequency would fall with it.
+
+Read as a bandwidth, gm/(2πC) of the pair is 4.8 GHz at tt and 3.5 GHz at ss_cold, above the frequency at which the ring runs at each corner. comp_gm takes gm as the admittance at 3 GHz, so the margin already includes the devices' own speed. The standard-threshold pair sits below threshold at the metastable point on a 1.45 V rail, and in the planted fault comp_pair_standard_vt it fails the gm margin row.
+
+### Regulated rails
+
+The compensators run from their own 1.45 V rail and the receivers and gates from a 1.60 V rail. Only the final driver of each phase runs from VDD. The error amplifiers' output stages are referenced to VDD, so each pass device's gate follows VDD ripple above the loop's crossover (2.6 to 6.6 MHz for the compensator regulator, reg_loop) and the rail rejects it. In the vdd_step bench, VDD steps by 180 mV in 100 ps and the compensator rail stays between 1.4445 and 1.4479 V at tt (1.4325 and 1.4392 V at ss_cold) from the step to the end of the run. With 50 mV, 50 MHz ripple on VDD, the compensator rail moves by 2.5 mV peak to peak at tt and 5.9 mV at ss_cold, and the receiver rail by 17.3 and 13.9 mV, a figure that also holds the receivers' own switching (ripple, 40 ns window). The frequency shift and period deviation rows of the table are the result. A fixed-rail run of the first cut's core at tt moved the frequency by about 0.5% for each 100 mV of compensator rail (document Design failures, section Rail droop after enable). By that figure the same 180 mV step on the array's own supply would move the frequency by roughly 0.9%.
+
+### Direction kick
+
+The line is reciprocal and the array symmetric, so the ring carries a wave in either direction equally well, and from the quenched metastable point both directions grow at the same rate. The bare ring therefore leaves the direction to mismatch and noise. The kick's two sinks, on B at section 10 and a quarter-lap travel time later on A at section 3, launch the wave toward higher section numbers and cancel the other, and the array's mode competition amplifies the lead. The direction rows of the table show the commanded direction at every corner, after power-up, after each re-enable, over ten mismatch samples and after 2 ns off at eight disable instants (reenable_core). A first cut of reenable_core once restarted the ring in reverse when the shorts opened on a few millivolts of the old wave (document Design failures, section Reverse restart with a few millivolts left), which shows that the ring holds a reversed wave as readily as the commanded one. No run without the kick has been made.
+
+### Receivers as the ring's differential loads
+
+Two receivers sit at tap 0 and two at tap 14, half a lap apart. At each tap one receiver takes A on its positive input and the other takes B, so lines A and B see equal loads at both taps. Each input is coupled through 99 fF of MIM capacitance to a gate biased through 41 kΩ at the amplifier's own level. The receivers therefore load the ring as balanced differential loads, like its own sections, and leave both lines of every section equal. The kick's two sinks are likewise identical, one on each line. comp_gm leaves the receivers' and the sinks' few tens of femtofarads out of C_total, which puts its computed need about 1% low.
+
+## Plots
+
+![Start-up at tt](startup.png)
+
+Start-up at tt, with the lines at taps 0 and 14 and the four phases from en rising, and the phases over the last three periods (startup, sign-off run of 2e96608, schematic with the extracted pair).
+
+![Supply step at tt](supply_step.png)
+
+VDD stepping from 1.71 to 1.89 V at tt and the frequency of each cycle, with the 20 cycles before the step and from 50 ns after it marked (vdd_step, sign-off run of 2e96608, schematic with the extracted pair).
+
+![Phases at three corners](phases.png)
+
+The four phases over three periods at tt, ss_cold and ff_hot, with the duty of each (startup final window, sign-off run of 2e96608, schematic with the extracted pair).
+
+![Layout of the compensator pair](comp_pair_layout.png)
+
+The drawn compensator pair, plotted from the layout of commit ba3f7c8 (`make plot`), which has not changed since. Its checks and figures are in the document Drawn compensator pair.
+
+## Limitations
+
+- At slow transistors and 100 °C with VDD at 1.71 V, a corner inside the specification's ranges but not among the locked corners, the lines swing 0.914 V against the 1.0 V of the line swing row (startup, schematic with the extracted pair, outside CI). It is not mended, and it stands in the pending list (document Crossing runs).
+- At slow transistors with low passives the startup bench met every row after the clock gates were strengthened, but the duty bench has not been rerun there (document Crossing runs).
+- The shorts close 1.5 to 2.5 ns after en falls and open up to 3.3 ns after it rises, later than planned (document Design failures, section Quench later than planned). After 2 ns off the shorts therefore open on up to 18 mV (tt), 66 mV (ss_cold) and 0.9 mV (ff_hot) of the old forward wave (reenable_core residual_mv, sign-off run of 2e96608). Every re-enable in that run started forward.
+- Under the running load the receiver rail sits at 1.555 V (tt), 1.559 V (ss_cold) and 1.550 V (ff_hot) instead of 1.60 V (startup railr_v, sign-off run of 2e96608). The output duty does not follow the receivers' duty, but the clock gates need the receivers' low phase to stay long enough (document Design failures, section Receiver rail below its target under the new load).
+- The model bench, the sequencer's testbench and reset test, and the planted circuit fault that moves a figure of the model had not been built when the sign-off run of 2e96608 was made.
