@@ -101,6 +101,8 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `make plots` installs matplotlib into `build/venv` and draws the datasheet plots `doc/startup.png`, `doc/supply_step.png` and `doc/phases.png` from the run folders of a finished `signoff run signoff/rotor.toml` (`RUNS=` names another run's spec folder). The committed plots are from the sign-off run of 2e96608.
 
+The datasheet, doc/datasheet.md, carries the electrical-characteristics table that `doc/datasheet_tables.py` writes from a sign-off run's `spec/values.csv` and `spec/table.md` and the rows of `signoff/rotor.toml`. `python3 doc/datasheet_tables.py RUN/values.csv --update doc/datasheet.md --run-name NAME` replaces the table between its marker lines, and without `--update` the table is printed. The committed table is from the sign-off run of 2e96608.
+
 ## Behavioural model
 
 model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total)) with C_total = c_line + c_array + c_load, because the wave passes the Möbius crossing twice a period. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it limits at swing. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The prescaler, the sequencer, the gate hand-off and the set-reset drivers follow the schematic cycle for cycle. The envelope decays with a 50 ps time constant once the shorts close.
@@ -145,7 +147,7 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 | signoff/ | The configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, which CI does not run |
 | noise/ | The configuration of the noise estimate, which CI does not run |
-| doc/ | Design review, failure notes, crossing runs, the drawn compensator pair, the noise estimate, the datasheet plots and their script |
+| doc/ | Datasheet and its table generator, design review, failure notes, crossing runs, the drawn compensator pair, the noise estimate, the datasheet plots and their script |
 
 ## Blocks
 
