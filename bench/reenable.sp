@@ -19,9 +19,15 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 
 .control
 set num_threads=1
-save v(en) v(ph0) v(ph90) v(ph180) v(ph270)
+save v(en) v(ph0) v(ph90) v(ph180) v(ph270) v(ready)
 * 10 ps step limit: the rows count edges and read the lag and the shortest pulse
+* the run stops 8 ns after the last ready, which leaves the 5 ns lag window after every phase's first edges
+stop when time > 84n when v(ready) > 0.9
 tran 2p 113n 0 10p
+let end_time = time[length(time) - 1] + 8n
+delete all
+stop when time > $&end_time
+resume
 let en = v(en)
 let ph0 = v(ph0)
 let ph90 = v(ph90)
