@@ -55,7 +55,9 @@ echo "c_line = $&c_line"
 * trip point, then the pairs and the loads at 3 GHz around it
 op
 let trip_op = v(ta)
+let rail_op = v(railc)
 echo "trip_v = $&trip_op"
+echo "rail_v = $&rail_op"
 ac lin 1 3g 3g
 let yload = 1/(v(ra)-v(rb))
 let c_load = imag(yload)/(2*pi*3e9)

@@ -23,9 +23,9 @@ SIGNOFF_DIR, as signoff sets them for a command bench.
   1. model/blocks.sp: AC runs of the line at 1 MHz (r_total, l_total, c_line),
      of the four receivers and the kick sinks at 3 GHz (c_load), and of the 28
      extracted pairs at 3 GHz with their sides held apart by vd (g and c).
-  2. The swing is where the fundamental conductance of the pairs, averaged over
-     one cycle of a sine of that amplitude, meets the line's loss; c_array is
-     the pairs' capacitance averaged the same way.
+  2. The swing is where the fundamental conductance of the pairs at a sine of
+     that amplitude meets the line's loss, or the rail if the pairs still gain
+     there; c_array is the pairs' charge over that swing, over the swing.
   3. model/core.sp: the core with its receivers, enabled at 1 ns, to 17 ns.
   4. model/rotor.sv under Icarus, with those parameters in DIR/model.params.
 
@@ -34,9 +34,8 @@ SIGNOFF_DIR, as signoff sets them for a command bench.
   err_pct         100 |model - core| / core
 """
 
-LINE_NAMES = ("r_total", "l_total", "c_line", "trip_v", "c_load")
+LINE_NAMES = ("r_total", "l_total", "c_line", "trip_v", "rail_v", "c_load")
 CORE_WINDOW = 3 * NS
-SWING_LIMIT = 1.5
 RECEIVER_THRESHOLD = 0.8  # half the receiver rail
 
 # these two only bear on power-up, not on the frequency; figures of the powerup bench at tt
@@ -93,7 +92,7 @@ def read_blocks(text):
     sweep = np.array(sweep)
     if sweep[0, 0] > 1e-9 or np.any(np.diff(sweep[:, 0]) <= 0):
         raise MeasurementError("pair sweep must start at vd = 0 and rise")
-    for name in ("r_total", "l_total", "c_line"):
+    for name in ("r_total", "l_total", "c_line", "rail_v"):
         if figures[name] <= 0:
             raise MeasurementError(f"{name} is {figures[name]:g}, not positive")
     return figures, sweep
@@ -128,11 +127,12 @@ def swing(figures, sweep):
         need = figures["r_total"] * c_total / figures["l_total"]
         return -fundamental_conductance(vd, g, amplitude) - need
 
-    low, high = 1e-3, min(vd[-1], SWING_LIMIT)
+    # a line cannot leave the rail, so a swing the pairs would drive further clips there
+    low, high = 1e-3, min(figures["rail_v"], vd[-1])
     if excess(low) <= 0:
         raise MeasurementError("the pairs do not cover the line's loss at the trip point, so the ring cannot start")
     if excess(high) >= 0:
-        raise MeasurementError(f"the pairs still gain at {high:.3g} V, past the sweep")
+        return high, charge_capacitance(vd, c, high)
     for _ in range(60):
         middle = 0.5 * (low + high)
         if excess(middle) > 0:

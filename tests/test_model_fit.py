@@ -18,7 +18,7 @@ def blocks_text(g=None, c=None, drop=None, extra=""):
     g = -30e-3 + 20e-3 * SWEEP**2 if g is None else g
     c = np.full_like(SWEEP, 1.1e-12) if c is None else c
     figures = {"r_total": "16.8", "l_total": "6.65e-09", "c_line": "2.81e-12", "trip_v": "0.76",
-               "c_load": "4.2e-14"}
+               "rail_v": "1.45", "c_load": "4.2e-14"}
     lines = [f"{name} = {value}" for name, value in figures.items() if name != drop]
     lines += ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
     lines += [f"pair {v:g} {gv:.9g} {cv:.9g}" for v, gv, cv in zip(SWEEP, g, c)]
@@ -68,10 +68,11 @@ def test_swing_of_a_ring_that_cannot_start_fails():
         fit.swing(figures, sweep)
 
 
-def test_swing_past_the_sweep_fails():
-    figures, sweep = fit.read_blocks(blocks_text(g=np.full_like(SWEEP, -30e-3)))
-    with pytest.raises(MeasurementError, match="past the sweep"):
-        fit.swing(figures, sweep)
+def test_swing_clips_at_the_rail():
+    figures, sweep = fit.read_blocks(blocks_text(g=np.full_like(SWEEP, -30e-3), c=1e-12 + 0.2e-12 * SWEEP))
+    amplitude, capacitance = fit.swing(figures, sweep)
+    assert amplitude == pytest.approx(1.45)
+    assert capacitance == pytest.approx(1e-12 + 0.1e-12 * 1.45, rel=1e-6)
 
 
 # block run output
@@ -82,7 +83,7 @@ def test_blocks_parse():
     assert sweep[3, 0] == pytest.approx(0.3)
 
 
-@pytest.mark.parametrize("name", ["r_total", "l_total", "c_line", "c_load"])
+@pytest.mark.parametrize("name", ["r_total", "l_total", "c_line", "rail_v", "c_load"])
 def test_blocks_missing_a_figure_fail(name):
     with pytest.raises(MeasurementError, match=name):
         fit.read_blocks(blocks_text(drop=name))
