@@ -113,3 +113,23 @@ With the receiver buffers, the open gate copies and the set-reset drivers, the r
 ## Supply-step and ripple runs over the time budget
 
 With the extracted pair, the receiver buffers and the set-reset drivers, the 83 ns supply-step run took 17.9 min of CPU at tt at a 4 ps step limit, past the 15 minutes a run may take. At 8 ps it took 12.4 min and read a shift of 0.0028% against 0.0102%, because the two frequencies of one run share the step's warping (vdd_step, tt, outside CI). The ripple run now stops 46 ns after ready instead of at a fixed time, so the window after the last phase's first edge fits at every corner, and the duty run stops 9 ns after ready. The quench drivers, two kit inv_16 at the root and an inv_4 and an inv_16 in each branch, are written as multi-finger devices of the same sizes, which simulate as 12 devices instead of 224 (fall 128 against 129 ps and rise 250 against 269 ps into 500 fF at tt).
+
+## Model frequency high by the array's large-signal capacitance and the line's loss
+
+The first fit took the array's capacitance from its admittance at 3 GHz at the metastable point (1.13 pF at tt) and the frequency from f = 1/(2·sqrt(L_total·C_total)) alone. The model then ran 2.3 to 2.6% above the core's transistors at the three corners (model bench, outside CI), past the 2% that the model's row allows. The lines are nearly square waves (the third harmonic of a0 − b0 is 31% of the fundamental at tt), and the pairs' capacitance rises by up to 30% towards the ends of the swing, so the fit now sweeps the pairs' admittance with the sides held apart by 0 to 1.5 V and takes the charge over the swing (1.19 pF at tt). The swing itself is where the pairs' fundamental conductance meets the line's loss. The array cancels the loss but does not remove its phase, and the telegrapher's equations with the loss balanced by a negative shunt conductance give a wave slower by sqrt(1 − R_total²·C_total/(π²·L_total)), about 0.9% at a Q of 7.5. With both, the model is 0.8 to 1.3% above the transistors (model bench, tt, ss_cold and ff_hot).
+
+## Model fit failed under the inductance fault
+
+With the loop inductance written into each line (the planted fault ring_inductance_per_loop) the line's loss need halves, and the pairs still had gain at the end of the 1.5 V sweep, so the fit stopped with an error instead of printing a figure that the row could judge. A line cannot leave the rail, so the swing now clips at the compensator rail when the pairs would drive it further. The fault then runs the core at 2.128 GHz and the model at 2.161 GHz (model bench, tt, outside CI), and the core frequency row fails.
+
+## Model's power-up reset and phase order
+
+The sequencer's flip-flops reset on an edge of rst_n. With the model's internal enable settling to 0 at time 0, the RTL flip-flops stayed unknown and ready never rose, which the reset test showed. The internal enable is now held unknown for 1 ps and then falls. With a zero-delay hand-off between the gates, ph270 opened before ph0 in the model, because the next phase's flip-flop took the enable in the same time step. The hand-off now settles 3/8 of a period after its edge, as gate_flop's delayed output does in the schematic.
+
+## Sequencer repair short of its margin
+
+Without a setup margin the flow's repair stopped at 0.08 ns of setup slack on the count[0] to count[1] path at the slow view, and an output budget of half the period left 0.07 ns on the path to ready. The outputs now keep a fifth of the period for the route beyond the pin, and the flow repairs to a 0.2 ns margin, which leaves 0.157 ns (sequencer_flow).
+
+## Coarser step limit moved the startup figures
+
+At an 8 ps step limit the startup run at ff_hot took 5.8 min of CPU instead of about 8, but read 3.032 GHz and a swing of 1.342 V against 3.045 GHz and 1.308 V at 4 ps, while the duty moved by 0.05 points (outside CI). The startup bench stays at 4 ps.
