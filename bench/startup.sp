@@ -1,4 +1,4 @@
-startup: enable at 5 ns with the rails settled, run to 45 ns
+startup: enable at 5 ns with the rails settled, run to 40 ns after ready
 * supply through 0.1 ohm and the bench's reference and bias
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
@@ -22,10 +22,19 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .control
 set num_threads=1
 save v(en) i(vsup) v(xdut.a0) v(xdut.b0) v(xdut.a14) v(xdut.b14) v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.railc) v(xdut.railr) v(ready)
-tran 2p 45n 0 4p
-meas tran railc_min_v min v(xdut.railc) from=5n to=45n
-meas tran railc_max_v max v(xdut.railc) from=5n to=45n
-meas tran railr_v avg v(xdut.railr) from=40n to=45n
+* The outputs start about 2.5 ns after ready and load the receiver rail by some 10 mA at once, and its
+* regulator takes about 35 ns to carry that load, so the run stops 40 ns after ready and the final window,
+* supply current included, lies past that settling.
+stop when v(ready) > 0.9
+tran 2p 90n 0 4p
+let window_start = time[length(time) - 1] + 35n
+let end_time = time[length(time) - 1] + 40n
+delete all
+stop when time > $&end_time
+resume
+meas tran railc_min_v min v(xdut.railc) from=5n to=$&end_time
+meas tran railc_max_v max v(xdut.railc) from=5n to=$&end_time
+meas tran railr_v avg v(xdut.railr) from=$&window_start to=$&end_time
 meas tran ready_s when v(ready)=0.9 rise=1
 let idd = -i(vsup)
 let a0 = v(xdut.a0)

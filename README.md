@@ -105,7 +105,7 @@ The datasheet, doc/datasheet.md, carries the electrical-characteristics table th
 
 ## Behavioural model
 
-model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total)) with C_total = c_line + c_array + c_load, because the wave passes the Möbius crossing twice a period. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it limits at swing. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The prescaler, the sequencer, the gate hand-off and the set-reset drivers follow the schematic cycle for cycle. The envelope decays with a 50 ps time constant once the shorts close.
+model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total))·sqrt(1 − r_total²·C_total/(π²·l_total)) with C_total = c_line + c_array + c_load. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), because the wave passes the Möbius crossing twice a period. The second is the delay that the line's loss leaves on a wave whose loss the array cancels, from the telegrapher's equations with a shunt conductance of −R'C'/L', about 0.9% at the line's Q of 7.5. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it limits at swing. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The prescaler, the sequencer, the gate hand-off and the set-reset drivers follow the schematic cycle for cycle. The envelope decays with a 50 ps time constant once the shorts close.
 
 The model reads its parameters from the file named by the plusarg `+params=PATH`. Each line holds one name and one value in SI units, separated by blanks, and `#` starts a comment. Every name below must appear exactly once with a finite positive number. A missing file, a missing, repeated or unknown name, a line with more or fewer than two words, or a value that is not a whole number token (`3.1e-9x`, `abc`) stops the run with `$fatal`, and vvp then exits with status 1.
 
@@ -124,7 +124,9 @@ The model reads its parameters from the file named by the plusarg `+params=PATH`
 | vdd_good | V | VDD at or above which the rails count as good |
 | t_settle | s | Time VDD must hold vdd_good before en is taken |
 
-tests/cases/model/tt.params holds typical transistor figures at tt. With them the model runs at 3.058 GHz and raises ready 18.4 ns after en (model/tb_frequency.sv, model). The parameters are not yet fitted to block simulations at each corner.
+tests/cases/model/tt.params holds typical transistor figures at tt for the model's own tests.
+
+The model bench (`signoff sim signoff/rotor.toml model --corner tt`) runs model/fit.py, which fits the parameters at the corner of the run and compares the model with the transistors. AC runs (model/blocks.sp) give the line's r_total, l_total and c_line at 1 MHz, the receivers' and kick sinks' c_load at 3 GHz, and the extracted pairs' admittance at 3 GHz with their sides held 0 to 1.5 V apart. The swing is where the pairs' fundamental conductance at a sine of that amplitude meets the line's loss, or the compensator rail if the pairs still gain there, and c_array is the pairs' charge over that swing divided by the swing, because the lines run close to square waves. g_array is the pairs' conductance at the trip point. A 17 ns run of the core with its four receivers (model/core.sp) gives the transistors' frequency over its last 3 ns, t_quench, t_path and duty. The model then runs in Icarus with model/tb_frequency.sv, and the bench prints both frequencies and err_pct, which the model_frequency row holds to 2%. The own row model_core_frequency holds the core's frequency to 2.7 to 3.3 GHz at every corner, and the planted fault ring_inductance_per_loop, which writes the loop inductance into each line, moves both frequencies to about 2.1 GHz and fails it.
 
 The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) runs model/sequencer_bench.sh, which compiles model/tb_sequencer.sv and model/tb_reset.sv around the model twice, once with rtl/sequencer.sv and once with the synthesised build/synth/sequencer.v on the kit's functional cell models with a 1 ps unit delay. It prints the sums over both as `failures` and `reset_unknowns`.
 

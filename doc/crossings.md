@@ -60,9 +60,26 @@ Every figure below is from a schematic run, with the compensator pair's extracte
 
 The compensator margin is lowest at ss_hot (1.66), where slow transistors meet the highest line loss.
 
+### Clock path after the stronger gates
+
+The startup and duty benches were run again at every crossing corner with the widened clock gates and the receivers' 4.8 um pull-up, by `make crossings BENCHES="startup duty" CROSSING_JOBS=4` on the tree of commit 18e678c (schematic, extracted pair, outside CI, four runs at once on eight cores). They replace the startup and duty figures of the table above for the clock path. Every row is met except the line swing at ss_hot, which the circuit change did not touch.
+
+| Bench | Corner | Swing | To 90% | Lag | Order faults | Output swing | Duty | Status | CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| startup | ss_hot | 0.914 V | 8.59 ns | 86.4 deg | 0 | 1.089 | 48.0 to 49.3% | swing missed | 7.7 min |
+| startup | ff_hot_low_vdd | 1.308 V | 4.93 ns | 88.3 deg | 0 | 1.075 | 50.3 to 51.1% | met | 8.1 min |
+| startup | ss_cold_low_rc | 1.403 V | 6.62 ns | 88.7 deg | 0 | 1.116 | 47.6 to 48.6% | met | 8.0 min |
+| startup | ff_hot_high_rc | 1.084 V | 5.36 ns | 88.2 deg | 0 | 1.047 | 52.7 to 53.3% | met | 8.0 min |
+| startup | ff_cold | 1.505 V | 4.21 ns | 88.8 deg | 0 | 1.072 | 51.4 to 51.9% | met | 8.0 min |
+| duty, nominal | ss_hot | | | 86.5 deg | | | 47.8 to 49.1% | met | 5.6 min |
+| duty, nominal | ff_hot_low_vdd | | | 88.3 deg | | | 50.0 to 50.8% | met | 5.2 min |
+| duty, nominal | ss_cold_low_rc | | | 88.2 deg | | | 46.7 to 48.4% | met | 5.7 min |
+| duty, nominal | ff_hot_high_rc | | | 88.2 deg | | | 52.5 to 53.1% | met | 5.0 min |
+| duty, nominal | ff_cold | | | 88.8 deg | | | 51.3 to 51.9% | met | 4.8 min |
+
 ### Outputs stuck high at slow transistors with low passives
 
-At ss_cold_low_rc the ring runs at 3.17 GHz, the receivers' duty was 60 to 64%, and the clock gates' outputs no longer reached ground in the short low phase, so the output drivers' pulse generators stopped re-arming and every output stayed high after its first pulse. The gates' and-stage and output inverter were then made about twice as wide and the receivers' first pull-up went from 4.5 to 4.8 um (the failure note Gate outputs short of ground at slow transistors with low passives). A startup run at ss_cold_low_rc with those changes, outside `make crossings`, then met every row: swing 1.403 V, 6.62 ns to 90%, lag 88.7 deg, no order fault, output swing 1.116, duty 47.6 to 48.6%, 3.172 GHz (schematic, extracted pair, 8.1 min). The duty bench has not been rerun there with the changes, and the other crossing corners' startup and duty figures above come from the weaker gates.
+At ss_cold_low_rc the ring runs at 3.17 GHz, the receivers' duty was 60 to 64%, and the clock gates' outputs no longer reached ground in the short low phase, so the output drivers' pulse generators stopped re-arming and every output stayed high after its first pulse. The gates' and-stage and output inverter were then made about twice as wide and the receivers' first pull-up went from 4.5 to 4.8 um (the failure note Gate outputs short of ground at slow transistors with low passives). A startup run at ss_cold_low_rc with those changes, outside `make crossings`, then met every row: swing 1.403 V, 6.62 ns to 90%, lag 88.7 deg, no order fault, output swing 1.116, duty 47.6 to 48.6%, 3.172 GHz (schematic, extracted pair, 8.1 min). The rerun of every crossing corner with the stronger gates is in the section above.
 
 ### Line swing at slow and hot
 

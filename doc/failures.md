@@ -133,3 +133,9 @@ Without a setup margin the flow's repair stopped at 0.08 ns of setup slack on th
 ## Coarser step limit moved the startup figures
 
 At an 8 ps step limit the startup run at ff_hot took 5.8 min of CPU instead of about 8, but read 3.032 GHz and a swing of 1.342 V against 3.045 GHz and 1.308 V at 4 ps, while the duty moved by 0.05 points (outside CI). The startup bench stays at 4 ps.
+
+## Supply current read before the receiver rail had settled (open)
+
+The startup run stopped at 45 ns and read the VDD current over its last 5 ns, 29.0 mA at tt. A run of the same bench to 150 ns (tt, outside CI, saving the supply current and both rails) showed that the current was still rising there. The outputs start about 2.5 ns after ready and load the receiver rail by about 10 mA at once, and its regulator takes about 35 ns to carry that load, so the current rose from 17 mA at 24 ns through a peak of 31.2 mA near 50 ns and settled at 30.6 to 30.7 mA from 80 ns on. A run with each block on its own supply (tt, outside CI, 55 to 60 ns) split the 31.0 mA then drawn into 12.4 mA for the compensator array, 15.6 mA through the receiver regulator (receivers 4.7, gates, synchronisers and flip-flops 3.4, the set-reset stages' pulse generators and predrivers 5.5, tap buffers 0.5) and 2.0 mA for the output stages on VDD. The plan had 4 mA for the receivers and gates and 2 mA for the drivers, and the set-reset drivers and the receivers' output buffers, added to mend the clock path at ss_cold, took most of the difference. The startup run now stops 40 ns after ready and reads every figure, the supply current included, over its last 5 ns.
+
+Two attempts lowered the compensator rail, which the specification wants near 1.45 V: at 1.42 V the current read 30.24 mA and at 1.40 V 29.93 mA at 94 to 100 ns, both still creeping up (startup run to 100 ns, tt, outside CI), because the running array's current falls far less than its metastable current. Neither gives margin, and the rail stays at 1.45 V. Turning the dummy synchronisers and flip-flops into plain gate loads would save only their internal nodes, about 0.3 mA by estimate, and was not tried. The supply current row is not met and stands in the pending list. The current has to come out of the clock path, where the receiver buffers and the set-reset stages' pulse generators are the largest loads.
