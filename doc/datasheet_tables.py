@@ -28,7 +28,7 @@ WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>[1-9][0-9]*
 # command benches say nothing of their netlist, so each one's source is named here
 COMMAND_SOURCES = {
     "model": "model against the core's schematic with the extracted pair",
-    "sequencer": "model and RTL in Icarus",
+    "sequencer": "model with the RTL and with the synthesised gates, Icarus",
     "sequencer_flow": "routed sequencer, OpenROAD",
 }
 

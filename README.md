@@ -17,18 +17,18 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 2e96608, with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0, 42.5 minutes on eight cores, about 304 CPU-minutes). Every whole-macro bench, comp_gm and reg_loop simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). The commits after 2e96608 change documents and comments, and one moves the phase-order count of startup.py and toggles.py into waves.py; re-reading that run's waveforms with the moved count gives the same figures, and .ci/run was not run again after it. The rows that are not met, and the parts not built yet, are in `signoff/pending`.
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 2cd3b75, with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0, 52.8 minutes, 244 tests passed, all planted faults caught). Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). One row is missed: the VDD current at tt, 30.85 mA against 30 mA, which stands in `signoff/pending` with its record.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Line swing, each line at each tap (startup) | at least 1.0 V | 1.298 V | 1.239 V | 1.308 V |
+| Line swing, each line at each tap (startup) | at least 1.0 V | 1.297 V | 1.232 V | 1.310 V |
 | Enable to 90% swing (startup) | at most 15 ns | 5.51 ns | 8.43 ns | 4.43 ns |
 | Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.2 deg | 87.4 deg | 88.3 deg |
 | Order faults (startup) | 0 | 0 | 0 | 0 |
 | Output swing over VDD (startup) | at least 0.9 | 1.085 | 1.120 | 1.046 |
-| Duty of each phase, no mismatch (startup, own rows) | 45 to 55% | 50.2 % to 51.1 % | 47.3 % to 48.7 % | 52.9 % to 53.8 % |
+| Duty of each phase, no mismatch (startup, own rows) | 45 to 55% | 50.1 % to 51.1 % | 47.3 % to 48.7 % | 52.9 % to 53.7 % |
 | Frequency (startup) | 2.7 to 3.3 GHz at tt | 2.992 GHz | - | - |
-| VDD current (startup) | at most 30 mA at tt (stretch 15 mA) | 29.0 mA | - | - |
+| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA) | 30.85 mA, missed | - | - |
 | Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.010 % | 0.072 % | 0.032 % |
 | Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.039 % | 0.125 % | 0.015 % |
 | Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 0.92 ps | 1.57 ps | - |
@@ -49,32 +49,41 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 | Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 48.6 to 50.1 % | | |
 | Duty cycle highest phase, ten samples (duty) | 45 to 55% | 51.1 to 53.1 % | | |
 | Direction under mismatch (duty) | 45 to 135 deg | 82.9 to 95.6 deg | | |
+| Model frequency against the transistors (model) | at most 2% | 1.12 % | 0.78 % | 1.26 % |
+| Core frequency in the model bench (model, own row) | 2.7 to 3.3 GHz | 2.991 GHz | 2.904 GHz | 3.045 GHz |
+| Sequencer testbench failures, RTL and gates (sequencer) | 0 | 0 | | |
+| Unknown outputs in the reset test (sequencer) | 0 | 0 | | |
+| Setup slack, slow view, 5% derate (sequencer_flow) | at least 0 ns | 0.157 ns | | |
+| Hold slack, fast view, 5% derate (sequencer_flow) | at least 0 ns | 0.202 ns | | |
+| Routing and design-rule violations (sequencer_flow) | 0 | 0 | | |
 
 The lines settle at 1.24 to 1.31 V and the outputs toggle rail to rail at every corner. Each output is set by a pulse from its own clock gate and reset by a pulse from an always-open copy of the complementary phase's gate, so the output's duty holds 47 to 54% over the three corners while the receivers' own duty moves by several points. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The clock gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. The disable latency, from en falling to the last output edge, is 2.64 ns at tt, 3.68 ns at ss_cold and 2.60 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the macro enables itself about 345 to 365 ns after the ramp starts, once both rails are good, and releases the outputs about 20 ns later (powerup_enable_tied).
+The clock gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. The disable latency, from en falling to the last output edge, is 2.60 ns at tt, 3.68 ns at ss_cold and 2.64 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the macro enables itself about 345 to 365 ns after the ramp starts, once both rails are good, and releases the outputs about 20 ns later (powerup_enable_tied).
 
-The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 16.8 Ohm and L_total 6.65 nH for both lines over the 12 mm lap). The extracted array adds 1.13 pF of differential capacitance to the line's 2.81 pF, and the loss-compensation figure R_total C_total / L_total is 9.93 mS against a measured 34.0 mS of array gm (comp_gm, tt). The supply current at tt, 29.0 mA, is within the 30 mA row by 1 mA; the receiver buffers, the open gate copies and the set-reset drivers added about 11 mA to the 18.0 mA of the first whole-macro schematic.
+The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 16.8 Ohm and L_total 6.65 nH for both lines over the 12 mm lap). The extracted array adds 1.13 pF of differential capacitance to the line's 2.81 pF, and the loss-compensation figure R_total C_total / L_total is 9.93 mS against a measured 34.0 mS of array gm (comp_gm, tt). The supply current at tt, 30.85 mA at the end of the startup run and 30.6 to 30.7 mA once settled (a run to 150 ns outside CI), misses the 30 mA row. The receivers, clock gates and set-reset stages draw about 14 mA from the receiver rail against the 4 mA planned; the earlier reading of 29.0 mA was taken at 45 ns, before the receiver regulator had settled (document Design failures). The model agrees with the transistors within 0.8 to 1.3% at the three corners. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency (2.13 GHz at tt), and the sequencer's count one short by sequencer_bench.
 
 ### CPU time
 
-Each bench is one ngspice process on one thread, with KLU as its solver. The times are the wall times of each run in that sign-off run, with up to eight runs at once on eight cores, so they are upper bounds on CPU time. One reenable run, at ff_hot, took 15.3 minutes, just over the 15 minutes a run may take.
+Each ngspice run is one process on one thread, with KLU as its solver. The times are the wall times of each run in the sign-off run of 2cd3b75 (from its run folders), with up to eight runs at once on eight cores, so they are upper bounds on CPU time. No run took more than 15 minutes.
 
 | Bench | Simulated | Step limit | tt | Every run |
 |---|---|---|---|---|
-| startup | 45 ns | 4 ps | 10.2 min | 10.2 to 10.4 min |
-| vdd_step | 83 ns | 8 ps | 12.8 min | 10.5 to 13.7 min |
-| vdd_step_down | 83 ns | 8 ps | 10.8 min | 9.2 to 10.8 min |
-| ripple | 46 ns after ready | 6 ps | 10.6 min | 10.6 to 11.7 min |
-| powerup | 1.24 us | 100 ps | 11.1 min | 9.4 to 11.3 min |
-| powerup_fast | 600 ns | 100 ps | 3.7 min | 3.2 to 3.9 min |
-| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 5.6 min | 4.7 to 5.8 min |
-| reenable | 113 ns | 10 ps | 13.4 min | 10.7 to 15.3 min |
-| reenable_core | 110 ns | 4 ps | 8.3 min | 7.7 to 8.5 min |
-| duty | 9 ns after ready | 4 ps |  | 5.8 to 6.3 min |
-| reg_loop, comp_gm | ac | | under 1 min | under 1 min |
+| startup | 40 ns after ready | 4 ps | 12.1 min | 12.1 to 12.9 min |
+| vdd_step | 83 ns | 8 ps | 10.6 min | 8.8 to 11.6 min |
+| vdd_step_down | 83 ns | 8 ps | 12.4 min | 9.8 to 12.4 min |
+| ripple | 46 ns after ready | 6 ps | 9.5 min | 9.5 to 9.6 min |
+| powerup | 1.24 us | 100 ps | 10.6 min | 9.4 to 11.2 min |
+| powerup_fast | 600 ns | 100 ps | 4.3 min | 4.3 to 4.8 min |
+| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 7.2 min | 5.6 to 7.2 min |
+| reenable | 8 ns after the third ready | 10 ps | 13.7 min | 10.9 to 14.0 min |
+| reenable_core | 110 ns | 4 ps | 10.0 min | 9.2 to 10.1 min |
+| duty | 9 ns after ready | 4 ps |  | 5.8 to 6.5 min |
+| model | ac runs and 17 ns of the core, then Icarus | 4 ps | 4.0 min | 4.0 to 5.1 min |
+| sequencer_flow | OpenROAD, two threads | | 2.4 min | |
+| sequencer, reg_loop, comp_gm | Icarus, ac | | under 1 min | under 1 min |
 
-The whole sign-off run is 39 runs and about 304 CPU-minutes, and `.ci/run` took 42.5 minutes on eight cores, over the 30 minutes aimed at. On a machine with two cores the same run would take roughly 2.5 hours, past the 120-minute limit of CI.
+Run alone, the startup run took 8.3 min of CPU at tt and 8.9 min at ss_cold, the model bench 3.2 to 3.5 min and the reenable run at ff_hot 11.5 min (outside CI). A startup run at an 8 ps step limit took 5.8 min at ff_hot but moved the frequency by 0.4% and the swing by 2.6%, so the bench stays at 4 ps. The whole `.ci/run`, with its three planted faults in this configuration, took 52.8 minutes and 341 CPU-minutes on eight cores, over the 30 minutes and 200 CPU-minutes aimed at; its spec check alone took 46 minutes.
 
 ## Getting started
 
