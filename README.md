@@ -96,7 +96,7 @@ make startup     # the start-up bench at tt
 make test        # the tests of the measurement scripts
 ```
 
-Both targets first create `build/venv` and install the measurements' Python packages (numpy, scipy and pytest, at pinned versions) into it, and `make startup` also synthesises the sequencer. `make startup` prints the figures and rows of the start-up bench at tt and leaves its waveforms under `build/signoff/rotor.sim.startup`.
+Both targets first create `build/venv` and install the measurements' Python packages (numpy, scipy and pytest, at pinned versions) into it, and `make startup` also synthesises the sequencer. `make startup` prints the figures and rows of the start-up bench at tt and leaves its waveforms under `build/signoff/rotor.sim.startup`. It exits with an error while any row of that bench is missed, as the supply current row is at tt (30.85 mA, listed in `signoff/pending`).
 
 `make layout` draws the compensator pair into build/layout/comp_pair.gds with Magic. Its floorplan, checks and figures are in the document Drawn compensator pair, under doc/.
 
