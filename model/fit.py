@@ -27,6 +27,9 @@ SIGNOFF_DIR, as signoff sets them for a command bench.
      that amplitude meets the line's loss, or the rail if the pairs still gain
      there; c_array is the pairs' charge over that swing, over the swing.
   3. model/core.sp: the core with its receivers, enabled at 1 ns, to 17 ns.
+     t_path and duty come from the receivers' edges (duty as the set-reset
+     drivers would make it from r0 and r180); the gates and output drivers
+     are not in this run, so t_path leaves out their delay.
   4. model/rotor.sv under Icarus, with those parameters in DIR/model.params.
 
   core_freq_ghz   transistors, mean of the last 3 ns of a0 - b0 rising crossings
@@ -38,7 +41,9 @@ LINE_NAMES = ("r_total", "l_total", "c_line", "trip_v", "rail_v", "c_load")
 CORE_WINDOW = 3 * NS
 RECEIVER_THRESHOLD = 0.8  # half the receiver rail
 
-# these two only bear on power-up, not on the frequency; figures of the powerup bench at tt
+# Not fitted: these two bear only on power-up, which this bench does not compare. T_SETTLE is the rail
+# settling of the powerup bench at tt (0.29 us), and VDD_GOOD a level the regulators pass on the way up,
+# not a measured threshold.
 VDD_GOOD = 1.6
 T_SETTLE = 0.3e-6
 
