@@ -1,10 +1,10 @@
 `timescale 1ns / 1fs
 
 module rotor (
-  input  wire real vdd,
-  input  wire real vss,
-  input  wire real vref,
-  input  wire real iref,
+  input  var real  vdd,
+  input  var real  vss,
+  input  var real  vref,
+  input  var real  iref,
   input  logic     en,
   output logic     ph0,
   output logic     ph90,
