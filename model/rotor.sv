@@ -82,7 +82,7 @@ module rotor (
     return i == text.len();
   endfunction
 
-  task read_parameters();
+  task static read_parameters();
     localparam int line_limit = 1024;
     reg [8 * line_limit - 1:0] buffer;
     string path, line, word;
@@ -96,7 +96,7 @@ module rotor (
     if (file == 0) $fatal(1, "rotor: cannot open parameter file %s", path);
 
     line_number = 0;
-    while ($fgets(buffer, file)) begin
+    while ($fgets(buffer, file) != 0) begin
       line = string'(buffer);
       line_number++;
       if (line.len() == line_limit && line[line_limit - 1] != 8'd10)
@@ -201,7 +201,7 @@ module rotor (
   assign #(t_quench / ns, 0) quench_released = en_int;
 
   // the late enable holds the shorts open until the last gate has shut
-  always @(quench_released or en_int or busy)
+  always_latch
     if (quench_released) en_late = 1'b1;
     else if (!en_int && !busy) en_late = 1'b0;
 
@@ -319,8 +319,8 @@ module rotor (
     wire gated = clock && held;
 
     always_latch
-      if (!en_late) held <= 1'b0;
-      else if (!clock) held <= enable;
+      if (!en_late) held = 1'b0;
+      else if (!clock) held = enable;
 
     always @(posedge gated or negedge en_late)
       if (!en_late) out <= 1'b0;

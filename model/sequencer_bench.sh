@@ -7,6 +7,7 @@ gates=build/synth/sequencer.v
 work="${SIGNOFF_DIR:-build/sequencer_bench}"
 mkdir -p "$work"
 
+command -v verilator >/dev/null || { echo "sequencer bench: verilator is not installed" >&2; exit 1; }
 for file in "$params" "$gates" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"; do
   [ -s "$file" ] || { echo "sequencer bench: $file is missing" >&2; exit 1; }
 done
@@ -36,6 +37,23 @@ run() {
   value=$(sed -nE "s/^$figure = ([0-9]+)\$/\1/p" "$log")
 }
 
+# Lint of the model with the sequencer's RTL. Verilator takes the delays that the parameter file
+# sets at run time as zero (ZERODLY) and keeps only the rise delay of the quench release
+# (RISEFALLDLY), so the model runs in Icarus and these two warnings are off. Any other warning
+# stops Verilator with an %Error line, which counts.
+lint_log="$work/lint.log"
+lint_status=0
+verilator --lint-only --timing -Wno-ZERODLY -Wno-RISEFALLDLY --top-module rotor "${rtl_files[@]}" \
+  > "$lint_log" 2>&1 || lint_status=$?
+lint_errors=$(grep -c '^%Error' "$lint_log" || true)
+grep -E '^%(Error|Warning)' "$lint_log" | sed 's/^/lint: /' || true
+if grep -qE '^%Error.*(Internal Error|Command Failed)' "$lint_log" \
+   || [ "$lint_status" -gt 1 ] || { [ "$lint_status" = 1 ] && [ "$lint_errors" = 0 ]; }; then
+  tail -20 "$lint_log" >&2
+  echo "sequencer bench: verilator stopped with status $lint_status" >&2
+  exit 1
+fi
+
 run rtl_sequencer failures tb_sequencer "${rtl_files[@]}"
 rtl_failures=$value
 run gate_sequencer failures tb_sequencer "${gate_files[@]}"
@@ -51,3 +69,4 @@ echo "rtl_reset_unknowns = $rtl_unknowns"
 echo "gate_reset_unknowns = $gate_unknowns"
 echo "failures = $((rtl_failures + gate_failures))"
 echo "reset_unknowns = $((rtl_unknowns + gate_unknowns))"
+echo "lint_errors = $lint_errors"

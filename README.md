@@ -87,7 +87,7 @@ Run alone, the startup run took 8.3 min of CPU at tt and 8.9 min at ss_cold, the
 
 ## Getting started
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, yosys with read_slang, Icarus Verilog (iverilog and vvp, version 12 or later), OpenROAD and its flow scripts under `$FLOW_HOME`, Python 3.11 with its venv module, and `signoff`, the sign-off command. `signoff run` judges every row of the specification, and only its last line `SIGNOFF PASS` is a sign-off.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, yosys with read_slang, Icarus Verilog (iverilog and vvp, version 12 or later), Verilator 5 (the model's lint), OpenROAD and its flow scripts under `$FLOW_HOME`, Python 3.11 with its venv module, and `signoff`, the sign-off command. `signoff run` judges every row of the specification, and only its last line `SIGNOFF PASS` is a sign-off.
 
 On a fresh machine:
 
@@ -137,7 +137,7 @@ tests/cases/model/tt.params holds typical transistor figures at tt for the model
 
 The model bench (`signoff sim signoff/rotor.toml model --corner tt`) runs model/fit.py, which fits the parameters at the corner of the run and compares the model with the transistors. AC runs (model/blocks.sp) give the line's r_total, l_total and c_line at 1 MHz, the receivers' and kick sinks' c_load at 3 GHz, and the extracted pairs' admittance at 3 GHz with their sides held 0 to 1.5 V apart. The swing is where the pairs' fundamental conductance at a sine of that amplitude meets the line's loss, or the compensator rail if the pairs still gain there, and c_array is the pairs' charge over that swing divided by the swing, because the lines run close to square waves. g_array is the pairs' conductance at the trip point. A 17 ns run of the core with its four receivers (model/core.sp) gives the transistors' frequency over its last 3 ns, t_quench, t_path and duty. The model then runs in Icarus with model/tb_frequency.sv, and the bench prints both frequencies and err_pct, which the model_frequency row holds to 2%. The own row model_core_frequency holds the core's frequency to 2.7 to 3.3 GHz at every corner, and the planted fault ring_inductance_per_loop, which writes the loop inductance into each line, moves both frequencies to about 2.1 GHz and fails it.
 
-The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) runs model/sequencer_bench.sh, which compiles model/tb_sequencer.sv and model/tb_reset.sv around the model twice, once with rtl/sequencer.sv and once with the synthesised build/synth/sequencer.v on the kit's functional cell models with a 1 ps unit delay. It prints the sums over both as `failures` and `reset_unknowns`.
+The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) runs model/sequencer_bench.sh, which compiles model/tb_sequencer.sv and model/tb_reset.sv around the model twice, once with rtl/sequencer.sv and once with the synthesised build/synth/sequencer.v on the kit's functional cell models with a 1 ps unit delay. It prints the sums over both as `failures` and `reset_unknowns`. It also lints model/rotor.sv with rtl/sequencer.sv in Verilator (`--lint-only --timing`) and prints the count of its `%Error` lines as `lint_errors`, which the own row model_lint holds to zero. Two warnings are switched off, because Verilator takes a delay known only at run time as zero (ZERODLY) and keeps only the rise delay of the quench release (RISEFALLDLY), so the model runs in Icarus alone. Any other warning stops Verilator with an `%Error` line and counts. A missing or crashing Verilator stops the bench.
 
 | Testbench | Checks |
 |---|---|
