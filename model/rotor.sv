@@ -31,7 +31,7 @@ module rotor (
   real t_quench, t_path, duty, vdd_good, t_settle;
 
   // derived figures
-  real c_total, loss, frequency, period, g_need, sigma, high_time, handoff;
+  real c_total, loss, frequency, period, g_need, sigma, high_time;
   logic loaded = 1'b0;
 
   function automatic string parameter_name(int index);
@@ -168,7 +168,6 @@ module rotor (
     sigma = (g_array - g_need) / (2.0 * c_total);
 
     high_time = duty / 100.0 * period;
-    handoff = 0.375 * period;
     loaded = 1'b1;
   end
 
@@ -248,10 +247,10 @@ module rotor (
     envelope = 0.0;
   end
 
-  // prescaler, counting falling edges of r0 as its first toggle stage does
+  // prescaler, counting rising edges of r0, which reach it through an inverter
   logic [2:0] prescale = 3'd0;
 
-  always @(negedge r0 or negedge en_int)
+  always @(posedge r0 or negedge en_int)
     if (!en_int) prescale <= 3'd0;
     else         prescale <= prescale + 3'd1;
 
@@ -265,66 +264,58 @@ module rotor (
     .ready (ready)
   );
 
-  // open retimed to r0 and handed from phase to phase
+  // open synchronised to r270 and handed back one phase at a time (b270, b180, b90, b0). Every
+  // flip-flop takes a falling edge and each hand-off waits three quarters of a period, so no
+  // hand-off delay is needed. Further stages hold back the enables of ph90, ph180 and ph270, so
+  // the four enables rise a quarter period apart in phase order.
   logic [1:0] open_sync = 2'b00;
-  logic f0a = 1'b0, f0b = 1'b0, f0c = 1'b0;
-  logic f90a = 1'b0, f90b = 1'b0;
-  logic f180a = 1'b0;
-  logic f270a = 1'b0;
-  wire go0, go90, go180;
+  logic b180 = 1'b0, b90 = 1'b0, b0 = 1'b0;
+  logic enable90 = 1'b0;
+  logic [1:0] delay180 = 2'b00;
+  logic [2:0] delay270 = 3'b000;
+  wire b270 = open_sync[1];
 
-  always @(posedge r0 or negedge en_late)
-    if (!en_late) {open_sync, f0a, f0b, f0c} <= 5'b0;
+  always @(negedge r270 or negedge en_late)
+    if (!en_late) {open_sync, delay270, busy} <= 6'b0;
     else begin
       open_sync <= {open_sync[0], open};
-      f0a <= open_sync[1];
-      f0b <= f0a;
-      f0c <= f0b;
+      delay270 <= {delay270[1:0], b270};
+      busy <= delay270[2];
     end
 
-  always @(posedge r90 or negedge en_late)
-    if (!en_late) {f90a, f90b} <= 2'b0;
+  always @(negedge r180 or negedge en_late)
+    if (!en_late) {b180, delay180} <= 3'b0;
     else begin
-      f90a <= go0;
-      f90b <= f90a;
+      b180 <= b270;
+      delay180 <= {delay180[0], b180};
     end
 
-  always @(posedge r180 or negedge en_late)
-    if (!en_late) f180a <= 1'b0;
-    else          f180a <= go90;
-
-  always @(posedge r270 or negedge en_late)
-    if (!en_late) {f270a, busy} <= 2'b0;
+  always @(negedge r90 or negedge en_late)
+    if (!en_late) {b90, enable90} <= 2'b0;
     else begin
-      f270a <= go180;
-      busy <= f270a;
+      b90 <= b180;
+      enable90 <= b90;
     end
 
-  // Each hand-off settles between the next phase's edge and the one after it, so the enable
-  // moves on by a cycle and a quarter at every phase.
-  assign #(handoff / ns) go0 = f0a;
-  assign #(handoff / ns) go90 = f90a;
-  assign #(handoff / ns) go180 = f180a;
+  always @(negedge r0 or negedge en_late)
+    if (!en_late) b0 <= 1'b0;
+    else          b0 <= b90;
 
   // clock gates and set-reset drivers
   wire [3:0] receiver = {r270, r180, r90, r0};
-  wire [3:0] gate_enable = {go180, f180a, f90b, f0c};
+  wire [3:0] gate_enable = {delay270[2], delay180[1], enable90, b0};
   wire [3:0] phase;
 
+  // Each enable moves on its receiver's falling edge, so it is steady at the rising edge that
+  // sets the output.
   for (genvar k = 0; k < 4; k++) begin : gate
     wire clock = receiver[k];
     wire enable = gate_enable[k];
-    logic held = 1'b0;
     logic out = 1'b0;
-    wire gated = clock && held;
 
-    always_latch
-      if (!en_late) held = 1'b0;
-      else if (!clock) held = enable;
-
-    always @(posedge gated or negedge en_late)
+    always @(posedge clock or negedge en_late)
       if (!en_late) out <= 1'b0;
-      else begin
+      else if (enable) begin
         out <= 1'b1;
         out <= #(high_time / ns) 1'b0;
       end

@@ -3,13 +3,14 @@
 module tb_sequencer;
 
   // Six prescaled cycles of eight r0 cycles (two in the synchroniser, four in the count), less
-  // the four r0 cycles before the prescaler's first edge. Whether en_int rises with r0 high or
-  // low moves the count by one.
+  // the four r0 cycles before the prescaler's first edge. The prescaler and this count both take
+  // rising edges of r0, and the tolerance covers an enable that lands on one.
   localparam int ready_edges = 44;
   localparam int edge_tolerance = 1;
 
-  // two synchroniser cycles, three held back, a quarter to ph270 and its high time, rounded up
-  localparam real latency_periods = 7.0;
+  // two synchroniser cycles, two and a half from b270 to ph270's last rise, and its high time,
+  // rounded up
+  localparam real latency_periods = 6.0;
   localparam real runt_fraction = 1.0 / 3.0;
   localparam real period_tolerance = 0.05;
   localparam int run_periods = 40;

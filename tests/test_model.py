@@ -44,12 +44,12 @@ def test_known_frequency(image):
 
 def test_known_ready_time(image):
     # sigma = (30 - 8) mS / (2 * 4 pF) = 2.75 per ns, so the envelope passes 20 mV at the 12th quarter
-    # period (28 mV, the 8th gives 9 mV). r0 first rises 1.0 + 12 quarters + 0.3 ns after en, and ready
-    # comes on its 44th falling edge, half a period and 43 periods later.
+    # period (28 mV, the 8th gives 9 mV). r0 first rises 1.0 + 12 quarters + 0.3 ns after en. The
+    # prescaler counts rising edges of r0, so ready comes on the 44th, 43 periods after the first.
     period = 1 / KNOWN_GHZ
     status, output = run(image, f"+params={CASES / 'known_2g5.params'}")
     assert status == 0, output
-    assert figures(output)["ready_ns"] == pytest.approx(1.0 + 3 * period + 0.3 + 43.5 * period, abs=0.01)
+    assert figures(output)["ready_ns"] == pytest.approx(1.0 + 3 * period + 0.3 + 43 * period, abs=0.01)
 
 
 def test_typical_case(image):
