@@ -34,8 +34,9 @@ record. The direction of each span is measured over its last --window-ns.
                        edge before it, in degrees of the ph0 period, span N
   lag90_deg            the span whose lag is farthest from 90 degrees
   order_faults         with --order, rising edges out of the order ph0, ph90,
-                       ph180, ph270 from the first ph0 rising edge of each
-                       enabled span, summed over the spans
+                       ph180, ph270 from the first ph0 rising edge of the
+                       record to its end, over every disable and re-enable
+                       (en is not read for it)
   latency_ns           with --latency-span, the longest time from a falling
                        edge of en to the last output crossing before en rises
                        again, over every span where en stays low at least
@@ -43,7 +44,7 @@ record. The direction of each span is measured over its last --window-ns.
 
 Examples:
   powerup:   toggles.py DIR --quiet-en-low 0
-  reenable:  toggles.py DIR --quiet-en-low 4.5 --latency-span 10
+  reenable:  toggles.py DIR --quiet-en-low 4.5 --latency-span 10 --order
   powerup_enable_tied:  toggles.py DIR --order (with a column quiet)
 """
 
@@ -59,7 +60,8 @@ def parse(argv):
     parser.add_argument("--latency-span", type=float, metavar="LATENCY_SPAN_NS",
                         help="measure the disable latency over low spans of en at least this long")
     parser.add_argument("--no-lag", action="store_true", help="count toggles only")
-    parser.add_argument("--order", action="store_true", help="count phase order faults in each enabled span")
+    parser.add_argument("--order", action="store_true",
+                        help="count phase order faults from the first ph0 rising edge to the end")
     parser.add_argument("--window-ns", type=float, default=5.0,
                         help="end of each enabled span that sets its lag, in ns (default: 5)")
     return parser.parse_args(argv)
@@ -144,8 +146,6 @@ def measure(report, argv):
     args = parse(argv)
     vdd = waves.supply_voltage()
     threshold = 0.5 * vdd
-    if args.order and args.no_lag:
-        raise MeasurementError("--order needs the enabled spans, so it cannot go with --no-lag")
     need_enable = args.quiet_en_low is not None or args.latency_span is not None or not args.no_lag
     data = waves.load(args.directory, COLUMNS + (("en",) if need_enable else ()), optional=("quiet",))
     time = data["time"]
@@ -168,16 +168,12 @@ def measure(report, argv):
     if args.latency_span is not None:
         report.figure("latency_ns", lambda: disable_latency(time, data["en"], data, threshold,
                                                             args.latency_span * NS) / NS)
+    if args.order:
+        report.figure("order_faults", lambda: waves.order_faults(time, data, threshold, time[0]))
     if args.no_lag:
         return
 
     spans = enabled_spans(time, data["en"], threshold, args.window_ns * NS)
-    if args.order:
-        rises = waves.crossings(time, data["en"], threshold, "rise")
-        falls = waves.crossings(time, data["en"], threshold, "fall")
-        whole = [(rise, (falls[falls > rise][0] if np.any(falls > rise) else time[-1])) for rise in rises]
-        report.figure("order_faults", lambda: sum(waves.order_faults(time, data, threshold, start, stop)
-                                                  for start, stop in whole))
     rising = {name: waves.crossings(time, data[name], threshold, "rise") for name in ("ph0", "ph90")}
     lags = []
     for number, (start, stop) in enumerate(spans, start=1):

@@ -228,8 +228,69 @@ def test_extra_first_pulse_is_an_order_fault(tmp_path, capsys):
     assert figures["order_faults"] >= 1
 
 
-def test_order_needs_the_spans(tmp_path, capsys):
-    case, _ = toggles_case(tmp_path)
-    status, _, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--order", "--no-lag"], capsys)
+def test_order_without_enable(tmp_path, capsys):
+    case, _ = toggles_case(tmp_path, drop="en")
+    status, figures, errors = run(toggles, [case, "--quiet", "0:3", "--order", "--no-lag"], capsys)
+    assert status == 0, errors
+    assert figures == {"toggles": 0, "order_faults": 0}
+
+
+REENABLE = ["--quiet-en-low", 4.5, "--latency-span", 10, "--order"]
+
+
+def rises_in_order(outputs):
+    times = np.concatenate([outputs[name][0] for name in PHASES])
+    names = np.concatenate([np.full(outputs[name][0].size, name) for name in PHASES])
+    order = np.argsort(times, kind="stable")
+    return times[order], names[order]
+
+
+def test_clean_disable_and_restart(tmp_path, capsys):
+    case, outputs = toggles_case(tmp_path)
+    times, names = rises_in_order(outputs)
+    for fall in [fall for _, fall in ENABLED[:-1]]:
+        assert names[times < fall][-4:].tolist() == list(PHASES)
+        assert names[times > fall][0] == "ph0"
+    status, figures, errors = run(toggles, [case, *REENABLE], capsys)
+    assert status == 0, errors
+    assert figures["order_faults"] == 0
+
+
+@pytest.mark.parametrize("disable", [0, 1])
+def test_extra_ph270_after_a_disable(tmp_path, capsys, disable):
+    # one more ph270 pulse a period after the last ph180 pulse, once en has fallen, so the rising
+    # edges read ph180, ph270, ph270 and then ph0 at the restart, which is one fault
+    fall = ENABLED[disable][1]
+    rises = enabled_outputs((90, 90, 90))["ph180"][0]
+    extra = rises[rises < fall][-1] + 1.25 * PERIOD
+    assert extra > fall
+    case, _ = toggles_case(tmp_path, glitch=("ph270", extra))
+    status, figures, errors = run(toggles, [case, *REENABLE], capsys)
+    assert status == 0, errors
+    assert figures["order_faults"] == 1
+
+
+def rewrite_column(folder, name, change):
+    text = (folder / "waves.txt").read_text().splitlines()
+    column = text[0].split().index(name)
+    rows = [line.split() for line in text[1:]]
+    for number, row in enumerate(rows):
+        row[column] = change(number, row[column])
+    (folder / "waves.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("missing", "lacks columns ph180"),
+    ("garbled", "does not parse"),
+    ("still", "ph0 never rises"),
+])
+def test_order_input_must_be_whole(tmp_path, capsys, fault, message):
+    case, _ = toggles_case(tmp_path, drop="ph180" if fault == "missing" else None)
+    if fault == "garbled":
+        rewrite_column(case, "ph90", lambda number, value: value + "x" if number == 100 else value)
+    if fault == "still":
+        rewrite_column(case, "ph0", lambda number, value: "0")
+    status, figures, errors = run(toggles, [case, *REENABLE, "--no-lag"], capsys)
     assert status != 0
-    assert errors
+    assert "order_faults" not in figures
+    assert message in errors

@@ -57,6 +57,8 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 | Hold slack, fast view, 5% derate (sequencer_flow) | at least 0 ns | 0.202 ns | | |
 | Routing and design-rule violations (sequencer_flow) | 0 | 0 | | |
 
+Two own rows are newer than that run and are not in the table: model_lint, the Verilator lint errors of the model (sequencer bench), and reenable_order, the rising edges out of phase order over the whole reenable run.
+
 The lines settle at 1.24 to 1.31 V and the outputs toggle rail to rail at every corner. Each output is set by a pulse from its own clock gate and reset by a pulse from an always-open copy of the complementary phase's gate, so the output's duty holds 47 to 54% over the three corners while the receivers' own duty moves by several points. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
 The clock gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. The disable latency, from en falling to the last output edge, is 2.60 ns at tt, 3.68 ns at ss_cold and 2.64 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the macro enables itself about 345 to 365 ns after the ramp starts, once both rails are good, and releases the outputs about 20 ns later (powerup_enable_tied).
