@@ -7,12 +7,6 @@ xn mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf={wn/5} ad={0.145
 xp mid mid rail rail sky130_fd_pr__pfet_01v8_lvt w={2.7*wn} l=0.35 nf={wn/5} ad={0.3915*wn} as={0.3915*wn+3.915} pd={2.758*wn} ps={2.758*wn+27.58}
 .ends reg_loop_array_load
 
-* stand-in for the receivers and clock gates: self-biased standard inverters
-.subckt reg_loop_receiver_load rail vss wn=100
-xn mid mid vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={wn/5} ad={0.145*wn} as={0.145*wn+1.45} pd={1.058*wn} ps={1.058*wn+10.58}
-xp mid mid rail rail sky130_fd_pr__pfet_01v8 w={2.7*wn} l=0.15 nf={wn/5} ad={0.3915*wn} as={0.3915*wn+3.915} pd={2.758*wn} ps={2.758*wn+27.58}
-.ends reg_loop_receiver_load
-
 * supply and references
 vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
@@ -38,16 +32,18 @@ xcomp_array vdd 0 vref nbias rail_ca sense_ca good_ca regulator
 vinject_ca sense_ca rail_ca dc 0 ac 0
 xload_ca aq0 aq1 aq2 aq3 aq4 aq5 aq6 aq7 aq8 aq9 aq10 aq11 aq12 aq13 aq14 aq15 aq16 aq17 aq18 aq19 aq20 aq21 aq22 aq23 aq24 aq25 aq26 aq27 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 bq9 bq10 bq11 bq12 bq13 bq14 bq15 bq16 bq17 bq18 bq19 bq20 bq21 bq22 bq23 bq24 bq25 bq26 bq27 rail_ca 0 vdd vdd vdd vdd comp_array
 
-* receiver rail, light load (about 2 mA at tt)
-xrx_light vdd 0 vref nbias rail_rl sense_rl good_rl regulator ltop=73.3 wmiller=57 wcap=500 lzero=140
-vinject_rl sense_rl rail_rl dc 0 ac 0
-xload_rl rail_rl 0 reg_loop_receiver_load wn=165
+* the receiver rail's load is mostly switched capacitance, whose current hardly moves with the corner,
+* so resistors stand in for it at the ends of its 2 to 8 mA range
 
-* receiver rail, full load (about 8 mA at tt)
-xrx_full vdd 0 vref nbias rail_rf sense_rf good_rf regulator ltop=73.3 wmiller=57 wcap=500 lzero=140
+* receiver rail, light load (2 mA)
+xrx_light vdd 0 vref nbias rail_rl sense_rl good_rl regulator ltop=73.3 wmiller=57 wcap=1000 lzero=280
+vinject_rl sense_rl rail_rl dc 0 ac 0
+rload_rl rail_rl 0 800
+
+* receiver rail, full load (8 mA)
+xrx_full vdd 0 vref nbias rail_rf sense_rf good_rf regulator ltop=73.3 wmiller=57 wcap=1000 lzero=280
 vinject_rf sense_rf rail_rf dc 0 ac 0
-xload_rf1 rail_rf 0 reg_loop_receiver_load wn=330
-xload_rf2 rail_rf 0 reg_loop_receiver_load wn=330
+rload_rf rail_rf 0 200
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt regulator vdd vss vref nbias rail sense good wpass=1000 ltop=41.4 wcap=1000 wmiller=60 lzero=100
+.subckt regulator vdd vss vref nbias rail sense good wpass=1000 ltop=41.4 wcap=1000 wmiller=60 lzero=100 wfeed=22
 
 * error amplifier and pass device
 xamp vdd vss nbias feedback vref gate error_amp wmiller={wmiller} lzero={lzero}
@@ -13,6 +13,7 @@ xdecap vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0
 xtop sense threshold vss sky130_fd_pr__res_high_po w=0.69 l={ltop} $ 41.4 um sets 1.45 V; 73.3 um sets 1.60 V
 xwindow threshold feedback vss sky130_fd_pr__res_high_po w=0.69 l=9.5 $ 5 kohm puts the good threshold 4% below target at either rail; with the comparator's hysteresis good rises at 97% and falls at 95%
 xbottom feedback vss vss sky130_fd_pr__res_high_po w=0.69 l=254 $ 120 kohm, 10 uA through the divider
+xfeed sense feedback sky130_fd_pr__cap_mim_m3_1 w={wfeed} l={wfeed} $ about 1 pf; cancels the pole of the divider with the amplifier inputs and feeds the whole rail back above a few mhz
 
 * rail-good comparator
 xcmp_a na threshold cmp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pair as the amplifier
