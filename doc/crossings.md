@@ -87,4 +87,4 @@ At ss_hot the lines settle at 0.914 V peak to peak, under the 1.0 V of line_swin
 
 ### Receiver regulator at slow transistors and low passives
 
-The first crossing run of reg_loop gave 43.0 degrees at ss_cold_low_rc for the receiver regulator with its light stand-in load. The light stand-in draws 0.31 mA at ss and -20 C, so the loop crossed over at 0.63 MHz, next to the error amplifier's Miller zero, which low passives move 1.67 times higher than at ss_cold. A copy of that loop with xzero's length and xmiller's width scaled to their high-corner values gave 57.8 degrees, so the zero accounts for the loss. The bench also gave that regulator 10 nF of decoupling where the macro has 5 nF. The bench now uses the macro's 5 nF, and the receiver regulator's zero resistor is 140 um long instead of 100 um: 68.1 degrees at ss_cold_low_rc above.
+The first crossing run of reg_loop gave 43.0 degrees at ss_cold_low_rc for the receiver regulator with its light stand-in load. The light stand-in draws 0.31 mA at ss and -20 C, so the loop crossed over at 0.63 MHz, next to the error amplifier's Miller zero, which low passives move 1.67 times higher than at ss_cold. A copy of that loop with xzero's length and xmiller's width scaled to their high-corner values gave 57.8 degrees, so the zero accounts for the loss. The bench also gave that regulator 10 nF of decoupling where the macro has 5 nF. The bench now uses the macro's own decoupling (then 5 nF), and the receiver regulator's zero resistor is 140 um long instead of 100 um: 68.1 degrees at ss_cold_low_rc above.

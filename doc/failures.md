@@ -108,7 +108,13 @@ In the crossing run at ss, -20 C and low R and C the ring runs at 3.17 GHz and t
 
 ## Receiver rail below its target under the new load
 
-With the receiver buffers, the open gate copies and the set-reset drivers, the receiver rail sits at 1.55 to 1.56 V at tt and ff_hot instead of 1.60 V (startup), and the receivers' duty moves by about 1 point for every 10 mV of rail. The rail's droop is not mended. The output duty does not follow the receivers' duty, but the gates need the receivers' low phase to be long enough.
+With the receiver buffers, the open gate copies and the set-reset drivers, the receiver rail sits at 1.55 to 1.56 V at tt and ff_hot instead of 1.60 V (startup), and the receivers' duty moves by about 1 point for every 10 mV of rail. The cause and the repair are in the next section. The output duty does not follow the receivers' duty, but the gates need the receivers' low phase to be long enough.
+
+## Receiver rail low after the outputs start
+
+With DC loads the receiver regulator held 1.5975 to 1.5996 V from 2 to 20 mA at tt, ss_cold and ff_hot (the regulator alone with a swept current load, outside CI), so the amplifier's offset, its finite gain, the divider and the window resistor together cost under 3 mV. The low rail was the regulator's answer to the step of about 10 mA when the outputs start. Above its Miller zero, near 0.4 MHz, the amplifier's gain is flat at gm1 times the zero resistor, about 10, and for the first microsecond after a step that gain alone sets how far the rail sits low. A step from 2 to 15 mA in 0.3 ns left the rail 40 mV low, at 1.560 V 30 ns after the step, and it came back within 1% only 377 ns after the step (tt), while the startup bench reads the rail 35 to 40 ns after ready. A 3 mA step from 2 mA left it 17 mV low at ff_hot. A 3 GHz switched-capacitance load of about 10 mA gave the same slow return with 0.9 mV of ripple peak to peak (tt), and the boost stage stays off while the rail is low.
+
+The receiver regulator's zero resistor is now 280 um long instead of 140 um, which doubles the gain above the zero, and its decoupling is 10 nF instead of 5 nF, which keeps the crossover near where it was. With 5 nF the doubled gain moved the full-load crossover to 21 to 31 MHz and left 24 degrees at tt. A 1 pF MIM capacitor across the divider in both regulators (xfeed) cancels the pole of the divider's resistance with the amplifier's input capacitance, which had cost about 10 degrees at full load. A 3 mA step from 2 mA in 0.3 ns now moves the rail by 6.0, 5.4 and 8.8 mV at tt, ss_cold and ff_hot, so it never leaves the 1% band, and the rail reads 1.5986 to 1.5996 V at 2 and 8 mA (regulator alone, outside CI). The rail still returns to its DC value with the zero's time constant of about 0.75 us. The step of the present clock path, about 13 mA, would still leave the rail 17 mV (tt) to 24 mV (ff_hot) low, so the 1% holds once the receiver rail carries the 6 mA that the architecture budgets for it. The reg_loop bench's receiver stand-ins are now 800 and 200 ohm resistors, 2 and 8 mA at every corner, because the switched capacitance that they stand for draws nearly the same current at every corner.
 
 ## Supply-step and ripple runs over the time budget
 
