@@ -1,32 +1,48 @@
-.subckt receiver vrx vss ina inb out
+.subckt receiver vrx vss ina inb r rb ck
 
 * input coupling
-xcapa ina gatea sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 ff, five times the gate load so the swing survives
-xcapb inb gateb sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 ff, five times the gate load so the swing survives
-xresa gatea bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, high-pass corner near 35 mhz
-xresb gateb bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, high-pass corner near 35 mhz
+xcapa ina gatea sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, the gates still see 0.7 of the line swing
+xcapb inb gateb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, the gates still see 0.7 of the line swing
+xresa gatea bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, high-pass corner near 50 mhz
+xresb gateb bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, high-pass corner near 50 mhz
 
 * self-biased amplifier
-xn1 bias gatea tailn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low threshold for headroom on 1.6 v
-xp1 bias gatea tailp vrx sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold at its minimum length
-xn2 amp gateb tailn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low threshold for headroom on 1.6 v
-xp2 amp gateb tailp vrx sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold at its minimum length
-xntail tailn bias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the pair, stays near triode
-xptail tailp bias vrx vrx sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice the pair, stays near triode
-xcbias vss bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 470 ff, holds the tails steady over a cycle
-xload amp bias vss sky130_fd_pr__res_high_po w=0.69 l=3 $ 1.9 kohm, limits the swing about the bias level
+* gatea drives the output half, so amp falls and r rises when ina crosses above inb
+xn1 bias gateb tailn vss sky130_fd_pr__nfet_01v8_lvt w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ low threshold for headroom on 1.6 v
+xp1 bias gateb tailp vrx sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ low threshold at its minimum length
+xn2 amp gatea tailn vss sky130_fd_pr__nfet_01v8_lvt w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ 0.18 mA at tt, 2.35 um spread the duty further under mismatch at ss_cold
+xp2 amp gatea tailp vrx sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 0.18 mA at tt, 3.15 um spread the duty further under mismatch at ss_cold
+xntail tailn bias vss vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ four times the pair, so the pair keeps its headroom
+xptail tailp bias vrx vrx sky130_fd_pr__pfet_01v8_lvt w=25.2 l=0.35 ad=7.308 as=7.308 pd=50.98 ps=50.98 $ six times the pair, so the pair keeps its headroom
+xcbias vss bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 470 fF, holds the tails steady over a cycle
+xctailp vss tailp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 250 fF, carries the pair's edge current
+xctailn vrx tailn vrx vrx sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 250 fF, carries the pair's edge current
+xload amp bias vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 17 kohm, limits the swing to about 1.2 v
 
-* first inverter uses the amplifier's device types so that its trip point follows the bias level
-xn3 mid amp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xp3, puts the trip point at the amplifier's bias level
-xp3 mid amp vrx vrx sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ receiver duty 52 to 56% at ss_cold and 49 to 54% at ss with low passives on a 1.56 v rail, 46 to 48% at tt and ff_hot; 3.8 um gave 61 to 64% at ss_cold
+* coupling to the first inverter
+* the amplifier's output level rises with the line swing, which moved the duty by 6 points at ss_cold when
+* coupled directly, so the first inverter is ac-coupled and set just above the bias level
+xcapi amp first sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, four times the inverter's gate
+xresi first bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, high-pass corner near 60 mhz
+xpoffset first bias vrx vrx sky130_fd_pr__pfet_01v8_lvt w=1 l=2.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 ua at tt, lifts the inverter's input 50 mv above the bias level to centre the duty
 
-* second inverter cancels the first one's rise and fall skew across corners
-xn4 buf mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives the buffer only, so its edges stay sharp at ss_cold
-xp4 buf mid vrx vrx sky130_fd_pr__pfet_01v8 w=8.3 l=0.15 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ drives the buffer only, so its edges stay sharp at ss_cold
+* first inverter, on the amplifier's device types so that its trip point follows the bias level
+xn3 mid first vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the second inverter, about 10 fF
+xp3 mid first vrx vrx sky130_fd_pr__pfet_01v8_lvt w=3.1 l=0.35 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ with xn3, the ratio at which the duty holds over corners
 
-* buffer for the clock path's load of a synchroniser, three flip-flops, the gate and its open copy, about 100 ff
-xn5 buf2 buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a third of the last stage
-xp5 buf2 buf vrx vrx sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=15.58 ps=15.58 $ a third of the last stage
-xn6 out buf2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ full swing into 100 ff at ss_cold, where the old single stage reached only 1.44 v
-xp6 out buf2 vrx vrx sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ full swing into 100 ff at ss_cold
+* second inverter
+xn4 pre mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the r driver's gate, about 25 fF
+xp4 pre mid vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the r driver's gate, about 25 fF
+
+* r driver
+xn5 r pre vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 35 fF and the two inverters below, full swing at ss_cold
+xp5 r pre vrx vrx sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 35 fF and the two inverters below, full swing at ss_cold
+
+* rb for the set-reset stages
+xn6 rb r vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 35 fF, full swing at ss_cold and 3.1 ghz
+xp6 rb r vrx vrx sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 35 fF, full swing at ss_cold and 3.1 ghz under mismatch, 9.5 um reached 94.9%
+
+* ck, kept apart so that the flip-flops' load stays off r and rb
+xn7 ck r vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ 30 fF, full swing at ss_cold and 3.1 ghz
+xp7 ck r vrx vrx sky130_fd_pr__pfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 30 fF, full swing at ss_cold and 3.1 ghz under mismatch
 .ends receiver

@@ -139,3 +139,9 @@ At an 8 ps step limit the startup run at ff_hot took 5.8 min of CPU instead of a
 The startup run stopped at 45 ns and read the VDD current over its last 5 ns, 29.0 mA at tt. A run of the same bench to 150 ns (tt, outside CI, saving the supply current and both rails) showed that the current was still rising there. The outputs start about 2.5 ns after ready and load the receiver rail by about 10 mA at once, and its regulator takes about 35 ns to carry that load, so the current rose from 17 mA at 24 ns through a peak of 31.2 mA near 50 ns and settled at 30.6 to 30.7 mA from 80 ns on. A run with each block on its own supply (tt, outside CI, 55 to 60 ns) split the 31.0 mA then drawn into 12.4 mA for the compensator array, 15.6 mA through the receiver regulator (receivers 4.7, gates, synchronisers and flip-flops 3.4, the set-reset stages' pulse generators and predrivers 5.5, tap buffers 0.5) and 2.0 mA for the output stages on VDD. The plan had 4 mA for the receivers and gates and 2 mA for the drivers, and the set-reset drivers and the receivers' output buffers, added to mend the clock path at ss_cold, took most of the difference. The startup run now stops 40 ns after ready and reads every figure, the supply current included, over its last 5 ns.
 
 Two attempts lowered the compensator rail, which the specification wants near 1.45 V: at 1.42 V the current read 30.24 mA and at 1.40 V 29.93 mA at 94 to 100 ns, both still creeping up (startup run to 100 ns, tt, outside CI), because the running array's current falls far less than its metastable current. Neither gives margin, and the rail stays at 1.45 V. Turning the dummy synchronisers and flip-flops into plain gate loads would save only their internal nodes, about 0.3 mA by estimate, and was not tried. The supply current row is not met and stands in the pending list. The current has to come out of the clock path, where the receiver buffers and the set-reset stages' pulse generators are the largest loads.
+
+## Receiver current above its share of the clock path (open)
+
+The receiver drives r, rb and ck into 35, 35 and 30 fF. These loads alone draw 0.48 mA at 3 GHz on the 1.60 V rail, and the amplifier's 0.18 mA and the inverters that swing the loads to within 5% of the rail at ss_cold, 3.1 GHz and 1.584 V add 0.66 mA, so one receiver draws 1.14 mA at tt against the 0.8 mA planned (scratch receiver bench with capacitor loads, schematic, outside CI). Smaller output inverters left rb and ck short of the rail at ss_cold, so the figure is not met.
+
+Three attempts at the amplifier's interface failed on the way. Without the load resistor the amplifier's output slewed rail to rail and at ss_cold became a slow triangle that the first inverter no longer followed within a half period. A first inverter whose current was limited by copies of the amplifier's tails held the duty within 2 points over the corners, but at ss_cold its devices ran close to threshold, and ten mismatch samples at 3.1 GHz spread the duty from 38 to 62%. A plain low-threshold inverter coupled directly to the amplifier followed the amplifier's output level, which rises with the line swing, and going from 1.0 to 1.35 V lines moved the duty from 48 to 42% at ss_cold. The first inverter is now coupled through 53 fF, biased to the amplifier's bias level through 41 kOhm and lifted about 50 mV above it by a small PMOS current source. The duty then holds 48.7 to 52.2% over the three corners, both rail limits, 2.9 to 3.1 GHz and 1.0 to 1.35 V lines, and 48.3 to 54.3% over ten mismatch samples at ss_cold and 3.1 GHz.
