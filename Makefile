@@ -12,7 +12,7 @@ PLOT_PACKAGES = matplotlib==3.11.2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer flow layout plot plots test startup noise signoff crossings crossing_runs clean
+.PHONY: all venv sequencer flow layout plot plots test startup noise split signoff crossings crossing_runs clean
 
 all: venv sequencer layout
 
@@ -69,6 +69,10 @@ startup: all
 # phase-noise and jitter estimate from .noise at tt, never run by CI
 noise: all
 	signoff sim noise/noise.toml noise --corner tt
+
+# supply current by block at tt, never run by CI
+split: all
+	signoff sim power/power.toml split_supply --corner tt
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

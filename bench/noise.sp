@@ -32,8 +32,10 @@ xbiasr vdd 0 irefr nbiasr bias_gen
 xregr vdd 0 vrefr nbiasr railr railr goodr regulator ltop=73.3 wmiller=57 wcap=1000 lzero=280
 vline inb 0 dc 0.7 $ mean level of the running lines at tt
 vin ina inb dc 0 ac 1
-xrx railr 0 ina inb rxout receiver
-cload rxout 0 100f $ the clock path's load of a synchroniser, three flip-flops and two gates
+xrx railr 0 ina inb rxout rxb rxck receiver
+cload rxout 0 25f $ two set-reset stages, a gate latch and their route
+cloadb rxb 0 20f $ two set-reset stages and their route
+cloadck rxck 0 50f $ four flip-flops and their route
 
 .control
 set num_threads=1

@@ -36,6 +36,11 @@ meas tran railc_min_v min v(xdut.railc) from=5n to=$&end_time
 meas tran railc_max_v max v(xdut.railc) from=5n to=$&end_time
 meas tran railr_v avg v(xdut.railr) from=$&window_start to=$&end_time
 meas tran ready_s when v(ready)=0.9 rise=1
+let ready_pre = ready_s - 2n
+meas tran railr_before avg v(xdut.railr) from=$&ready_pre to=$&ready_s
+meas tran railr_low min v(xdut.railr) from=$&ready_s to=$&end_time
+let railr_droop_pct = (railr_before - railr_low) / 1.6 * 100
+echo "railr_droop_pct = $&railr_droop_pct"
 let idd = -i(vsup)
 let a0 = v(xdut.a0)
 let b0 = v(xdut.b0)

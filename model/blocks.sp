@@ -30,10 +30,10 @@ lta ta tmid 1
 ltb tb tmid 1
 
 * the other loads on the lines: four receivers and the two kick sinks after their one-shot
-xrx0 railr 0 ra rb r0 receiver
-xrx180 railr 0 rb ra r180 receiver
-xrx90 railr 0 ra rb r90 receiver
-xrx270 railr 0 rb ra r270 receiver
+xrx0 railr 0 ra rb r0 r0b ck0 receiver
+xrx180 railr 0 rb ra r180 r180b ck180 receiver
+xrx90 railr 0 ra rb r90 r90b ck90 receiver
+xrx270 railr 0 rb ra r270 r270b ck270 receiver
 xkick vdd 0 vdd ra rb kick
 lra ra tmid 1
 lrb rb tmid 1

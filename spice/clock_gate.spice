@@ -1,29 +1,28 @@
-.subckt clock_gate vrx vss ck d clr_n gck
+* Set-reset stage of one phase. A rising edge of the own receiver pulls drive low, which sets the output,
+* and a rising edge of the complementary receiver, through a nand, pulls drive high, which resets it, so
+* both output edges come from rising edges through equal receivers. Each pull lasts only until the next
+* receiver rises a quarter period later, so set and reset never overlap whatever the receivers' duty.
+* enable changes half a period after the own rising edge, never inside the set window.
+.subckt clock_gate vrx vss phase next_b opposite opposite_next_b enable clr_n drive
 
-* clock inverse
-xnck ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the latch clock gates only
-xpck ckb ck vrx vrx sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives the latch clock gates only
+* set window: phase high, next_b (next receiver inverted) still high, enable high
+xns1 drive phase xs1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ edge device next to drive, the other two already on
+xns2 xs1 next_b xs2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ends the window a quarter period on
+xns3 xs2 enable vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ static gate, so twice as wide costs no switching
 
-* gate latch, a clocked inverter open while ck is low
-xpa1 ax d vrx vrx sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ series pull-up, ck next to the output
-xpa2 held ck ax vrx sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ series pull-up, ck next to the output
-xna1 held ckb ay vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series, low threshold for speed
-xna2 ay d az vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series, low threshold for speed
-xna3 az clr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series, breaks the pull-down during clear
-xpclear held clr_n vrx vrx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clear holds held high, the gate shut
-xnqa qa held vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latched d for the and gate
-xpqa qa held vrx vrx sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ latched d for the and gate
-xpka1 kax qa vrx vrx sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, on while ck is high
-xpka2 held ckb kax vrx sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, on while ck is high
-xnka1 held ck kay vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, on while ck is high
-xnka2 kay qa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, on while ck is high
+* reset window, the same for the complementary receiver, as a nand driving one pull-up
+xnr1 window_b opposite xr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ edge device next to the output
+xnr2 xr1 opposite_next_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends the window a quarter period on
+xpr1 window_b opposite vrx vrx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the window's end is not timed
+xpr2 window_b opposite_next_b vrx vrx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the window's end is not timed
+xpreset drive window_b vrx vrx sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ single pull-up, as fast as the three-high set stack
 
-* and gate, ck on the output side of the stack
-xnand1 gb ck mid vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ series pair
-xnand2 mid qa vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ series pair
-xpand1 gb ck vrx vrx sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ sets the falling edge of gck; at 2.75 um gck stopped reaching ground at ss with low passives, where the receivers' low phase is short
-xpand2 gb qa vrx vrx sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds gb high while the gate is shut
-xngck gck gb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives a pulse generator of the output driver and its route
-xpgck gck gb vrx vrx sky130_fd_pr__pfet_01v8 w=8.3 l=0.15 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ drives a pulse generator of the output driver and its route
+* keeper between the windows
+xnk1 keep drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense
+xpk1 keep drive vrx vrx sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense
+xnk2 drive keep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to either window
+xpk2 drive keep vrx vrx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to either window
 
+* clear holds drive high, the output low
+xpclear drive clr_n vrx vrx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the keeper, so a gate cleared mid-pulse ends low
 .ends clock_gate

@@ -1,25 +1,35 @@
-.subckt gate_flop vrx vss ck d clr_n q qd
+* True single-phase flip-flop with its input inverted ahead of the clocked stages, so the last clocked
+* stage drives q directly and clock to q is two stages for a rising q and one for a falling q. The second
+* stage toggles every cycle only while q is high, so the flip-flops store shut, set while the late enable is
+* low, and an open gate costs no switching here. d sits on gates only, so a vdd-level d reaches no junction.
+.subckt gate_flop vrx vss ck d set_n q qb qd strength=1
 
-* true single-phase flip-flop, inverting, set to 1 by clear
-xp1 x1 d vrx vrx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-up, strong enough at ss_cold
-xp2 n1 ck x1 vrx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-up, strong enough at ss_cold
-xn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single pull-down, leaves n1 free to follow d while ck is high
-xp3 n2 ck vrx vrx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge, high again within half a period at ss_cold
-xn2 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, fast so out does not dip
-xn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, fast so out does not dip
-xp4 out n2 vrx vrx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the q inverter
-xn4 out ck x4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series, slower than the n2 stack
-xn5 x4 n2 x5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series, slower than the n2 stack
-xnhold x5 clr_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series, slower than the n2 stack
-xpset out clr_n vrx vrx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clear sets out high without a clock
+* input inverter
+xnin db d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ off the clock path, sets up the first stage
+xpin db d vrx vrx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off the clock path, sets up the first stage
 
-* q for the next stage of the same phase
-xnq q out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives a gate latch input by mid-cycle at ss_cold
-xpq q out vrx vrx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives a gate latch input by mid-cycle at ss_cold
+* first stage, n1 follows d while ck is low
+xp1 x1 db vrx vrx sky130_fd_pr__pfet_01v8 w={4*strength} l=0.15 ad={1.16*strength} as={1.16*strength} pd={2*(4*strength+0.29)} ps={2*(4*strength+0.29)} $ series pull-up, raises n1 within the low half of ck at ss_cold
+xp2 n1 ck x1 vrx sky130_fd_pr__pfet_01v8 w={4*strength} l=0.15 ad={1.16*strength} as={1.16*strength} pd={2*(4*strength+0.29)} ps={2*(4*strength+0.29)} $ series pull-up
+xn1 n1 db vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ single pull-down, free to act while ck is high
+xpset1 n1 set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ set holds n1 high; d is high then, so nothing fights it
 
-* qd for the next phase, which rises a quarter period after this one, so qd must not change before that edge
-xnd1 qdb q vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ small, adds the hand-off delay
-xpd1 qdb q vrx vrx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small, adds the hand-off delay
-xnd2 qd qdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the next phase's flip-flop or gate latch
-xpd2 qd qdb vrx vrx sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the next phase's flip-flop or gate latch
+* second stage, precharged while ck is low
+xp3 n2 ck vrx vrx sky130_fd_pr__pfet_01v8 w={2*strength} l=0.15 ad={0.58*strength} as={0.58*strength} pd={2*(2*strength+0.29)} ps={2*(2*strength+0.29)} $ precharge, high again within the low half of ck at ss_cold
+xn2 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w={3*strength} l=0.15 ad={0.87*strength} as={0.87*strength} pd={2*(3*strength+0.29)} ps={2*(3*strength+0.29)} $ two in series, faster than the output stack so q does not dip at the edge
+xn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w={3*strength} l=0.15 ad={0.87*strength} as={0.87*strength} pd={2*(3*strength+0.29)} ps={2*(3*strength+0.29)} $ two in series
+
+* output stage
+xp4 q n2 vrx vrx sky130_fd_pr__pfet_01v8 w={5*strength} l=0.15 ad={1.45*strength} as={1.45*strength} pd={2*(5*strength+0.29)} ps={2*(5*strength+0.29)} $ raises q into a flip-flop input, the qb inverter and 10 ff of wire
+xn4 q ck x4 vss sky130_fd_pr__nfet_01v8 w={2*strength} l=0.15 ad={0.58*strength} as={0.58*strength} pd={2*(2*strength+0.29)} ps={2*(2*strength+0.29)} $ two in series, lowers q
+xn5 x4 n2 vss vss sky130_fd_pr__nfet_01v8 w={2*strength} l=0.15 ad={0.58*strength} as={0.58*strength} pd={2*(2*strength+0.29)} ps={2*(2*strength+0.29)} $ two in series
+xpset3 q set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ set holds q high without a clock
+
+
+* qd, a quarter period later than q, goes to the next phase, whose edge comes that quarter period after
+* this one, so qd must not reach it before that edge
+xnb qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the qd stage and at most one gate latch input
+xpb qb q vrx vrx sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the qd stage and at most one gate latch input
+xnd qd qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flip-flop input and 10 ff of wire
+xpd qd qb vrx vrx sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives one flip-flop input and 10 ff of wire
 .ends gate_flop

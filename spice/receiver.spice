@@ -39,10 +39,13 @@ xn5 r pre vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58
 xp5 r pre vrx vrx sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 35 fF and the two inverters below, full swing at ss_cold
 
 * rb for the set-reset stages
-xn6 rb r vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 35 fF, full swing at ss_cold and 3.1 ghz
-xp6 rb r vrx vrx sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 35 fF, full swing at ss_cold and 3.1 ghz under mismatch, 9.5 um reached 94.9%
+xn6 rb r vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 35 fF, full swing at ss_cold and 3.1 ghz
+xp6 rb r vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 35 fF, full swing at ss_cold and 3.1 ghz under mismatch, 9.5 um reached 94.9%
 
-* ck, kept apart so that the flip-flops' load stays off r and rb
-xn7 ck r vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ 30 fF, full swing at ss_cold and 3.1 ghz
-xp7 ck r vrx vrx sky130_fd_pr__pfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 30 fF, full swing at ss_cold and 3.1 ghz under mismatch
+* ck for the flip-flops, a copy of r buffered in two stages so that their load, which differs from
+* receiver to receiver, stays off r and rb; the first stage keeps the load on r equal and light
+xn7 cka r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ck stage only
+xp7 cka r vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the ck stage only
+xn9 ck cka vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four flip-flops and 10 ff of wire, full swing at ss_cold
+xp9 ck cka vrx vrx sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ four flip-flops and 10 ff of wire, full swing at ss_cold
 .ends receiver
