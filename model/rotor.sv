@@ -31,7 +31,7 @@ module rotor (
   real t_quench, t_path, duty, vdd_good, t_settle;
 
   // derived figures
-  real c_total, loss, frequency, period, g_need, sigma, high_time;
+  real c_total, loss, frequency, period, g_need, sigma, high_time, handoff;
   logic loaded = 1'b0;
 
   function automatic string parameter_name(int index);
@@ -168,6 +168,7 @@ module rotor (
     sigma = (g_array - g_need) / (2.0 * c_total);
 
     high_time = duty / 100.0 * period;
+    handoff = 0.375 * period;
     loaded = 1'b1;
   end
 
@@ -264,54 +265,70 @@ module rotor (
     .ready (ready)
   );
 
-  // open synchronised to r270 and handed back one phase at a time (b270, b180, b90, b0). Every
-  // flip-flop takes a falling edge and each hand-off waits three quarters of a period, so no
-  // hand-off delay is needed. Further stages hold back the enables of ph90, ph180 and ph270, so
-  // the four enables rise a quarter period apart in phase order.
+  // synchroniser
   logic [1:0] open_sync = 2'b00;
-  logic b180 = 1'b0, b90 = 1'b0, b0 = 1'b0;
-  logic enable90 = 1'b0;
-  logic [1:0] delay180 = 2'b00;
-  logic [2:0] delay270 = 3'b000;
-  wire b270 = open_sync[1];
+  wire synced = open_sync[1];
 
-  always @(negedge r270 or negedge en_late)
-    if (!en_late) {open_sync, delay270, busy} <= 6'b0;
+  // Each hand-off settles 3/8 of a period after its launching edge, past the next phase's
+  // nearest rising edge, so it is taken a cycle and a quarter after the launch.
+  logic b0 = 1'b0, b90 = 1'b0, b180 = 1'b0, b270 = 1'b0;
+  wire to_b0, to_b90, to_b180, to_b270;
+
+  assign #(handoff / ns) to_b0 = synced;
+  assign #(handoff / ns) to_b90 = b0;
+  assign #(handoff / ns) to_b180 = b90;
+  assign #(handoff / ns) to_b270 = b180;
+
+  // hold-back stages, three on ph0, two on ph90, one on ph180
+  logic [2:0] hold0 = 3'b000;
+  logic [1:0] hold90 = 2'b00;
+  logic hold180 = 1'b0;
+
+  always @(posedge r0 or negedge en_late)
+    if (!en_late) {b0, hold0} <= 4'b0;
+    else begin
+      b0 <= to_b0;
+      hold0 <= {hold0[1:0], b0};
+    end
+
+  always @(posedge r90 or negedge en_late)
+    if (!en_late) {b90, hold90} <= 3'b0;
+    else begin
+      b90 <= to_b90;
+      hold90 <= {hold90[0], b90};
+    end
+
+  always @(posedge r180 or negedge en_late)
+    if (!en_late) {b180, hold180} <= 2'b0;
+    else begin
+      b180 <= to_b180;
+      hold180 <= b180;
+    end
+
+  always @(posedge r270 or negedge en_late)
+    if (!en_late) {open_sync, b270, busy} <= 4'b0;
     else begin
       open_sync <= {open_sync[0], open};
-      delay270 <= {delay270[1:0], b270};
-      busy <= delay270[2];
+      b270 <= to_b270;
+      busy <= b270;
     end
-
-  always @(negedge r180 or negedge en_late)
-    if (!en_late) {b180, delay180} <= 3'b0;
-    else begin
-      b180 <= b270;
-      delay180 <= {delay180[0], b180};
-    end
-
-  always @(negedge r90 or negedge en_late)
-    if (!en_late) {b90, enable90} <= 2'b0;
-    else begin
-      b90 <= b180;
-      enable90 <= b90;
-    end
-
-  always @(negedge r0 or negedge en_late)
-    if (!en_late) b0 <= 1'b0;
-    else          b0 <= b90;
 
   // clock gates and set-reset drivers
   wire [3:0] receiver = {r270, r180, r90, r0};
-  wire [3:0] gate_enable = {delay270[2], delay180[1], enable90, b0};
+  wire [3:0] gate_input = {b270, hold180, hold90[1], hold0[2]};
   wire [3:0] phase;
 
-  // Each enable moves on its receiver's falling edge, so it is steady at the rising edge that
-  // sets the output.
+  // The gate inputs move on their receiver's rising edge, while the latch holds, so the edge
+  // that moves an input still sees the enable from before it.
   for (genvar k = 0; k < 4; k++) begin : gate
     wire clock = receiver[k];
-    wire enable = gate_enable[k];
+    wire data = gate_input[k];
+    logic enable = 1'b0;
     logic out = 1'b0;
+
+    always_latch
+      if (!en_late) enable = 1'b0;
+      else if (!clock) enable = data;
 
     always @(posedge clock or negedge en_late)
       if (!en_late) out <= 1'b0;

@@ -8,9 +8,9 @@ module tb_sequencer;
   localparam int ready_edges = 44;
   localparam int edge_tolerance = 1;
 
-  // two synchroniser cycles, two and a half from b270 to ph270's last rise, and its high time,
-  // rounded up
-  localparam real latency_periods = 6.0;
+  // Up to two periods until synced falls, five more to ph270's last rise (four hand-offs of a
+  // cycle and a quarter) and its high time, under a period, so eight
+  localparam real latency_periods = 8.0;
   localparam real runt_fraction = 1.0 / 3.0;
   localparam real period_tolerance = 0.05;
   localparam int run_periods = 40;

@@ -118,21 +118,22 @@ The datasheet, doc/datasheet.md, carries the electrical-characteristics table th
 
 model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total))·sqrt(1 − r_total²·C_total/(π²·l_total)) with C_total = c_line + c_array + c_load. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), because the wave passes the Möbius crossing twice a period. The second is the delay that the line's loss leaves on a wave whose loss the array cancels, from the telegrapher's equations with a shunt conductance of −R'C'/L', about 0.9% at the line's Q of 7.5. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it limits at swing. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The sequencer and the set-reset drivers follow the schematic cycle for cycle. The prescaler and the clock gates' hand-off follow the redesigned clock path described below, which spice/rotor.spice and its clock-gate and prescaler blocks do not carry yet. The envelope decays with a 50 ps time constant once the shorts close.
 
-In the redesigned clock path every flip-flop takes a falling edge of a receiver output and is cleared while en_late is low. Two flip-flops on r270 synchronise open into b270, and open is then handed back one phase at a time to b180, b90 and b0. Each step waits three quarters of a period, so every flip-flop captures its input a quarter period or more after it moved and no hand-off delay is needed. Further flip-flops hold back the enables of ph90, ph180 and ph270, so that the four enables rise 9, 10, 11 and 12 quarter periods after b270.
+In the redesigned clock path every flip-flop takes a rising edge of its own phase's receiver output and is cleared while en_late is low. Two flip-flops on r270 synchronise open into synced, which is then handed on one phase at a time to b0, b90, b180 and b270. The schematic delays each hand-off by a quarter period, so it misses the next phase's nearest edge and is taken at the one after, a cycle and a quarter after the launching edge. The model lets each hand-off settle 3/8 of a period after its launching edge. Further flip-flops hold back the gate inputs of ph0, ph90 and ph180 by three, two and one cycles, so the four gate inputs rise 17, 18, 19 and 20 quarter periods after synced.
 
-| Register | Clock, falling edge | Data | Use |
+| Register | Clock, rising edge | Data | Use |
 |---|---|---|---|
 | open_sync[0] | r270 | open | First synchroniser stage |
-| b270 (open_sync[1]) | r270 | open_sync[0] | Second synchroniser stage |
-| b180 | r180 | b270 | Hand-off |
-| b90 | r90 | b180 | Hand-off |
-| b0 | r0 | b90 | Enable of ph0 |
-| enable90 | r90 | b90 | Enable of ph90 |
-| delay180[1:0] | r180 | b180, in series | Enable of ph180 (delay180[1]) |
-| delay270[2:0] | r270 | b270, in series | Enable of ph270 (delay270[2]) |
-| busy | r270 | delay270[2] | Holds en_late high until the last gate has shut |
+| synced (open_sync[1]) | r270 | open_sync[0] | Second synchroniser stage |
+| b0 | r0 | synced, delayed | Hand-off |
+| b90 | r90 | b0, delayed | Hand-off |
+| b180 | r180 | b90, delayed | Hand-off |
+| b270 | r270 | b180, delayed | Hand-off and gate input of ph270 |
+| hold0[2:0] | r0 | b0, in series | Gate input of ph0 (hold0[2]) |
+| hold90[1:0] | r90 | b90, in series | Gate input of ph90 (hold90[1]) |
+| hold180 | r180 | b180 | Gate input of ph180 |
+| busy | r270 | b270 | Holds en_late high until the last gate has shut |
 
-Each output is set by a rising edge of its own receiver output while its enable is high, and falls high_time later, the duty times the period. The enable moves only at the receiver's falling edge, half a period after the rising edge that samples it. The gates therefore open in the order ph0, ph90, ph180, ph270 within one period, the first pulses 11 to 14 quarter periods after b270 rises, and shut in the same order, the last ph270 pulse 10 quarter periods after b270 falls. The outputs are cleared while en_late is low. The prescaler counts rising edges of r0, which reach it through an inverter, so ready rises with the 44th rising edge of r0 after en_int rises.
+Each phase has a gate latch that is transparent while its receiver output is low and holds while it is high, and the latch output is the gate enable. A gate input moves at a rising edge, while its latch holds, and reaches the enable at the falling edge that follows. Each output is set by a rising edge of its own receiver output while its enable is high, and falls high_time later, the duty times the period. The latches and the outputs are cleared while en_late is low. The gates therefore open in the order ph0, ph90, ph180, ph270 within one period, the first pulses 21 to 24 quarter periods after synced rises, and shut in the same order, the last pulses 17 to 20 quarter periods after synced falls. The synchroniser output synced follows open by one to two periods. busy falls 24 quarter periods after synced, and en_late with it once en_int is low. The prescaler counts rising edges of r0, which reach it through an inverter, so ready rises with the 44th rising edge of r0 after en_int rises.
 
 The model reads its parameters from the file named by the plusarg `+params=PATH`. Each line holds one name and one value in SI units, separated by blanks, and `#` starts a comment. Every name below must appear exactly once with a finite positive number. A missing file, a missing, repeated or unknown name, a line with more or fewer than two words, or a value that is not a whole number token (`3.1e-9x`, `abc`) stops the run with `$fatal`, and vvp then exits with status 1.
 
@@ -159,7 +160,7 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 
 | Testbench | Checks |
 |---|---|
-| tb_sequencer | No output, open or ready while en is low (after a latency of 6 periods), with VDD below vdd_good, or before the rails have settled. Ready 44 r0 cycles (within one) after en_int rises, again after a 2 ns disable. First and last pulses in the order ph0, ph90, ph180, ph270 within one period, then a rise every period within 5%. Open and ready low within one r0 period of en falling. No high or low time under a third of the period |
+| tb_sequencer | No output, open or ready while en is low (after a latency of 8 periods), with VDD below vdd_good, or before the rails have settled. Ready 44 r0 cycles (within one) after en_int rises, again after a 2 ns disable. First and last pulses in the order ph0, ph90, ph180, ph270 within one period, then a rise every period within 5%. Open and ready low within one r0 period of en falling. No high or low time under a third of the period |
 | tb_reset | Every macro output and the sequencer's open and ready are 0 or 1, sampled every 100 ps and at each change from 10 ps on, through power-up with en low, a 2 ns reset while running and a disable. `reset_unknowns` counts the samples (one output at one instant) that read x or z |
 
 ## Layout of the sources
