@@ -29,7 +29,7 @@ vrefr vrefr_source 0 {vref}
 rrefr vrefr_source vrefr 1k
 iirefr vdd irefr {iref}
 xbiasr vdd 0 irefr nbiasr bias_gen
-xregr vdd 0 vrefr nbiasr railr railr goodr regulator ltop=73.3 wmiller=57 wcap=1000 lzero=280
+xregr vdd 0 vrefr nbiasr railr railr goodr regulator ltop=75.4 wmiller=57 wcap=1000 lzero=280
 vline inb 0 dc 0.7 $ mean level of the running lines at tt
 vin ina inb dc 0 ac 1
 xrx railr 0 ina inb rxout rxb rxck receiver

@@ -36,12 +36,12 @@ xload_ca aq0 aq1 aq2 aq3 aq4 aq5 aq6 aq7 aq8 aq9 aq10 aq11 aq12 aq13 aq14 aq15 a
 * so resistors stand in for it at the ends of its 2 to 8 mA range
 
 * receiver rail, light load (2 mA)
-xrx_light vdd 0 vref nbias rail_rl sense_rl good_rl regulator ltop=73.3 wmiller=57 wcap=1000 lzero=280
+xrx_light vdd 0 vref nbias rail_rl sense_rl good_rl regulator ltop=75.4 wmiller=57 wcap=1000 lzero=280
 vinject_rl sense_rl rail_rl dc 0 ac 0
 rload_rl rail_rl 0 800
 
 * receiver rail, full load (8 mA)
-xrx_full vdd 0 vref nbias rail_rf sense_rf good_rf regulator ltop=73.3 wmiller=57 wcap=1000 lzero=280
+xrx_full vdd 0 vref nbias rail_rf sense_rf good_rf regulator ltop=75.4 wmiller=57 wcap=1000 lzero=280
 vinject_rf sense_rf rail_rf dc 0 ac 0
 rload_rf rail_rf 0 200
 

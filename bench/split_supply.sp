@@ -22,7 +22,7 @@ vout vdd vdd_out 0
 * bias and rails
 xbias vdd 0 iref nbias bias_gen
 xregc vdd 0 vref nbias railc railc good_c regulator
-xregr vdd 0 vref nbias railr railr good_r regulator ltop=73.3 wmiller=57 wcap=1000 lzero=280 $ 280 um doubles the gain above the miller zero, so a 3 ma step stays within 1%; 10 nf holds the crossover
+xregr vdd 0 vref nbias railr railr good_r regulator ltop=75.4 wmiller=57 wcap=1000 lzero=280 $ 75.4 um sets the rail 0.4% over 1.60 V without load, so the running load leaves it near 1.60 V; 280 um doubles the gain above the miller zero, so a 3 ma step stays within 1%; 10 nf holds the crossover
 
 * enable and quench
 xquench vdd 0 en good_c good_r busy en_int en_late q0 q1 q2 q3 quench_ctrl

@@ -166,3 +166,48 @@ Findings on the first whole-macro schematic
      - low
      - One instance with m=64 a regulator. One kit device with m=2 gives exactly twice the capacitance of one (AC run at tt, outside CI), so m reaches the device, and a shared mismatch draw does not matter for a decoupling capacitor.
      - The first 12 ns of startup at tt took 111 s of CPU against 126 s with 64 instances, both with KLU and run side by side, with the same rail figures (outside CI). The ten duty samples draw their mismatch differently since.
+
+Findings on the complete macro
+------------------------------
+
+The complete macro was read as netlists and waveforms: the sign-off runs at every corner, a reenable run at ss_cold with the gate and hand-off nodes saved, disables of other lengths and startup runs at crossings of the specification's ranges, and a lint of the model. The findings on the clock path and the model are below; those on the array's current are not repaired yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - V1
+     - The VDD current at tt was 30.85 mA against the 30 mA row, and the receiver rail carried 15.6 mA (receivers 4.7, gates and flip-flops 3.4, set-reset stages 5.5) against 4 mA planned.
+     - high
+     - The clock path was rebuilt. Each output is set by its own receiver and reset by the complementary one through quarter-period windows in one set-reset stage, with no pulse generators or always-open gate copies. The flip-flops store shut, so an open gate costs them no switching. The final stages are sized for the ports' load (16 and 5.5 um against 36 and 12 um). The array's own current is the amplitude loop's, not repaired here.
+     - startup idd_ma at tt. split_supply at tt (make split, outside CI) gives the receiver rail by block.
+   * - V3
+     - At ss_cold every disable ended with one extra ph270 pulse a cycle after ph180's last, because ph270's gate latch took its enable straight from ph180's flip-flop and latched it 20 ps before its own edge.
+     - high
+     - Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase's rising edge, a cycle and a quarter after the launch, through the launching flip-flop's delayed output. Each gate's latch takes its input only from its own phase's last flip-flop and is open while its own receiver is low.
+     - reenable order_faults over the whole run (own row reenable_order) at every corner, with a 2 ns disable, shorter than the disable latency.
+   * - V4
+     - The receiver rail sat at 1.555 V under its load and took about 35 ns to carry the outputs' start.
+     - medium
+     - The receiver regulator's Miller zero moved up (280 um) with 10 nF of decoupling and a feed-forward capacitor across the divider; its divider sets 1.606 V unloaded. The lighter clock path leaves a smaller step.
+     - startup railr_v against 1.584 and 1.616 V and railr_droop_pct against 2% at every corner (own rows); reg_loop at every corner.
+   * - V6
+     - The model's supply and bias ports were real-valued nets, which IEEE 1800 does not allow and Verilator's lint rejects.
+     - medium
+     - Variable ports (input var real). The sequencer bench lints the model with Verilator and fails on a missing or crashing Verilator.
+     - sequencer lint_errors (own row model_lint).
+   * - P3
+     - Counting only the extra pulse at disable would leave the latch's setup at ss_cold, and narrower devices would make it worse.
+     - high
+     - As V3, with the disable latency and the quiet window read again from the runs.
+     - reenable latency_ns at every corner; toggles counted from 4.5 ns after each fall of en.
+   * - P4
+     - The budgets left about 0.1 pF a cycle for the clock path once the amplifiers' bias and the final stages' gate charge were counted.
+     - medium
+     - Every stage sized for the load it drives, the flip-flops' clock kept off the receivers' outputs by its own buffer, and the receivers' amplifiers at 0.18 mA.
+     - split_supply at tt (make split, outside CI); the receiver rail's 6 mA is not reached, see the datasheet's supply current section.

@@ -6,7 +6,7 @@ rref vrefs vref 1k
 iiref vdd iref {iref}
 xbias vdd 0 iref nbias bias_gen
 xregc vdd 0 vref nbias railc railc good_c regulator
-xregr vdd 0 vref nbias railr railr good_r regulator ltop=73.3 wmiller=57 wcap=1000 lzero=280
+xregr vdd 0 vref nbias railr railr good_r regulator ltop=75.4 wmiller=57 wcap=1000 lzero=280
 
 * enable from a kit inverter, edges near 100 ps
 ven en_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)

@@ -2,13 +2,14 @@
 * and a rising edge of the complementary receiver, through a nand, pulls drive high, which resets it, so
 * both output edges come from rising edges through equal receivers. Each pull lasts only until the next
 * receiver rises a quarter period later, so set and reset never overlap whatever the receivers' duty.
-* enable changes half a period after the own rising edge, never inside the set window.
+* enable comes from a latch that holds while the own receiver is high, so it never moves inside the set
+* window.
 .subckt clock_gate vrx vss phase next_b opposite opposite_next_b enable clr_n drive
 
 * set window: phase high, next_b (next receiver inverted) still high, enable high
 xns1 drive phase xs1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ edge device next to drive, the other two already on
 xns2 xs1 next_b xs2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ends the window a quarter period on
-xns3 xs2 enable vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ static gate, so twice as wide costs no switching
+xns3 xs2 enable vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ static gate, so twice as wide costs no switching; narrower took the duty at ss_cold below 40%
 
 * reset window, the same for the complementary receiver, as a nand driving one pull-up
 xnr1 window_b opposite xr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ edge device next to the output

@@ -9,7 +9,7 @@ xnin db d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 xpin db d vrx vrx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off the clock path, sets up the first stage
 
 * first stage, n1 follows d while ck is low
-xp1 x1 db vrx vrx sky130_fd_pr__pfet_01v8 w={4*strength} l=0.15 ad={1.16*strength} as={1.16*strength} pd={2*(4*strength+0.29)} ps={2*(4*strength+0.29)} $ series pull-up, raises n1 within the low half of ck at ss_cold
+xp1 x1 db vrx vrx sky130_fd_pr__pfet_01v8 w={4*strength} l=0.15 ad={1.16*strength} as={1.16*strength} pd={2*(4*strength+0.29)} ps={2*(4*strength+0.29)} $ series pull-up, raises n1 within the low half of ck at ss_cold; 2.5 um missed the hand-off there
 xp2 n1 ck x1 vrx sky130_fd_pr__pfet_01v8 w={4*strength} l=0.15 ad={1.16*strength} as={1.16*strength} pd={2*(4*strength+0.29)} ps={2*(4*strength+0.29)} $ series pull-up
 xn1 n1 db vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ single pull-down, free to act while ck is high
 xpset1 n1 set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ set holds n1 high; d is high then, so nothing fights it

@@ -35,17 +35,17 @@ xn4 pre mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xp4 pre mid vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the r driver's gate, about 25 fF
 
 * r driver
-xn5 r pre vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 35 fF and the two inverters below, full swing at ss_cold
-xp5 r pre vrx vrx sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 35 fF and the two inverters below, full swing at ss_cold
+xn5 r pre vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ two set-reset stages, a nand, a gate latch, the rb and ck stages and 10 ff of wire, full swing at ss_cold
+xp5 r pre vrx vrx sky130_fd_pr__pfet_01v8 w=11.5 l=0.15 ad=3.335 as=3.335 pd=23.58 ps=23.58 $ two set-reset stages, a nand, a gate latch, the rb and ck stages and 10 ff of wire, full swing at ss_cold
 
 * rb for the set-reset stages
-xn6 rb r vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 35 fF, full swing at ss_cold and 3.1 ghz
-xp6 rb r vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 35 fF, full swing at ss_cold and 3.1 ghz under mismatch, 9.5 um reached 94.9%
+xn6 rb r vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a set stack, a nand, a gate latch and 10 ff of wire
+xp6 rb r vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a set stack, a nand, a gate latch and 10 ff of wire, full swing under mismatch at ss_cold
 
 * ck for the flip-flops, a copy of r buffered in two stages so that their load, which differs from
 * receiver to receiver, stays off r and rb; the first stage keeps the load on r equal and light
 xn7 cka r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ck stage only
 xp7 cka r vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the ck stage only
-xn9 ck cka vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four flip-flops and 10 ff of wire, full swing at ss_cold
-xp9 ck cka vrx vrx sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ four flip-flops and 10 ff of wire, full swing at ss_cold
+xn9 ck cka vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ up to four flip-flops and 10 ff of wire, full swing at ss_cold, where 4 um left the low half too short for the flip-flops
+xp9 ck cka vrx vrx sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ up to four flip-flops and 10 ff of wire, full swing at ss_cold
 .ends receiver

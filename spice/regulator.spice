@@ -10,7 +10,7 @@ xdecap vss rail vss vss sky130_fd_pr__nfet_01v8 w={wcap} l=20 nf={wcap/10} ad={0
 * m reaches the kit's device (one instance with m=2 gives twice the capacitance of one), and the copies sharing one mismatch draw does not matter for a decoupling capacitor
 
 * feedback divider
-xtop sense threshold vss sky130_fd_pr__res_high_po w=0.69 l={ltop} $ 41.4 um sets 1.45 V; 73.3 um sets 1.60 V
+xtop sense threshold vss sky130_fd_pr__res_high_po w=0.69 l={ltop} $ 41.4 um sets 1.45 V; 73.3 um would set 1.60 V and 75.4 um sets 1.606 V
 xwindow threshold feedback vss sky130_fd_pr__res_high_po w=0.69 l=9.5 $ 5 kohm puts the good threshold 4% below target at either rail; with the comparator's hysteresis good rises at 97% and falls at 95%
 xbottom feedback vss vss sky130_fd_pr__res_high_po w=0.69 l=254 $ 120 kohm, 10 uA through the divider
 xfeed sense feedback sky130_fd_pr__cap_mim_m3_1 w={wfeed} l={wfeed} $ about 1 pf; cancels the pole of the divider with the amplifier inputs and feeds the whole rail back above a few mhz

@@ -11,7 +11,7 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
    │     quench control ── en_late ── kick (sinks on b10, then a3) ═╬═ ring, 28 RLC sections
    │            ▲ good_r                                  ║  taps 0 and 14
    ├──> receiver regulator ─────> railr 1.60 V ──> receivers x4 ──> clock gates x4 ──> drivers ──> ph0 ph90 ph180 ph270
-   │                                                  │  r0 ──> synchroniser ─┘ open
+   │                                                  │  r180 ──> prescaler    └── synchroniser on r270 <── open
    └──────────────────────────────────────────> prescaler /8 ──> sequencer ──> ready
 ```
 
@@ -108,6 +108,8 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `make crossings` runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, and writes its table to `build/crossings/table.md`. The corners and the figures of the last run are in the document Crossing runs.
 
+`make split` runs the startup bench at tt with every block of the clock path and the array on its own ammeter (bench/split_supply.sp through `power/power.toml`), outside CI, and prints the supply current by block.
+
 `make noise` runs the small-signal noise bench at tt through `noise/noise.toml`, outside CI, and prints the phase-noise and jitter estimate that the document Noise estimate describes.
 
 `make plots` installs matplotlib into `build/venv` and draws the datasheet plots `doc/startup.png`, `doc/supply_step.png` and `doc/phases.png` from the run folders of a finished `signoff run signoff/rotor.toml` (`RUNS=` names another run's spec folder). The committed plots are from the sign-off run of 2e96608.
@@ -116,9 +118,9 @@ The datasheet, doc/datasheet.md, carries the electrical-characteristics table th
 
 ## Behavioural model
 
-model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total))·sqrt(1 − r_total²·C_total/(π²·l_total)) with C_total = c_line + c_array + c_load. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), because the wave passes the Möbius crossing twice a period. The second is the delay that the line's loss leaves on a wave whose loss the array cancels, from the telegrapher's equations with a shunt conductance of −R'C'/L', about 0.9% at the line's Q of 7.5. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it limits at swing. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The sequencer and the set-reset drivers follow the schematic cycle for cycle. The prescaler and the clock gates' hand-off follow the redesigned clock path described below, which spice/rotor.spice and its clock-gate and prescaler blocks do not carry yet. The envelope decays with a 50 ps time constant once the shorts close.
+model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total))·sqrt(1 − r_total²·C_total/(π²·l_total)) with C_total = c_line + c_array + c_load. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), because the wave passes the Möbius crossing twice a period. The second is the delay that the line's loss leaves on a wave whose loss the array cancels, from the telegrapher's equations with a shunt conductance of −R'C'/L', about 0.9% at the line's Q of 7.5. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it limits at swing. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The prescaler, the sequencer, the hand-off of open, the gate latches and the set-reset stages follow the schematic cycle for cycle, as described below. The envelope decays with a 50 ps time constant once the shorts close.
 
-In the redesigned clock path every flip-flop takes a rising edge of its own phase's receiver output and is cleared while en_late is low. Two flip-flops on r270 synchronise open into synced, which is then handed on one phase at a time to b0, b90, b180 and b270. The schematic delays each hand-off by a quarter period, so it misses the next phase's nearest edge and is taken at the one after, a cycle and a quarter after the launching edge. The model lets each hand-off settle 3/8 of a period after its launching edge. Further flip-flops hold back the gate inputs of ph0, ph90 and ph180 by three, two and one cycles, so the four gate inputs rise 17, 18, 19 and 20 quarter periods after synced.
+In the clock path every flip-flop takes a rising edge of its own phase's receiver output and is cleared while en_late is low. Two flip-flops on r270 synchronise open into synced, which is then handed on one phase at a time to b0, b90, b180 and b270. The schematic delays each hand-off by a quarter period, so it misses the next phase's nearest edge and is taken at the one after, a cycle and a quarter after the launching edge. The model lets each hand-off settle 3/8 of a period after its launching edge. Further flip-flops hold back the gate inputs of ph0, ph90 and ph180 by three, two and one cycles, so the four gate inputs rise 17, 18, 19 and 20 quarter periods after synced.
 
 | Register | Clock, rising edge | Data | Use |
 |---|---|---|---|
@@ -177,6 +179,7 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 | signoff/ | The configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, which CI does not run |
 | noise/ | The configuration of the noise estimate, which CI does not run |
+| power/ | The configuration of the split-supply run, which CI does not run |
 | doc/ | Datasheet and its table generator, design review, failure notes, crossing runs, the drawn compensator pair, the noise estimate, the datasheet plots and their script |
 
 ## Blocks
@@ -188,9 +191,9 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 | Quench control | quench_ctrl.spice | vdd | Gates en with both rails good, holds the late enable until the clock gates report shut (with an RC timeout for a stopped ring), drives four balanced branches |
 | Kick | kick.spice | vdd | Two 4 um NMOS sinks, b at section 10 first and a at section 3 later |
 | Regulators | regulator.spice, error_amp.spice, bias_gen.spice | vdd | PMOS pass, two-stage Miller amplifier, poly divider, MOS decap, rail-good comparator |
-| Receivers | receiver.spice | railr | Bazes amplifier with MIM-coupled inputs (99 fF, 41 kOhm to its own bias), then two inverters and a two-stage buffer for the clock path's load |
-| Clock gates | clock_gate.spice, gate_flop.spice, gate_sync.spice | railr | Latch and AND per phase, and an always-open copy per receiver. open is retimed by a two-stage synchroniser on ph0 and handed from phase to phase through flip-flops, and each phase's enable is held back three, two, one and no further cycles, so the gates open and shut in phase order within one cycle |
-| Output drivers | out_driver.spice | railr, vdd | Set-reset stage set by a pulse from the own gate and reset by a pulse from the complementary phase's open copy, so the output's duty does not follow the receivers'; only the final stage is on vdd, with a PMOS header and a pull-down held by the inverted rail-good signal while the receiver rail is down |
+| Receivers | receiver.spice | railr | Bazes amplifier at 0.18 mA with MIM-coupled inputs (53 fF, 41 kOhm to its own bias), an AC-coupled first inverter, then r, its inverse rb, and ck, a two-stage buffered copy of r for the flip-flops |
+| Clock path | clock_path.spice, gate_flop.spice, gate_enable.spice, clock_gate.spice | railr | open is synchronised on ph270 and handed to ph0, ph90, ph180 and ph270 through flip-flops on each phase's rising edge, a cycle and a quarter a hand-off; ph0, ph90 and ph180 are held back three, two and one further cycles, and each phase's gate latch, open while its receiver is low, gives the enable, so the gates open and shut in phase order within one cycle. Each set-reset stage (clock_gate) is set by the own receiver's rising edge and reset through a nand by the complementary one's, each for a quarter period |
+| Output drivers | out_driver.spice | railr, vdd | Two-stage predriver on railr and a final stage on vdd (16 and 5.5 um) for 50 fF and a clkbuf_16 input, with a PMOS header and a pull-down held by the inverted rail-good signal while the receiver rail is down |
 | Prescaler | prescaler.spice | vdd | Divide by eight, true single-phase flip-flops |
 | Sequencer | rtl/sequencer.sv | vdd | Kit cells, simulated as transistors |
 | Top level | rotor.spice | | Ports vdd vss en vref iref ph0 ph90 ph180 ph270 ready |

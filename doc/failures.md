@@ -140,14 +140,38 @@ Without a setup margin the flow's repair stopped at 0.08 ns of setup slack on th
 
 At an 8 ps step limit the startup run at ff_hot took 5.8 min of CPU instead of about 8, but read 3.032 GHz and a swing of 1.342 V against 3.045 GHz and 1.308 V at 4 ps, while the duty moved by 0.05 points (outside CI). The startup bench stays at 4 ps.
 
-## Supply current read before the receiver rail had settled (open)
+## Supply current read before the receiver rail had settled
 
 The startup run stopped at 45 ns and read the VDD current over its last 5 ns, 29.0 mA at tt. A run of the same bench to 150 ns (tt, outside CI, saving the supply current and both rails) showed that the current was still rising there. The outputs start about 2.5 ns after ready and load the receiver rail by about 10 mA at once, and its regulator takes about 35 ns to carry that load, so the current rose from 17 mA at 24 ns through a peak of 31.2 mA near 50 ns and settled at 30.6 to 30.7 mA from 80 ns on. A run with each block on its own supply (tt, outside CI, 55 to 60 ns) split the 31.0 mA then drawn into 12.4 mA for the compensator array, 15.6 mA through the receiver regulator (receivers 4.7, gates, synchronisers and flip-flops 3.4, the set-reset stages' pulse generators and predrivers 5.5, tap buffers 0.5) and 2.0 mA for the output stages on VDD. The plan had 4 mA for the receivers and gates and 2 mA for the drivers, and the set-reset drivers and the receivers' output buffers, added to mend the clock path at ss_cold, took most of the difference. The startup run now stops 40 ns after ready and reads every figure, the supply current included, over its last 5 ns.
 
 Two attempts lowered the compensator rail, which the specification wants near 1.45 V: at 1.42 V the current read 30.24 mA and at 1.40 V 29.93 mA at 94 to 100 ns, both still creeping up (startup run to 100 ns, tt, outside CI), because the running array's current falls far less than its metastable current. Neither gives margin, and the rail stays at 1.45 V. Turning the dummy synchronisers and flip-flops into plain gate loads would save only their internal nodes, about 0.3 mA by estimate, and was not tried. The supply current row is not met and stands in the pending list. The current has to come out of the clock path, where the receiver buffers and the set-reset stages' pulse generators are the largest loads.
 
-## Receiver current above its share of the clock path (open)
+## Receiver current above its share of the clock path
 
 The receiver drives r, rb and ck into 35, 35 and 30 fF. These loads alone draw 0.48 mA at 3 GHz on the 1.60 V rail, and the amplifier's 0.18 mA and the inverters that swing the loads to within 5% of the rail at ss_cold, 3.1 GHz and 1.584 V add 0.66 mA, so one receiver draws 1.14 mA at tt against the 0.8 mA planned (scratch receiver bench with capacitor loads, schematic, outside CI). Smaller output inverters left rb and ck short of the rail at ss_cold, so the figure is not met.
 
 Three attempts at the amplifier's interface failed on the way. Without the load resistor the amplifier's output slewed rail to rail and at ss_cold became a slow triangle that the first inverter no longer followed within a half period. A first inverter whose current was limited by copies of the amplifier's tails held the duty within 2 points over the corners, but at ss_cold its devices ran close to threshold, and ten mismatch samples at 3.1 GHz spread the duty from 38 to 62%. A plain low-threshold inverter coupled directly to the amplifier followed the amplifier's output level, which rises with the line swing, and going from 1.0 to 1.35 V lines moved the duty from 48 to 42% at ss_cold. The first inverter is now coupled through 53 fF, biased to the amplifier's bias level through 41 kOhm and lifted about 50 mV above it by a small PMOS current source. The duty then holds 48.7 to 52.2% over the three corners, both rail limits, 2.9 to 3.1 GHz and 1.0 to 1.35 V lines, and 48.3 to 54.3% over ten mismatch samples at ss_cold and 3.1 GHz.
+
+## Set and reset windows cut short by an inverter
+
+The first cut of the set-reset stage reset its node through a two-high PMOS stack whose edge device took the complementary receiver inverted (rb) and whose closing device took the next phase's receiver. The rb inverter's 50 to 80 ps came off the quarter-period window, and at tt the reset window lasted about 20 ps, so the node never rose (clock path bench with ideal line voltages, outside CI). Closing the set window on the falling edge of the phase before instead made its length follow the receivers' duty, 64 ps at a receiver duty of 44%. Each window now opens and closes on rising edges: the set stack closes on the next receiver inverted, and the reset pull-up is a single PMOS driven by a nand of the complementary receiver and the receiver after it inverted, which gives the reset path the same quarter-period window as the set path.
+
+## Output duty spread over corners
+
+With the set path through the three-high set stack, the predrivers' rising and falling stages and the final PMOS behind its header, and the reset path through the nand, the single pull-up and the opposite stages, the output duty read 45.9% at tt, 38.9% at ss_cold and 48.7% at ff_hot (clock path bench, outside CI). Widening the set path's PMOS stages (the first predriver's pull-up and the final PMOS) and narrowing the reset pull-up overshot to 64% but spread only 62.3 to 65.9%, because both paths then held the same mix of PMOS and NMOS transitions. Trimming the NMOS stages of both paths brought the duty to 50.3 to 51.7% at the three corners on the same bench, and the startup bench reads 47.2 to 51.1% in the whole macro. A narrower enable device in the set stack (2.5 instead of 5 um) took the duty at ss_cold to 35%, because the stack's third device weakens most there.
+
+## Flip-flops too slow for a three-quarter-period hand-off
+
+Handing the enable backwards from phase to phase (ph270 to ph180 and on), with each flip-flop on its receiver's falling edge, gives a hand-off three quarters of a period long with no hold constraint. The true single-phase flip-flops took 150 to 170 ps from clock to output at tt and a further 100 ps to set up a rising input, and the heavier clock of one phase arrived 25 ps late, so at tt a rising enable already missed the hand-off by one cycle (clock path bench, outside CI). The hand-off now runs forward, a cycle and a quarter long, through each flip-flop's delayed output, which a quarter period after the launch has not yet reached the next phase's edge at ff_hot and has settled before the edge after it at ss_cold.
+
+## Flip-flop output dipped at every clock edge
+
+With a stronger precharge device in the second stage the flip-flop's output dipped for about 33 ps at every rising clock edge while it held a one, because the output stack conducted before the second stage had discharged, and the sequencing drew 1.2 mA (clock path bench at tt, outside CI). The second stage's stack is now wider than the output stack (3 against 2 um). A flip-flop also toggles its second stage every cycle while it holds a one, so flip-flops that stored open drew 0.82 mA from the rail once the gates were open. They now store shut and are set while the late enable is low, and draw under 1 uA once open.
+
+## Gate enable settled too late at ss_cold
+
+A gate enable taken straight from a flip-flop on the receiver's falling edge has only the receiver's low half-period to settle, about 150 ps at ss_cold, where the clock buffer took 40 to 60 ps and the flip-flop 90 to 120 ps. At ss_cold the ph90 enable rose 8 ps before its set window opened, and the first ph90 pulse was 96 ps long (clock path bench, outside CI). A separate light clock taken from the receiver's first inverter left that inverter too weak at ss_cold (the flip-flop clocks swung only 0.5 to 1.6 V and the hand-offs took several cycles). The enable now passes a latch that is open while its receiver is low and holds while it is high, fed by the phase's last flip-flop, which is clocked by the phase's rising edge. The first latch, with 1.5 um devices, raised the enable only to 0.6 V within the low half at tt. Its devices are now 5 and 2.5 um, and its keeper's sense inverter trips low so that the keeper helps a rising enable home.
+
+## Flip-flop clock overloaded at ss_cold
+
+The ph0 clock carried the synchroniser, the three delay flip-flops, the hand-off flip-flop, the prescaler and 20 fF of route, and at ss_cold it swung only 0.49 to 1.65 V with a low half of 93 ps, so the flip-flops missed cycles. The clock is now a copy of r buffered in two stages (2 and 5 um NMOS), the synchroniser moved to ph270 with one more hand-off to ph0, and the prescaler takes the ph180 clock, whose rising edge comes with r0's.
