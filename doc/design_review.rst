@@ -170,7 +170,7 @@ Findings on the first whole-macro schematic
 Findings on the complete macro
 ------------------------------
 
-The complete macro was read as netlists and waveforms: the sign-off runs at every corner, a reenable run at ss_cold with the gate and hand-off nodes saved, disables of other lengths and startup runs at crossings of the specification's ranges, and a lint of the model. The findings on the clock path and the model are below; those on the array's current are not repaired yet and stand in the pending list.
+The complete macro was read as netlists and waveforms: the sign-off runs at every corner, a reenable run at ss_cold with the gate and hand-off nodes saved, disables of other lengths and startup runs at crossings of the specification's ranges, and a lint of the model. The findings on the clock path and the model are below; those on the array's current are not repaired yet and stand in the pending list. The status column is from the sign-off run of d691cdc.
 
 .. list-table::
    :header-rows: 1
@@ -185,29 +185,29 @@ The complete macro was read as netlists and waveforms: the sign-off runs at ever
      - The VDD current at tt was 30.85 mA against the 30 mA row, and the receiver rail carried 15.6 mA (receivers 4.7, gates and flip-flops 3.4, set-reset stages 5.5) against 4 mA planned.
      - high
      - The clock path was rebuilt. Each output is set by its own receiver and reset by the complementary one through quarter-period windows in one set-reset stage, with no pulse generators or always-open gate copies. The flip-flops store shut, so an open gate costs them no switching. The final stages are sized for the ports' load (16 and 5.5 um against 36 and 12 um). The array's own current is the amplitude loop's, not repaired here.
-     - startup idd_ma at tt. split_supply at tt (make split, outside CI) gives the receiver rail by block.
+     - startup idd_ma: 21.31 mA at tt, met (19.23 and 24.09 mA at ss_cold and ff_hot). split_supply at tt (make split, outside CI): array 12.41 mA, receiver rail 6.49 mA, final stages 1.59 mA.
    * - V3
      - At ss_cold every disable ended with one extra ph270 pulse a cycle after ph180's last, because ph270's gate latch took its enable straight from ph180's flip-flop and latched it 20 ps before its own edge.
      - high
      - Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase's rising edge, a cycle and a quarter after the launch, through the launching flip-flop's delayed output. Each gate's latch takes its input only from its own phase's last flip-flop and is open while its own receiver is low.
-     - reenable order_faults over the whole run (own row reenable_order) at every corner, with a 2 ns disable, shorter than the disable latency.
+     - reenable order_faults over the whole run (own row reenable_order) at every corner, with a 2 ns disable, shorter than the disable latency: 0 at every corner; shortest pulse 148.2 to 160.6 ps.
    * - V4
      - The receiver rail sat at 1.555 V under its load and took about 35 ns to carry the outputs' start.
      - medium
      - The receiver regulator's Miller zero moved up (280 um) with 10 nF of decoupling and a feed-forward capacitor across the divider; its divider sets 1.606 V unloaded. The lighter clock path leaves a smaller step.
-     - startup railr_v against 1.584 and 1.616 V and railr_droop_pct against 2% at every corner (own rows); reg_loop at every corner.
+     - startup railr_v: 1.593 to 1.597 V; railr_droop_pct: 0.38 to 0.64%; reg_loop: 71.7 to 81.5 deg, all met.
    * - V6
      - The model's supply and bias ports were real-valued nets, which IEEE 1800 does not allow and Verilator's lint rejects.
      - medium
      - Variable ports (input var real). The sequencer bench lints the model with Verilator and fails on a missing or crashing Verilator.
-     - sequencer lint_errors (own row model_lint).
+     - sequencer lint_errors (own row model_lint): 0.
    * - P3
      - Counting only the extra pulse at disable would leave the latch's setup at ss_cold, and narrower devices would make it worse.
      - high
      - As V3, with the disable latency and the quiet window read again from the runs.
-     - reenable latency_ns at every corner; toggles counted from 4.5 ns after each fall of en.
+     - reenable latency_ns: 3.49, 3.81 and 3.19 ns at tt, ss_cold and ff_hot; toggles counted from 4.5 ns after each fall of en: 0.
    * - P4
      - The budgets left about 0.1 pF a cycle for the clock path once the amplifiers' bias and the final stages' gate charge were counted.
      - medium
      - Every stage sized for the load it drives, the flip-flops' clock kept off the receivers' outputs by its own buffer, and the receivers' amplifiers at 0.18 mA.
-     - split_supply at tt (make split, outside CI); the receiver rail's 6 mA is not reached, see the datasheet's supply current section.
+     - split_supply at tt (make split, outside CI): receivers 4.66 mA for four, the receiver rail 6.49 mA against 6 mA, not reached and listed in the pending list.

@@ -17,75 +17,75 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 2cd3b75, with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0, 52.8 minutes, 244 tests passed, all planted faults caught). Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). One row is missed: the VDD current at tt, 30.85 mA against 30 mA, which stands in `signoff/pending` with its record.
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit d691cdc with an empty HOME (SIGNOFF PASS, exit 0, 60.6 minutes, 250 tests passed, all planted faults caught). The clone had no `../shared` beside it, so that run compared no lock; `signoff lock` in the working tree beside `../shared` gave LOCK PASS. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Line swing, each line at each tap (startup) | at least 1.0 V | 1.297 V | 1.232 V | 1.310 V |
-| Enable to 90% swing (startup) | at most 15 ns | 5.51 ns | 8.43 ns | 4.43 ns |
-| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.2 deg | 87.4 deg | 88.3 deg |
+| Line swing, each line at each tap (startup) | at least 1.0 V | 1.289 V | 1.238 V | 1.302 V |
+| Enable to 90% swing (startup) | at most 15 ns | 5.17 ns | 8.08 ns | 4.26 ns |
+| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 89.3 deg | 88.8 deg | 89.4 deg |
 | Order faults (startup) | 0 | 0 | 0 | 0 |
-| Output swing over VDD (startup) | at least 0.9 | 1.085 | 1.120 | 1.046 |
-| Duty of each phase, no mismatch (startup, own rows) | 45 to 55% | 50.1 % to 51.1 % | 47.3 % to 48.7 % | 52.9 % to 53.7 % |
-| Frequency (startup) | 2.7 to 3.3 GHz at tt | 2.992 GHz | - | - |
-| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA) | 30.85 mA, missed | - | - |
-| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.010 % | 0.072 % | 0.032 % |
-| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.039 % | 0.125 % | 0.015 % |
-| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 0.92 ps | 1.57 ps | - |
-| Regulator phase margin, worst case (reg_loop) | at least 45 deg | 73.8 deg | 78.2 deg | 76.7 deg |
-| Rail settling after power-up (powerup) | at most 2 us | 0.29 us | 0.31 us | 0.31 us |
+| Output swing over VDD (startup) | at least 0.9 | 1.053 | 1.047 | 1.037 |
+| Duty of each phase, no mismatch (startup, own rows) | 45 to 55% | 49.7 % to 49.9 % | 47.1 % to 47.4 % | 50.7 % to 51.1 % |
+| Frequency (startup) | 2.7 to 3.3 GHz at tt | 2.996 GHz | - | - |
+| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA) | 21.31 mA, stretch missed | - | - |
+| Receiver rail under its running load (startup, own rows) | 1.584 to 1.616 V | 1.597 V | 1.596 V | 1.593 V |
+| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.42 % | 0.38 % | 0.64 % |
+| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.015 % | 0.064 % | 0.043 % |
+| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.029 % | 0.107 % | 0.001 % |
+| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 0.94 ps | 1.68 ps | - |
+| Regulator phase margin, worst case (reg_loop) | at least 45 deg | 71.7 deg | 81.5 deg | 77.0 deg |
+| Rail settling after power-up (powerup) | at most 2 us | 0.36 us | 0.41 us | 0.32 us |
 | Toggles during power-up, 100 ns ramp (powerup) | 0 | 0 | 0 | 0 |
 | Toggles during power-up, 10 ns ramp (powerup_fast, own row) | 0 | 0 | 0 | 0 |
-| Direction at the first enable (powerup) | 45 to 135 deg | 88.1 deg | 87.5 deg | 88.3 deg |
+| Direction at the first enable (powerup) | 45 to 135 deg | 89.4 deg | 88.9 deg | 89.5 deg |
 | Toggles before ready, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 |
-| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 88.0 deg | 87.4 deg | 88.3 deg |
+| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 89.4 deg | 88.7 deg | 89.5 deg |
 | Order faults, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 |
 | Toggles while disabled (reenable) | 0 | 0 | 0 | 0 |
-| Direction after each re-enable (reenable) | 45 to 135 deg | 88.0 deg | 87.4 deg | 88.3 deg |
-| Shortest output pulse (reenable, own row) | at least 100 ps | 163.2 ps | 146.6 ps | 152.0 ps |
-| Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.5 deg | 88.8 deg | 89.3 deg |
+| Direction after each re-enable (reenable) | 45 to 135 deg | 89.4 deg | 88.9 deg | 89.5 deg |
+| Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 0 |
+| Shortest output pulse (reenable, own row) | at least 100 ps | 152.0 ps | 148.2 ps | 160.6 ps |
+| Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.5 deg | 89.2 deg | 89.3 deg |
 | Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.5 deg | 89.3 deg | 89.4 deg |
 | Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.43 | 2.01 | 4.21 |
-| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 48.6 to 50.1 % | | |
-| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 51.1 to 53.1 % | | |
-| Direction under mismatch (duty) | 45 to 135 deg | 82.9 to 95.6 deg | | |
-| Model frequency against the transistors (model) | at most 2% | 1.12 % | 0.78 % | 1.26 % |
-| Core frequency in the model bench (model, own row) | 2.7 to 3.3 GHz | 2.991 GHz | 2.904 GHz | 3.045 GHz |
+| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 47.3 to 49.4 % | | |
+| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 49.9 to 52.7 % | | |
+| Direction under mismatch (duty) | 45 to 135 deg | 84.8 to 94.6 deg | | |
+| Model frequency against the transistors (model) | at most 2% | 1.19 % | 0.83 % | 1.30 % |
+| Core frequency in the model bench (model, own row) | 2.7 to 3.3 GHz | 2.996 GHz | 2.907 GHz | 3.052 GHz |
 | Sequencer testbench failures, RTL and gates (sequencer) | 0 | 0 | | |
 | Unknown outputs in the reset test (sequencer) | 0 | 0 | | |
+| Verilator lint errors of the model (sequencer, own row) | 0 | 0 | | |
 | Setup slack, slow view, 5% derate (sequencer_flow) | at least 0 ns | 0.157 ns | | |
 | Hold slack, fast view, 5% derate (sequencer_flow) | at least 0 ns | 0.202 ns | | |
 | Routing and design-rule violations (sequencer_flow) | 0 | 0 | | |
 
-Two own rows are newer than that run and are not in the table: model_lint, the Verilator lint errors of the model (sequencer bench), and reenable_order, the rising edges out of phase order over the whole reenable run.
+The lines settle at 1.24 to 1.30 V and the outputs toggle rail to rail at every corner. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 47.1 to 51.1% over the three corners and 47.3 to 52.7% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The lines settle at 1.24 to 1.31 V and the outputs toggle rail to rail at every corner. Each output is set by a pulse from its own clock gate and reset by a pulse from an always-open copy of the complementary phase's gate, so the output's duty holds 47 to 54% over the three corners while the receivers' own duty moves by several points. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
+The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.81 ns at ss_cold and 3.19 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 375 to 401 ns after the ramp starts (powerup_enable_tied).
 
-The clock gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. The disable latency, from en falling to the last output edge, is 2.60 ns at tt, 3.68 ns at ss_cold and 2.64 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the macro enables itself about 345 to 365 ns after the ramp starts, once both rails are good, and releases the outputs about 20 ns later (powerup_enable_tied).
-
-The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 16.8 Ohm and L_total 6.65 nH for both lines over the 12 mm lap). The extracted array adds 1.13 pF of differential capacitance to the line's 2.81 pF, and the loss-compensation figure R_total C_total / L_total is 9.93 mS against a measured 34.0 mS of array gm (comp_gm, tt). The supply current at tt, 30.85 mA at the end of the startup run and 30.6 to 30.7 mA once settled (a run to 150 ns outside CI), misses the 30 mA row. The receivers, clock gates and set-reset stages draw about 14 mA from the receiver rail against the 4 mA planned; the earlier reading of 29.0 mA was taken at 45 ns, before the receiver regulator had settled (document Design failures). The model agrees with the transistors within 0.8 to 1.3% at the three corners. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency (2.13 GHz at tt), and the sequencer's count one short by sequencer_bench.
+The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 16.8 Ohm and L_total 6.65 nH for both lines over the 12 mm lap). The extracted array adds 1.13 pF of differential capacitance to the line's 2.81 pF, and the loss-compensation figure R_total C_total / L_total is 9.93 mS against a measured 34.0 mS of array gm (comp_gm, tt). The VDD current is 21.31 mA at tt (19.23 mA at ss_cold, 24.09 mA at ff_hot). A run with every block of the clock path and the array on its own ammeter (make split, tt, outside CI) splits it into 12.41 mA for the array, 6.49 mA on the receiver rail (receivers 4.66, set-reset stages 0.81, predrivers 1.02, flip-flops under 1 uA) and 1.59 mA for the final stages on VDD. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.8 to 1.3% at the three corners. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
 
 ### CPU time
 
-Each ngspice run is one process on one thread, with KLU as its solver. The times are the wall times of each run in the sign-off run of 2cd3b75 (from its run folders), with up to eight runs at once on eight cores, so they are upper bounds on CPU time. No run took more than 15 minutes.
+Each ngspice run is one process on one thread, with KLU as its solver. The times are the wall times of each run in the sign-off run of d691cdc (from its run folders), with up to eight runs at once on eight cores and, for its first twelve minutes, one more run outside it, so they are upper bounds on CPU time.
 
 | Bench | Simulated | Step limit | tt | Every run |
 |---|---|---|---|---|
-| startup | 40 ns after ready | 4 ps | 12.1 min | 12.1 to 12.9 min |
-| vdd_step | 83 ns | 8 ps | 10.6 min | 8.8 to 11.6 min |
-| vdd_step_down | 83 ns | 8 ps | 12.4 min | 9.8 to 12.4 min |
-| ripple | 46 ns after ready | 6 ps | 9.5 min | 9.5 to 9.6 min |
-| powerup | 1.24 us | 100 ps | 10.6 min | 9.4 to 11.2 min |
-| powerup_fast | 600 ns | 100 ps | 4.3 min | 4.3 to 4.8 min |
-| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 7.2 min | 5.6 to 7.2 min |
-| reenable | 8 ns after the third ready | 10 ps | 13.7 min | 10.9 to 14.0 min |
-| reenable_core | 110 ns | 4 ps | 10.0 min | 9.2 to 10.1 min |
-| duty | 9 ns after ready | 4 ps |  | 5.8 to 6.5 min |
-| model | ac runs and 17 ns of the core, then Icarus | 4 ps | 4.0 min | 4.0 to 5.1 min |
-| sequencer_flow | OpenROAD, two threads | | 2.4 min | |
+| startup | 40 ns after ready | 4 ps | 14.7 min | 14.7 to 15.4 min |
+| vdd_step | 83 ns | 8 ps | 14.0 min | 11.2 to 15.0 min |
+| vdd_step_down | 83 ns | 8 ps | 12.0 min | 10.0 to 13.4 min |
+| ripple | 46 ns after ready | 6 ps | 11.8 min | 11.8 to 12.7 min |
+| powerup | 1.24 us | 100 ps | 11.9 min | 10.0 to 12.4 min |
+| powerup_fast | 600 ns | 100 ps | 4.4 min | 3.6 to 4.5 min |
+| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 6.3 min | 5.6 to 6.4 min |
+| reenable | 8 ns after the third ready | 10 ps | 15.0 min | 12.2 to 16.8 min |
+| reenable_core | 110 ns | 4 ps | 11.1 min | 10.5 to 11.1 min |
+| duty | 9 ns after ready | 4 ps |  | 5.7 to 9.1 min |
 | sequencer, reg_loop, comp_gm | Icarus, ac | | under 1 min | under 1 min |
 
-Run alone, the startup run took 8.3 min of CPU at tt and 8.9 min at ss_cold, the model bench 3.2 to 3.5 min and the reenable run at ff_hot 11.5 min (outside CI). A startup run at an 8 ps step limit took 5.8 min at ff_hot but moved the frequency by 0.4% and the swing by 2.6%, so the bench stays at 4 ps. The whole `.ci/run`, with its three planted faults in this configuration, took 52.8 minutes and 341 CPU-minutes on eight cores, over the 30 minutes and 200 CPU-minutes aimed at; its spec check alone took 46 minutes.
+Run alone with the clock path of d691cdc, the startup run took 7.4 min of CPU at tt and the reenable run at ff_hot, the longest in CI, 9.3 min (outside CI), so no run needs more than 15 minutes of CPU. The whole `.ci/run`, with its three planted faults, took 60.6 minutes and 382 CPU-minutes on eight cores, over the 30 minutes and 200 CPU-minutes aimed at; its spec check alone took 50 minutes.
 
 ## Getting started
 
@@ -98,7 +98,7 @@ make startup     # the start-up bench at tt
 make test        # the tests of the measurement scripts
 ```
 
-Both targets first create `build/venv` and install the measurements' Python packages (numpy, scipy and pytest, at pinned versions) into it, and `make startup` also synthesises the sequencer. `make startup` prints the figures and rows of the start-up bench at tt and leaves its waveforms under `build/signoff/rotor.sim.startup`. It exits with an error while any row of that bench is missed, as the supply current row is at tt (30.85 mA, listed in `signoff/pending`).
+Both targets first create `build/venv` and install the measurements' Python packages (numpy, scipy and pytest, at pinned versions) into it, and `make startup` also synthesises the sequencer. `make startup` prints the figures and rows of the start-up bench at tt and leaves its waveforms under `build/signoff/rotor.sim.startup`. It exits with an error when a binding row of that bench is missed; the stretch row of the supply current (15 mA) is printed as missed and gates nothing.
 
 `make layout` draws the compensator pair into build/layout/comp_pair.gds with Magic. Its floorplan, checks and figures are in the document Drawn compensator pair, under doc/.
 
@@ -112,9 +112,9 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `make noise` runs the small-signal noise bench at tt through `noise/noise.toml`, outside CI, and prints the phase-noise and jitter estimate that the document Noise estimate describes.
 
-`make plots` installs matplotlib into `build/venv` and draws the datasheet plots `doc/startup.png`, `doc/supply_step.png` and `doc/phases.png` from the run folders of a finished `signoff run signoff/rotor.toml` (`RUNS=` names another run's spec folder). The committed plots are from the sign-off run of 2e96608.
+`make plots` installs matplotlib into `build/venv` and draws the datasheet plots `doc/startup.png`, `doc/supply_step.png` and `doc/phases.png` from the run folders of a finished `signoff run signoff/rotor.toml` (`RUNS=` names another run's spec folder). The committed plots are from the sign-off run of d691cdc.
 
-The datasheet, doc/datasheet.md, carries the electrical-characteristics table that `doc/datasheet_tables.py` writes from a sign-off run's `spec/values.csv` and `spec/table.md` and the rows of `signoff/rotor.toml`. `python3 doc/datasheet_tables.py RUN/values.csv --update doc/datasheet.md --run-name NAME` replaces the table between its marker lines, and without `--update` the table is printed. The committed table is from the sign-off run of 2e96608.
+The datasheet, doc/datasheet.md, carries the electrical-characteristics table that `doc/datasheet_tables.py` writes from a sign-off run's `spec/values.csv` and `spec/table.md` and the rows of `signoff/rotor.toml`. `python3 doc/datasheet_tables.py RUN/values.csv --update doc/datasheet.md --run-name NAME` replaces the table between its marker lines, and without `--update` the table is printed. The committed table is from the sign-off run of d691cdc.
 
 ## Behavioural model
 

@@ -2,7 +2,7 @@
 
 mallow-rotor is a rotary traveling-wave oscillator clock macro in SKY130 for an application processor's core clock. It runs near 3 GHz from a VDD of 1.71 to 1.89 V that it shares with switching logic, and it delivers four rail-to-rail phases at 0, 90, 180 and 270 degrees. The resonator is a pair of met5 lines, A and B, laid out as a ring of 28 sections and closed through a Möbius crossing, so a wave travels the lap twice in each period. Twenty-eight cross-coupled inverter pairs of low-threshold devices, one per section, replace the energy that the line loses. They run from a regulated 1.45 V rail, so that logic noise on VDD does not reach the resonator.
 
-While the macro is disabled, a switch at every section shorts line A to line B and holds the whole array at its metastable point. At enable the shorts open and a direction kick launches the wave. The kick sinks current from line B at section 10 and, a quarter-lap travel time later, from line A at section 3, so the two waves running toward higher section numbers add and those running the other way cancel. The wave then grows from the point of highest gain and settles within a few nanoseconds. Four self-biased receivers on a second regulated rail at 1.60 V turn the line voltages at taps 0 and 14 into clocks. Each phase leaves through a glitch-free clock gate and a set-reset output driver on VDD. A prescaler and a small synthesised sequencer count the ring's first cycles and then open the gates.
+While the macro is disabled, a switch at every section shorts line A to line B and holds the whole array at its metastable point. At enable the shorts open and a direction kick launches the wave. The kick sinks current from line B at section 10 and, a quarter-lap travel time later, from line A at section 3, so the two waves running toward higher section numbers add and those running the other way cancel. The wave then grows from the point of highest gain and settles within a few nanoseconds. Four self-biased receivers on a second regulated rail at 1.60 V turn the line voltages at taps 0 and 14 into clocks. Each phase leaves through a glitch-free gate and a set-reset stage on the receiver rail and an output driver whose final stage is on VDD. A prescaler and a small synthesised sequencer count the ring's first cycles and then open the gates.
 
 ```
  vdd, vref, iref
@@ -11,7 +11,7 @@ While the macro is disabled, a switch at every section shorts line A to line B a
    │          │ good_c                                    ║
    │   quench control (en, good_c, good_r) ─> kick ════ ring, 28 sections, lines A and B
    │          ▲ good_r                                    ║ taps 0 and 14
-   ├─> receiver regulator ─> railr 1.60 V ─> receivers ×4 ─> clock gates ×4 ─> drivers ─> ph0 ph90 ph180 ph270
+   ├─> receiver regulator ─> railr 1.60 V ─> receivers ×4 ─> gates and set-reset stages ×4 ─> drivers ─> ph0 ph90 ph180 ph270
    │                                              │                ▲ open
    └──────────────────────────────────────────> prescaler /8 ─> sequencer ─> ready
 ```
@@ -28,13 +28,13 @@ The ring is a lumped model of the line and is not drawn. The compensator pair is
 | vref | input | 1.20 V | Reference for both regulators |
 | iref | input | 10 µA | Bias current, sunk by the macro from VDD |
 | ph0, ph90, ph180, ph270 | output | VDD CMOS | Clock phases. Low while disabled and until released |
-| ready | output | VDD CMOS | High once the sequencer has raised open, about 2 ns before the first ph0 edge |
+| ready | output | VDD CMOS | High once the sequencer has raised open, 2.4 to 3.2 ns before the first ph0 edge |
 
 The whole-macro benches drive en through a kit inverter (sky130_fd_sc_hd__inv_2) from VDD with edges near 100 ps, feed vref through 1 kΩ, and load each phase with 50 fF of wire and the input of a sky130_fd_sc_hd__clkbuf_16, as a processor's clock tree would.
 
 ## Operation
 
-The figures in this section are from the sign-off run of 2e96608, schematic with the extracted pair.
+The figures in this section are from the sign-off run of d691cdc, schematic with the extracted pair.
 
 ### Enable and start-up
 
@@ -42,25 +42,25 @@ The quench control ANDs en with the good signals of both rails into the internal
 
 ### Ready and the first pulses
 
-The prescaler divides the ph0 receiver's output by eight and clocks the sequencer, whose reset is the internal enable. After a two-stage synchroniser and four prescaled cycles the sequencer raises open and ready together. open is retimed on the ph0 receiver's output and handed from phase to phase, so each gate opens a few cycles after ready rises. The first pulses leave in the order ph0, ph90, ph180, ph270 within one period.
+The prescaler divides the ph180 receiver's flip-flop clock, whose rising edge comes with r0's, by eight and clocks the sequencer, whose reset is the internal enable. After a two-stage synchroniser and four prescaled cycles the sequencer raises open and ready together. open is synchronised on the ph270 receiver and handed from phase to phase through flip-flops on each phase's rising edge, a cycle and a quarter a hand-off, and ph0, ph90 and ph180 are held back three, two and one further cycles. Each gate's latch, open while its receiver is low, then passes the enable to its set-reset stage. The first pulses leave in the order ph0, ph90, ph180, ph270 within one period.
 
 | From en rising (startup bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ready rises | 17.6 ns | 24.3 ns | 16.3 ns |
-| First ph0 rising edge | 19.7 ns | 26.7 ns | 18.3 ns |
-| First ph270 rising edge | 20.0 ns | 26.9 ns | 18.5 ns |
+| ready rises | 17.6 ns | 23.8 ns | 16.3 ns |
+| First ph0 rising edge | 20.1 ns | 26.9 ns | 18.7 ns |
+| First ph270 rising edge | 20.4 ns | 27.2 ns | 18.9 ns |
 
-ready is generated on the prescaled clock, which is asynchronous to the processor's clocks, and must be synchronised before use. Logic that needs running clocks must allow for the 1.9 to 2.4 ns between ready and the first ph0 edge.
+ready is generated on the prescaled clock, which is asynchronous to the processor's clocks, and must be synchronised before use. Logic that needs running clocks must allow for the 2.4 to 3.2 ns between ready and the first ph0 edge.
 
 ### Disable
 
-When en falls, the internal enable falls and the sequencer drops open and ready at once. The clock gates then shut in phase order, each after completing the pulse in progress. One cycle after the last gate has shut, the late enable falls, which clears the gate latches and closes the shorts. An RC timeout in the quench control closes the shorts on its own if the ring has stopped and no gate reports back.
+When en falls, the internal enable falls and the sequencer drops open and ready at once. The clock gates then shut in phase order, each after completing the pulse in progress. One cycle after the last gate has shut, the late enable falls, which clears the gate latches and the set-reset stages and closes the shorts. An RC timeout in the quench control closes the shorts on its own if the ring has stopped and no gate reports back.
 
-The disable latency, from en falling to the last output edge, is 2.60 ns at tt, 3.68 ns at ss_cold and 2.64 ns at ff_hot (reenable latency_ns, 20 ns disable). The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
+The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.81 ns at ss_cold and 3.19 ns at ff_hot (reenable latency_ns, 20 ns disable). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at any corner. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
 
 ### Power-up
 
-Both regulators run whenever VDD is present, whatever en does. Each one reports its rail good through a comparator with hysteresis, set to rise at 97% and fall at 95% of the rail's target. en has no effect until both rails are good, so en may be high during the VDD ramp. With en tied high through a 100 ns ramp the macro enabled itself 345 to 365 ns after the ramp began, and the first ph0 edge followed at 365 ns (tt), 391 ns (ss_cold) and 372 ns (ff_hot) (powerup_enable_tied).
+Both regulators run whenever VDD is present, whatever en does. Each one reports its rail good through a comparator with hysteresis, set to rise at 97% and fall at 95% of the rail's target. en has no effect until both rails are good, so en may be high during the VDD ramp. With en tied high through a 100 ns ramp the first ph0 edge followed at 375 ns (tt), 401 ns (ss_cold) and 380 ns (ff_hot) after the ramp began (powerup_enable_tied).
 
 During the ramp the outputs are held low by a header and a pull-down in each output driver until the receiver rail is good. They stayed below 0.17 V (tt), 0.18 V (ss_cold) and 0.24 V (ff_hot) over the first 1.2 µs of the powerup bench, with en low.
 
@@ -72,70 +72,90 @@ While en is low every phase and ready are driven low. In the reenable bench, fro
 
 The table holds every row of the configuration signoff/rotor.toml, with its locked limits. Rows that a corner does not judge show a dash, and rows with no figure in the run show "not run". Every deck bench simulates the schematic of each block with the compensator pair taken from its extracted layout (capacitance only) in all 28 sections. signoff's own table calls these runs schematic. The benches include spice/rotor.spice and spice/comp_array.spice above the listed pair, whose layout signoff extracts. The rows from the downward supply step on are the project's own. The corners are tt (1.80 V, 25 °C), ss_cold (1.71 V, −20 °C, high R and C) and ff_hot (1.89 V, 100 °C, low R and C). The status is signoff's own verdict, and a stretch row gates nothing.
 
-<!-- table: generated by doc/datasheet_tables.py from sign-off run of 2cd3b75; do not edit -->
+<!-- table: generated by doc/datasheet_tables.py from the sign-off run of d691cdc; do not edit -->
 | Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.297 | 1.232 | 1.310 | met | schematic with comp_pair extracted |
-| Enable to 90% of final swing, worst line and tap | startup | at most 15 | ns | 5.515 | 8.428 | 4.434 | met | schematic with comp_pair extracted |
-| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 88.17 | 87.47 | 88.32 | met | schematic with comp_pair extracted |
+| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.289 | 1.238 | 1.302 | met | schematic with comp_pair extracted |
+| Enable to 90% of final swing, worst line and tap | startup | at most 15 | ns | 5.173 | 8.076 | 4.261 | met | schematic with comp_pair extracted |
+| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 89.25 | 88.77 | 89.42 | met | schematic with comp_pair extracted |
 | Output rising edges out of the order 0, 90, 180, 270 after enable | startup | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.086 | 1.119 | 1.046 | met | schematic with comp_pair extracted |
-| Oscillation frequency | startup | 2.7 to 3.3 | GHz | 2.992 | - | - | met | schematic with comp_pair extracted |
-| Mean VDD current while oscillating | startup | at most 30 | mA | 30.85 | - | - | missed | schematic with comp_pair extracted |
-| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 30.85 | - | - | missed (stretch) | schematic with comp_pair extracted |
-| Frequency shift after a VDD step, 20 cycles from 50 ns after the step | vdd_step | at most 1.5 | % | 0.009774 | 0.07189 | 0.03206 | met | schematic with comp_pair extracted |
-| Frequency shift after a VDD step (stretch) | vdd_step | at most 0.5 | % | 0.009774 | 0.07189 | 0.03206 | met (stretch) | schematic with comp_pair extracted |
-| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 0.9158 | 1.574 | - | met | schematic with comp_pair extracted |
-| Worst loop phase margin of the regulators, each with its own load (the compensator array quenched and running, and the receivers) | reg_loop | at least 45 | deg | 73.77 | 78.21 | 76.71 | met | schematic with comp_pair extracted |
-| Rail settling after VDD power-up | powerup | at most 2 | us | 0.2935 | 0.3129 | 0.3075 | met | schematic with comp_pair extracted |
+| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.053 | 1.047 | 1.037 | met | schematic with comp_pair extracted |
+| Oscillation frequency | startup | 2.7 to 3.3 | GHz | 2.996 | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating | startup | at most 30 | mA | 21.31 | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 21.31 | - | - | missed (stretch) | schematic with comp_pair extracted |
+| Frequency shift after a VDD step, 20 cycles from 50 ns after the step | vdd_step | at most 1.5 | % | 0.01462 | 0.06430 | 0.04255 | met | schematic with comp_pair extracted |
+| Frequency shift after a VDD step (stretch) | vdd_step | at most 0.5 | % | 0.01462 | 0.06430 | 0.04255 | met (stretch) | schematic with comp_pair extracted |
+| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 0.9355 | 1.677 | - | met | schematic with comp_pair extracted |
+| Worst loop phase margin of the regulators, each with its own load (the compensator array quenched and running, and the receivers) | reg_loop | at least 45 | deg | 71.71 | 81.55 | 76.96 | met | schematic with comp_pair extracted |
+| Rail settling after VDD power-up | powerup | at most 2 | us | 0.3550 | 0.4092 | 0.3241 | met | schematic with comp_pair extracted |
 | Output toggles during power-up with enable low | powerup | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 88.08 | 87.49 | 88.30 | met | schematic with comp_pair extracted |
+| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 89.38 | 88.92 | 89.50 | met | schematic with comp_pair extracted |
 | Output toggles while disabled between enables | reenable | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Direction after each re-enable | reenable | 45 to 135 | deg | 88.05 | 87.45 | 88.27 | met | schematic with comp_pair extracted |
+| Direction after each re-enable | reenable | 45 to 135 | deg | 89.39 | 88.88 | 89.48 | met | schematic with comp_pair extracted |
 | Measured compensator gm over the loss-compensation figure | comp_gm | at least 1 |  | 3.428 | 2.007 | 4.208 | met | schematic with comp_pair extracted |
-| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 48.63 to 50.10 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 51.10 to 53.11 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Direction under mismatch | duty | 45 to 135 | deg | 82.93 to 95.62 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Model frequency against the transistors at the same corner | model | at most 2 | % | 1.121 | 0.7751 | 1.262 | met | model against the core's schematic with the extracted pair |
+| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 47.32 to 49.36 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 49.88 to 52.69 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Direction under mismatch | duty | 45 to 135 | deg | 84.82 to 94.61 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Model frequency against the transistors at the same corner | model | at most 2 | % | 1.186 | 0.8334 | 1.301 | met | model against the core's schematic with the extracted pair |
 | Failed checks of the sequencer testbench around the model | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
 | Unknown outputs after reset in Icarus | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
 | Worst setup slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.1567 | - | - | met | routed sequencer, OpenROAD |
 | Worst hold slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.2018 | - | - | met | routed sequencer, OpenROAD |
 | Routing and design-rule violations of the sequencer | sequencer_flow | at most 0 |  | 0 | - | - | met | routed sequencer, OpenROAD |
-| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.03913 | 0.1246 | 0.01531 | met | schematic with comp_pair extracted |
-| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.03913 | 0.1246 | 0.01531 | met (stretch) | schematic with comp_pair extracted |
-| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 163.2 | 146.6 | 152.0 | met | schematic with comp_pair extracted |
-| Smallest lag of tap 14 behind tap 0 after 2 ns off, at eight disable instants an eighth of a period apart (the core alone, with busy low) | reenable_core | at least 45 | deg | 89.49 | 88.77 | 89.34 | met | schematic with comp_pair extracted |
-| Largest lag of tap 14 behind tap 0 in the same runs (reverse rotation reads 270) | reenable_core | at most 135 | deg | 89.51 | 89.26 | 89.42 | met | schematic with comp_pair extracted |
-| Largest phase step between neighbouring disable instants of reenable_core, so that the eight cover the period | reenable_core | at most 55 | deg | 49.04 | 46.76 | 48.09 | met | schematic with comp_pair extracted |
-| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 50.15 | 47.25 | 52.91 | met | schematic with comp_pair extracted |
-| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 51.06 | 48.71 | 53.73 | met | schematic with comp_pair extracted |
+| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.02925 | 0.1067 | 0.0007800 | met | schematic with comp_pair extracted |
+| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.02925 | 0.1067 | 0.0007800 | met (stretch) | schematic with comp_pair extracted |
+| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 152.0 | 148.2 | 160.6 | met | schematic with comp_pair extracted |
+| Rising edges out of phase order over the whole reenable run, every disable and re-enable included | reenable | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Smallest lag of tap 14 behind tap 0 after 2 ns off, at eight disable instants an eighth of a period apart (the core alone, with busy low) | reenable_core | at least 45 | deg | 89.47 | 89.20 | 89.33 | met | schematic with comp_pair extracted |
+| Largest lag of tap 14 behind tap 0 in the same runs (reverse rotation reads 270) | reenable_core | at most 135 | deg | 89.49 | 89.29 | 89.39 | met | schematic with comp_pair extracted |
+| Largest phase step between neighbouring disable instants of reenable_core, so that the eight cover the period | reenable_core | at most 55 | deg | 48.10 | 47.50 | 47.09 | met | schematic with comp_pair extracted |
+| Receiver rail under its running load, mean over the final window of the startup run, at least 1% under 1.60 V | startup | at least 1.584 | V | 1.597 | 1.596 | 1.593 | met | schematic with comp_pair extracted |
+| Receiver rail under its running load, mean over the final window of the startup run, at most 1% over 1.60 V | startup | at most 1.616 | V | 1.597 | 1.596 | 1.593 | met | schematic with comp_pair extracted |
+| Lowest receiver rail after ready below its mean over the 2 ns before ready, as a share of 1.60 V, as the outputs start | startup | at most 2 | % | 0.4201 | 0.3765 | 0.6368 | met | schematic with comp_pair extracted |
+| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 49.73 | 47.15 | 50.66 | met | schematic with comp_pair extracted |
+| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 49.90 | 47.41 | 51.10 | met | schematic with comp_pair extracted |
 | Output toggles while VDD ramps from zero in 10 ns with en low, until 600 ns | powerup_fast | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
 | Output toggles before ready with en tied high through the 100 ns VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 88.04 | 87.43 | 88.32 | met | schematic with comp_pair extracted |
+| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 89.37 | 88.71 | 89.52 | met | schematic with comp_pair extracted |
 | Rising edges out of phase order from the first ph0 pulse with en tied high through the VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Frequency of the core with its receivers in the model bench's transistor run, at every corner | model | 2.7 to 3.3 | GHz | 2.991 | 2.904 | 3.045 | met | model against the core's schematic with the extracted pair |
+| Verilator lint errors of the behavioural model | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
+| Frequency of the core with its receivers in the model bench's transistor run, at every corner | model | 2.7 to 3.3 | GHz | 2.996 | 2.907 | 3.052 | met | model against the core's schematic with the extracted pair |
 <!-- end of table -->
 
-The supply current row is missed at tt and stands in the pending list (section Supply current below). The run is `.ci/run` on a clean clone of commit 2cd3b75 with an empty HOME. The sign-off run of 2e96608, which the sections below also cite, simulated the same circuit, and every figure that both runs read agrees, except those of the startup bench, which now stops 40 ns after ready instead of at 45 ns.
+The run is `.ci/run` on a clean clone of commit d691cdc with an empty HOME (SIGNOFF PASS). The sections below cite it unless they name another run.
 
 ## Supply current
 
 | VDD current | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Running, mean over whole periods at the end of the startup run, 35 to 40 ns after ready | 30.85 mA | 28.01 mA | 34.94 mA | startup idd_ma, sign-off run of 2cd3b75 |
-| Disabled, en low | 11.02 mA | 4.20 mA | 21.94 mA | startup, first 5 ns |
+| Running, mean over whole periods at the end of the startup run, 35 to 40 ns after ready | 21.31 mA | 19.23 mA | 24.09 mA | startup idd_ma |
+| Disabled, en low | 10.72 mA | 4.04 mA | 20.68 mA | startup, first 5 ns |
 | Array of 28 pairs quenched, from a 1.45 V rail | 9.69 mA | 3.41 mA | 19.15 mA | comp_pair_gm |
 
-The running figures are from the startup bench of the sign-off run of 2cd3b75 and the disabled figures from that of 2e96608, the same circuit (schematic with the extracted pair). The running current at tt is over the 30 mA of its row. A run of the startup bench to 150 ns (tt, outside CI) settled at 30.6 to 30.7 mA from 80 ns on, and the largest loads are the receivers, clock gates and set-reset stages on the receiver rail, about 14 mA together (document Design failures, section Supply current read before the receiver rail had settled). The disabled figure is the mean of the VDD current over the first 5 ns of that run, before en rises, from an operating point that converged through gmin stepping at each corner. It includes the bench's enable inverter and phase loads and the 10 µA of iref. Most of it is the array's metastable current, which the last line gives for the drawn pair alone (comp_pair_gm, extracted, commit ba3f7c8, layout unchanged since). The supply current row holds at tt only.
+The running and disabled figures are from the startup bench (schematic with the extracted pair). The disabled figure is the mean of the VDD current over the first 5 ns of that run, before en rises, from an operating point that converged through gmin stepping at each corner. It includes the bench's enable inverter and phase loads and the 10 µA of iref. Most of it is the array's metastable current, which the last line gives for the drawn pair alone (comp_pair_gm, extracted, commit ba3f7c8, layout unchanged since). The supply current row holds at tt only.
+
+The running current splits by block as below, from the same stimulus with every block of the clock path and the array on its own ammeter (split_supply through `make split`, tt, circuit of d691cdc, outside CI). The receiver rail carries 6.49 mA against the 6 mA that the plan gives the clock path, and the row stands in the pending list.
+
+| Block, running at tt | Current |
+|---|---|
+| Compensator array, from railc | 12.41 mA |
+| Receivers, four, from railr | 4.66 mA |
+| Gate flip-flops and latches, from railr | under 1 µA |
+| Set-reset stages, from railr | 0.81 mA |
+| Predrivers, from railr | 1.02 mA |
+| Final output stages, from VDD into the ports' load | 1.59 mA |
+| Regulators, bias, quench control, prescaler and sequencer (the rest) | 0.81 mA |
+| VDD, whole macro | 21.30 mA |
+
+The flip-flops store their phase's shut state, so once the gates are open their clocked second stages no longer switch. Each receiver's 1.17 mA is its 0.18 mA amplifier and the switching of r, rb and the flip-flops' clock buffer.
 
 ## Resonator
 
-The line model alone has a Q of 7.47 at 3 GHz at tt (7.60 at ss_cold, 7.44 at ff_hot), with R_total 16.8 Ω and L_total 6.65 nH for both lines over one lap (comp_gm, sign-off run of 2e96608). Q is ωL_total/R_total of the line's series impedance, taken at 1 MHz from the model, whose met5 resistance does not depend on frequency. The line's own differential capacitance is 2.81 pF, and the extracted array adds 1.13 pF at tt.
+The line model alone has a Q of 7.47 at 3 GHz at tt (7.60 at ss_cold, 7.44 at ff_hot), with R_total 16.8 Ω and L_total 6.65 nH for both lines over one lap (comp_gm). Q is ωL_total/R_total of the line's series impedance, taken at 1 MHz from the model, whose met5 resistance does not depend on frequency. The line's own differential capacitance is 2.81 pF, and the extracted array adds 1.13 pF at tt.
 
 | Oscillation frequency (startup freq_ghz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Schematic with the extracted pair, sign-off run of 2e96608 | 2.992 GHz | 2.906 GHz | 3.045 GHz |
+| Schematic with the extracted pair | 2.996 GHz | 2.910 GHz | 3.051 GHz |
 
 Only the tt figure is judged.
 
@@ -143,15 +163,15 @@ Only the tt figure is judged.
 
 The phase noise is an estimate from .noise, not a periodic noise analysis. ngspice has neither a periodic noise analysis nor noisy devices in a transient run. The estimate takes the array's noise at its metastable point and the line's thermal noise from small-signal .noise runs and puts them into the linear time-invariant tank formula. The document Noise estimate gives the method and its limits.
 
-| Figure, tt, circuit of 2e96608 with the extracted pair (make noise) | Value |
+| Figure, tt, circuit of d691cdc with the extracted pair (make noise) | Value |
 |---|---|
 | Phase noise at 1 MHz offset | −126.0 dBc/Hz |
 | Noise factor of the array and line | 6.3 |
-| Added jitter of one receiver | 146 fs rms |
+| Added jitter of one receiver | 96 fs rms |
 
 ## Behavioural model
 
-model/rotor.sv is a timed real-number SystemVerilog model of the macro, module rotor, with the macro's ports. It runs in Icarus and instantiates the sequencer's RTL unchanged. Its frequency is 1/(2·sqrt(L_total·C_total))·sqrt(1 − R_total²·C_total/(π²·L_total)), with C_total the sum of the line's, the array's and the loads' capacitance. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), and the second is the delay that the line's loss leaves on a wave whose loss the array cancels, about 0.9% at a Q of 7.5. After the shorts open, the envelope grows at the rate (g_array − g_need)/(2·C_total), where g_need = R_total·C_total/L_total, until it limits at the measured swing. The ring never starts when g_array does not exceed g_need. The receivers' threshold, the prescaler, the gates, the hand-off of open and the disable sequence are modelled on the transistor circuit.
+model/rotor.sv is a timed real-number SystemVerilog model of the macro, module rotor, with the macro's ports. It runs in Icarus and instantiates the sequencer's RTL unchanged. Its frequency is 1/(2·sqrt(L_total·C_total))·sqrt(1 − R_total²·C_total/(π²·L_total)), with C_total the sum of the line's, the array's and the loads' capacitance. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), and the second is the delay that the line's loss leaves on a wave whose loss the array cancels, about 0.9% at a Q of 7.5. After the shorts open, the envelope grows at the rate (g_array − g_need)/(2·C_total), where g_need = R_total·C_total/L_total, until it limits at the measured swing. The ring never starts when g_array does not exceed g_need. The receivers' threshold, the prescaler, the hand-off of open, the gate latches, the set-reset stages and the disable sequence are modelled cycle for cycle on the transistor circuit.
 
 The parameters are read from a plain text file named by the plusarg +params. Each line holds a name and a value in SI units (duty in percent), and `#` starts a comment. The names are l_total, r_total, c_line, c_array, c_load, g_array, swing, t_quench, t_path, duty, vdd_good and t_settle, each exactly once. A missing file, a missing, repeated or unknown name, or a value that does not parse stops the run with a non-zero exit. tests/cases/model/tt.params holds figures of the transistors at tt.
 
@@ -176,7 +196,7 @@ The flow's LVS fails as installed and is not run.
 
 ## Design choices
 
-The figures in this section are from the sign-off run of 2e96608, schematic with the extracted pair, unless another source is named.
+The figures in this section are from the sign-off run of d691cdc, schematic with the extracted pair, unless another source is named.
 
 ### Frequency and the compensator's capacitance
 
@@ -186,7 +206,7 @@ Read as a bandwidth, gm/(2πC) of the pair is 4.8 GHz at tt and 3.5 GHz at ss_co
 
 ### Regulated rails
 
-The compensators run from their own 1.45 V rail and the receivers and gates from a 1.60 V rail. Only the final driver of each phase runs from VDD. The error amplifiers' output stages are referenced to VDD, so each pass device's gate follows VDD ripple above the loop's crossover (2.6 to 6.6 MHz for the compensator regulator, reg_loop) and the rail rejects it. In the vdd_step bench, VDD steps by 180 mV in 100 ps and the compensator rail stays between 1.4445 and 1.4479 V at tt (1.4325 and 1.4392 V at ss_cold) from the step to the end of the run. With 50 mV, 50 MHz ripple on VDD, the compensator rail moves by 2.5 mV peak to peak at tt and 5.9 mV at ss_cold, and the receiver rail by 17.3 and 13.9 mV, a figure that also holds the receivers' own switching (ripple, 40 ns window). The frequency shift and period deviation rows of the table are the result. A fixed-rail run of the first cut's core at tt moved the frequency by about 0.5% for each 100 mV of compensator rail (document Design failures, section Rail droop after enable). By that figure the same 180 mV step on the array's own supply would move the frequency by roughly 0.9%.
+The compensators run from their own 1.45 V rail and the receivers and gates from a 1.60 V rail. Only the final driver of each phase runs from VDD. The error amplifiers' output stages are referenced to VDD, so each pass device's gate follows VDD ripple above the loop's crossover (reg_loop) and the rail rejects it. In the vdd_step bench, VDD steps by 180 mV in 100 ps and the compensator rail stays between 1.4450 and 1.4477 V at tt (1.4334 and 1.4396 V at ss_cold) from the step to the end of the run. With 50 mV, 50 MHz ripple on VDD, the compensator rail moves by 2.4 mV peak to peak at tt and 6.0 mV at ss_cold, and the receiver rail by 5.2 and 5.1 mV, a figure that also holds the receivers' own switching (ripple, 40 ns window). The frequency shift and period deviation rows of the table are the result. A fixed-rail run of the first cut's core at tt moved the frequency by about 0.5% for each 100 mV of compensator rail (document Design failures, section Rail droop after enable). By that figure the same 180 mV step on the array's own supply would move the frequency by roughly 0.9%.
 
 ### Direction kick
 
@@ -194,21 +214,21 @@ The line is reciprocal and the array symmetric, so the ring carries a wave in ei
 
 ### Receivers as the ring's differential loads
 
-Two receivers sit at tap 0 and two at tap 14, half a lap apart. At each tap one receiver takes A on its positive input and the other takes B, so lines A and B see equal loads at both taps. Each input is coupled through 99 fF of MIM capacitance to a gate biased through 41 kΩ at the amplifier's own level. The receivers therefore load the ring as balanced differential loads, like its own sections, and leave both lines of every section equal. The kick's two sinks are likewise identical, one on each line. comp_gm leaves the receivers' and the sinks' few tens of femtofarads out of C_total, which puts its computed need about 1% low.
+Two receivers sit at tap 0 and two at tap 14, half a lap apart. At each tap one receiver takes A on its positive input and the other takes B, so lines A and B see equal loads at both taps. Each input is coupled through 53 fF of MIM capacitance to a gate biased through 41 kΩ at the amplifier's own level. The receivers therefore load the ring as balanced differential loads, like its own sections, and leave both lines of every section equal. The kick's two sinks are likewise identical, one on each line. comp_gm leaves the receivers' and the sinks' few tens of femtofarads out of C_total, which puts its computed need about 1% low.
 
 ## Plots
 
 ![Start-up at tt](startup.png)
 
-Start-up at tt, with the lines at taps 0 and 14 and the four phases from en rising, and the phases over the last three periods (startup, sign-off run of 2e96608, schematic with the extracted pair).
+Start-up at tt, with the lines at taps 0 and 14 and the four phases from en rising, and the phases over the last three periods (startup, sign-off run of d691cdc, schematic with the extracted pair).
 
 ![Supply step at tt](supply_step.png)
 
-VDD stepping from 1.71 to 1.89 V at tt and the frequency of each cycle, with the 20 cycles before the step and from 50 ns after it marked (vdd_step, sign-off run of 2e96608, schematic with the extracted pair).
+VDD stepping from 1.71 to 1.89 V at tt and the frequency of each cycle, with the 20 cycles before the step and from 50 ns after it marked (vdd_step, sign-off run of d691cdc, schematic with the extracted pair).
 
 ![Phases at three corners](phases.png)
 
-The four phases over three periods at tt, ss_cold and ff_hot, with the duty of each (startup final window, sign-off run of 2e96608, schematic with the extracted pair).
+The four phases over three periods at tt, ss_cold and ff_hot, with the duty of each (startup final window, sign-off run of d691cdc, schematic with the extracted pair).
 
 ![Layout of the compensator pair](comp_pair_layout.png)
 
@@ -217,6 +237,6 @@ The drawn compensator pair, plotted from the layout of commit ba3f7c8 (`make plo
 ## Limitations
 
 - At slow transistors and 100 °C with VDD at 1.71 V, a corner inside the specification's ranges but not among the locked corners, the lines swing 0.914 V against the 1.0 V of the line swing row (startup, schematic with the extracted pair, outside CI). It is not mended, and it stands in the pending list (document Crossing runs).
-- The VDD current at tt is 30.85 mA at the end of the startup run and settles at 30.6 to 30.7 mA, over the 30 mA of the supply current row, which stands in the pending list. The receivers, the clock gates and the set-reset stages draw about 14 mA from the receiver rail, where the plan had 4 mA (document Design failures, section Supply current read before the receiver rail had settled).
-- The shorts close 1.5 to 2.5 ns after en falls and open up to 3.3 ns after it rises, later than planned (document Design failures, section Quench later than planned). After 2 ns off the shorts therefore open on up to 18 mV (tt), 66 mV (ss_cold) and 0.9 mV (ff_hot) of the old forward wave (reenable_core residual_mv, sign-off run of 2e96608). Every re-enable in that run started forward.
-- Under the running load the receiver rail sits at 1.555 V (tt), 1.559 V (ss_cold) and 1.550 V (ff_hot) instead of 1.60 V (startup railr_v, sign-off run of 2e96608). The output duty does not follow the receivers' duty, but the clock gates need the receivers' low phase to stay long enough (document Design failures, section Receiver rail below its target under the new load).
+- The receiver rail carries 6.49 mA at tt, over the 6 mA planned for the clock path (section Supply current). A smaller flip-flop clock buffer in the receivers saved about 0.45 mA but left the ph0 gate latch a cycle late at ss_cold on the clock path bench, so it was not kept.
+- At ss_cold a gate's enable can reach its latch late in the receiver's low half, and on the clock path bench with ideal line voltages (outside CI) the enables rose, dipped and rose again in the first cycles there. The whole-macro runs at ss_cold show no short pulse (no_runt_pulse 148 ps) and no order fault, but the margin is small.
+- The shorts close 1.5 to 2.5 ns after en falls and open up to 3.3 ns after it rises, later than planned (document Design failures, section Quench later than planned). After 2 ns off the shorts therefore open on up to 26 mV (tt), 84 mV (ss_cold) and 1.8 mV (ff_hot) of the old forward wave (reenable_core residual_mv). Every re-enable in that run started forward.

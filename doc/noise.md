@@ -36,7 +36,7 @@ where π f V_diff is the slope of the differential line voltage at its crossing 
 
 ## Figures
 
-The figures below are from `make noise` at tt (1.8 V, 25 C) on the circuit of commit 2e96608, with the compensator pair extracted from its layout (capacitance only) and every other block its schematic. The swing (1.30 V, line a0, the smallest of the four) and the frequency (2.992 GHz) are those of the startup bench at tt in the sign-off run of 2e96608. The run took 18 s of CPU time.
+The figures below are from `make noise` at tt (1.8 V, 25 C) on the circuit of commit 2e96608, with the compensator pair extracted from its layout (capacitance only) and every other block its schematic. The swing (1.30 V, line a0, the smallest of the four) and the frequency (2.992 GHz) are those of the startup bench at tt in the sign-off run of 2e96608. The run took 18 s of CPU time. The receiver has since been redesigned (AC-coupled first inverter, 53 fF inputs, 0.18 mA amplifier). `make noise` on the circuit of d691cdc gives −126.0 dBc/Hz at 1 MHz, a noise factor of 6.3 and 96 fs rms added by one receiver, whose node mid now lies after the AC coupling (gain 5.92 at 3 GHz, band 93 to 693 MHz). The table describes the previous receiver.
 
 | Figure | Value |
 |---|---|
