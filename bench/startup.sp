@@ -22,9 +22,9 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .control
 set num_threads=1
 save v(en) i(vsup) v(xdut.a0) v(xdut.b0) v(xdut.a14) v(xdut.b14) v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.railc) v(xdut.railr) v(ready)
-* The outputs start about 2.5 ns after ready and load the receiver rail by some 10 mA at once, and its
-* regulator takes about 35 ns to carry that load, so the run stops 40 ns after ready and the final window,
-* supply current included, lies past that settling.
+* The outputs start about 2.5 ns after ready and step the receiver rail's load by a few milliamperes. The
+* run stops 40 ns after ready, so the final window, supply current and receiver rail included, reads the
+* rail after its regulator has carried that step.
 stop when v(ready) > 0.9
 tran 2p 90n 0 4p
 let window_start = time[length(time) - 1] + 35n

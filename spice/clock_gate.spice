@@ -16,7 +16,7 @@ xnr1 window_b opposite xr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 xnr2 xr1 opposite_next_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends the window a quarter period on
 xpr1 window_b opposite vrx vrx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the window's end is not timed
 xpr2 window_b opposite_next_b vrx vrx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the window's end is not timed
-xpreset drive window_b vrx vrx sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ single pull-up, as fast as the three-high set stack
+xpreset drive window_b vrx vrx sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ single pull-up; with xns1 to xns3 it sets the reset edge against the set edge, and 6 um put the output duty near 56% at tt
 
 * keeper between the windows
 xnk1 keep drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense

@@ -20,16 +20,15 @@ xn2 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w={3*strength} l=0.15 ad={0.87*strength
 xn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w={3*strength} l=0.15 ad={0.87*strength} as={0.87*strength} pd={2*(3*strength+0.29)} ps={2*(3*strength+0.29)} $ two in series
 
 * output stage
-xp4 q n2 vrx vrx sky130_fd_pr__pfet_01v8 w={5*strength} l=0.15 ad={1.45*strength} as={1.45*strength} pd={2*(5*strength+0.29)} ps={2*(5*strength+0.29)} $ raises q into a flip-flop input, the qb inverter and 10 ff of wire
+xp4 q n2 vrx vrx sky130_fd_pr__pfet_01v8 w={5*strength} l=0.15 ad={1.45*strength} as={1.45*strength} pd={2*(5*strength+0.29)} ps={2*(5*strength+0.29)} $ raises q into a flip-flop input or a gate latch input, the qb inverter and 10 ff of wire
 xn4 q ck x4 vss sky130_fd_pr__nfet_01v8 w={2*strength} l=0.15 ad={0.58*strength} as={0.58*strength} pd={2*(2*strength+0.29)} ps={2*(2*strength+0.29)} $ two in series, lowers q
 xn5 x4 n2 vss vss sky130_fd_pr__nfet_01v8 w={2*strength} l=0.15 ad={0.58*strength} as={0.58*strength} pd={2*(2*strength+0.29)} ps={2*(2*strength+0.29)} $ two in series
 xpset3 q set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ set holds q high without a clock
 
-
 * qd, a quarter period later than q, goes to the next phase, whose edge comes that quarter period after
 * this one, so qd must not reach it before that edge
-xnb qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the qd stage and at most one gate latch input
-xpb qb q vrx vrx sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the qd stage and at most one gate latch input
+xnb qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the qd stage, and at the busy flip-flop quench control's input and 40 ff of route
+xpb qb q vrx vrx sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the qd stage, and at the busy flip-flop quench control's input and 40 ff of route
 xnd qd qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flip-flop input and 10 ff of wire
 xpd qd qb vrx vrx sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives one flip-flop input and 10 ff of wire
 .ends gate_flop
