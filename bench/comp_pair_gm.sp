@@ -6,8 +6,11 @@ comp_pair_gm: one compensator pair at its metastable point against its share of 
 * rail at the regulator's 1.45 V set point; the differential drive leaves the rail current unchanged
 vrail rail 0 1.45
 
+* fb at the corner's vdd: the footer fully on, where the amplitude loop drives it at the slow hot corner
+vfb fb 0 {vdd}
+
 * quench open; the two 1 H chokes hold a and b at the self-biased trip point for dc and leave them free for ac
-xpair na nb rail 0 0 comp_pair
+xpair na nb rail 0 0 fb comp_pair
 lta na mid 1
 ltb nb mid 1
 ia nb na dc 0 ac 1

@@ -32,19 +32,23 @@ proc place {def name x y} {
 
 load comp_pair -silent
 
-# each nmos cell is two 1.5 um fingers that share the drain
+# each nmos cell is two 2.4 um fingers that share the drain
 # min_allc 0 puts both of its gate contacts on top, where they are merged below
-set ncell [device sky130::sky130_fd_pr__nfet_01v8_lvt {w 1.5 l 0.15 nf 2 guard 0 topc 1 botc 0 min_allc 0}]
-set pcell [device sky130::sky130_fd_pr__pfet_01v8_lvt {w 4.05 l 0.35 nf 2 guard 0 topc 0 botc 1}]
+set ncell [device sky130::sky130_fd_pr__nfet_01v8_lvt {w 2.4 l 0.15 nf 2 guard 0 topc 1 botc 0 min_allc 0}]
+set pcell [device sky130::sky130_fd_pr__pfet_01v8_lvt {w 6.48 l 0.35 nf 2 guard 0 topc 0 botc 1}]
+# the footer is one cell of eight 3 um fingers, its four inner strips the drain (tail)
+set fcell [device sky130::sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.15 nf 8 guard 0 topc 1 botc 0 min_allc 0}]
 # the quench switch stays one finger, so a and b each see one strip
 set qcell [device sky130::sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 
 # rows
 # columns A B B A, so each half of the pair has its centroid on the axis
+# the nmos diffusion spans -1.805 to 0.595 and the pmos 1.75 to 8.23, so the gate contacts meet at 0.87 and 1.43
 set pitch 1.9
 set columns [list [expr {-1.5 * $pitch}] a [expr {-0.5 * $pitch}] b [expr {0.5 * $pitch}] b [expr {1.5 * $pitch}] a]
-set ny 0.0
-set py 3.595
+set ny -0.45
+set py 4.81
+set fy -4.15
 set qx 4.65
 set qy 1.25
 
@@ -54,6 +58,7 @@ foreach {x side} $columns {
     place $ncell xn$side$index $x $ny
     place $pcell xp$side$index $x $py
 }
+place $fcell xf 0 $fy
 place $qcell xq $qx $qy
 
 # the quench gate contact alone is under the metal 1 minimum area
@@ -101,27 +106,47 @@ rect m2 -1.15 4.65 5.7 5.01
 rect m2 -4.3 -0.85 -3.9 2.61
 rect m2 5.3 0.08 5.7 5.01
 
-# substrate tap under the nmos row and the quench switch
-rect psd -3.72 -1.56 5.12 -1.21
-rect psc -3.6 -1.47 5.0 -1.30
-rect li -3.68 -1.47 5.08 -1.30
-rect mcon -3.6 -1.47 5.0 -1.30
-rect m1 -3.66 -1.55 5.06 -1.22
+# tail strip under the nmos row, fed by the pair's sources
+rect m1 -3.445 -2.25 3.445 -1.95
 foreach {x side} $columns {
-    rect m1 [expr {$x - 0.595}] -1.3 [expr {$x - 0.365}] -0.905
-    rect m1 [expr {$x + 0.365}] -1.3 [expr {$x + 0.595}] -0.905
+    rect m1 [expr {$x - 0.595}] -2.0 [expr {$x - 0.365}] -1.805
+    rect m1 [expr {$x + 0.365}] -2.0 [expr {$x + 0.595}] -1.805
+}
+
+# footer gate bar, merged like the pair's pads, out to the fb pad at the left edge
+rect poly -1.845 -2.695 1.845 -2.365
+rect li -1.845 -2.615 1.845 -2.445
+rect m1 -1.825 -2.645 1.825 -2.415
+rect m1 -4.3 -2.645 -1.825 -2.415
+rect m1 -4.3 -2.73 -3.9 -2.33
+
+# footer drains climb to the tail strip in metal 2, over the gate bar
+foreach x {-1.44 -0.48 0.48 1.44} {
+    via1 $x -3.0
+    via1 $x -2.1
+    rect m2 [expr {$x - 0.13}] -3.0 [expr {$x + 0.13}] -2.1
+}
+
+# substrate tap under the footer, which takes the footer's sources
+rect psd -3.72 -6.46 5.12 -6.11
+rect psc -3.6 -6.37 5.0 -6.2
+rect li -3.68 -6.37 5.08 -6.2
+rect mcon -3.6 -6.37 5.0 -6.2
+rect m1 -3.66 -6.45 5.06 -6.12
+foreach x {-1.92 -0.96 0 0.96 1.92} {
+    rect m1 [expr {$x - 0.115}] -6.2 [expr {$x + 0.115}] -5.805
 }
 
 # well and its tap over the pmos row
-rect nwell -3.9 1.25 3.9 6.64
-rect nsd -3.72 6.11 3.72 6.46
-rect nsc -3.6 6.2 3.6 6.37
-rect li -3.68 6.2 3.68 6.37
-rect mcon -3.6 6.2 3.6 6.37
-rect m1 -3.66 6.12 3.66 6.45
+rect nwell -3.9 1.25 3.9 9.07
+rect nsd -3.72 8.54 3.72 8.89
+rect nsc -3.6 8.63 3.6 8.8
+rect li -3.68 8.63 3.68 8.8
+rect mcon -3.6 8.63 3.6 8.8
+rect m1 -3.66 8.55 3.66 8.88
 foreach {x side} $columns {
-    rect m1 [expr {$x - 0.755}] 5.8 [expr {$x - 0.525}] 6.14
-    rect m1 [expr {$x + 0.525}] 5.8 [expr {$x + 0.755}] 6.14
+    rect m1 [expr {$x - 0.755}] 8.23 [expr {$x - 0.525}] 8.57
+    rect m1 [expr {$x + 0.525}] 8.23 [expr {$x + 0.755}] 8.57
 }
 
 # ports
@@ -132,9 +157,10 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin a m2 -4.3 0.0 -3.9 0.4
 pin b m2 5.3 2.4 5.7 2.8
-pin rail m1 -0.2 6.12 0.2 6.45
-pin vss m1 -0.2 -1.55 0.2 -1.22
+pin rail m1 -0.2 8.55 0.2 8.88
+pin vss m1 -0.2 -6.45 0.2 -6.12
 pin q m1 [expr {$qx - 0.145}] 3.255 [expr {$qx + 0.145}] 3.485
+pin fb m1 -4.3 -2.73 -3.9 -2.33
 
 select top cell
 gds write $out/comp_pair.gds
