@@ -8,9 +8,12 @@ iiref vdd iref {iref}
 xbias vdd 0 iref nbias bias_gen
 xreg vdd 0 vref nbias rail rail good regulator
 
+* footers at the preset that the array starts from after every quench
+xpreset vdd 0 nbias fb loop_preset
+
 * array with every a joined and every b joined, quench open
 * the two 1 H chokes hold a and b at the self-biased trip point for dc and leave them free for ac
-xarray na na na na na na na na na na na na na na na na na na na na na na na na na na na na nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb rail 0 0 0 0 0 comp_array
+xarray na na na na na na na na na na na na na na na na na na na na na na na na na na na na nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb rail 0 0 0 0 0 fb comp_array
 lta na mid 1
 ltb nb mid 1
 ia nb na dc 0 ac 1

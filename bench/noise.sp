@@ -13,7 +13,8 @@ rrefc vrefc_source vrefc 1k
 iirefc vdd irefc {iref}
 xbiasc vdd 0 irefc nbiasc bias_gen
 xregc vdd 0 vrefc nbiasc railc railc goodc regulator
-xarray na na na na na na na na na na na na na na na na na na na na na na na na na na na na nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb railc 0 0 0 0 0 comp_array
+xpresetc vdd 0 nbiasc fbc loop_preset
+xarray na na na na na na na na na na na na na na na na na na na na na na na na na na na na nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb nb railc 0 0 0 0 0 fbc comp_array
 lta na mid 1
 ltb nb mid 1
 ia nb na dc 0 ac 1

@@ -27,10 +27,11 @@ vinject_cf sense_cf rail_cf dc 0 ac 0
 xload_cf1 rail_cf 0 reg_loop_array_load wn=235
 xload_cf2 rail_cf 0 reg_loop_array_load wn=235
 
-* compensator rail with the real array, quenched as while disabled
+* compensator rail with the real array, quenched as while disabled, its footers at the preset
 xcomp_array vdd 0 vref nbias rail_ca sense_ca good_ca regulator
 vinject_ca sense_ca rail_ca dc 0 ac 0
-xload_ca aq0 aq1 aq2 aq3 aq4 aq5 aq6 aq7 aq8 aq9 aq10 aq11 aq12 aq13 aq14 aq15 aq16 aq17 aq18 aq19 aq20 aq21 aq22 aq23 aq24 aq25 aq26 aq27 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 bq9 bq10 bq11 bq12 bq13 bq14 bq15 bq16 bq17 bq18 bq19 bq20 bq21 bq22 bq23 bq24 bq25 bq26 bq27 rail_ca 0 vdd vdd vdd vdd comp_array
+xload_ca aq0 aq1 aq2 aq3 aq4 aq5 aq6 aq7 aq8 aq9 aq10 aq11 aq12 aq13 aq14 aq15 aq16 aq17 aq18 aq19 aq20 aq21 aq22 aq23 aq24 aq25 aq26 aq27 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 bq9 bq10 bq11 bq12 bq13 bq14 bq15 bq16 bq17 bq18 bq19 bq20 bq21 bq22 bq23 bq24 bq25 bq26 bq27 rail_ca 0 vdd vdd vdd vdd fb_ca comp_array
+xpreset_ca vdd 0 nbias fb_ca loop_preset
 
 * the receiver rail's load is mostly switched capacitance, whose current hardly moves with the corner,
 * so resistors stand in for it at the ends of its 2 to 8 mA range

@@ -13,7 +13,9 @@ railc and railr. The final value of each rail is its mean over --final-ns
 before --end-ns (default: the end of the record). A rail has settled from the
 last time it lay outside --band-pct of that value.
 
-  settle_us   the later of the two rails' settling times, from time zero
+  settle_us           the later of the two rails' settling times, from time zero
+  settle_nominal_us   the same against each rail's nominal value, given by
+                      --nominal-railc and --nominal-railr, when both are given
 """
 
 
@@ -24,13 +26,16 @@ def parse(argv):
     parser.add_argument("--end-ns", type=float, help="end of the settled span in ns (default: record end)")
     parser.add_argument("--final-ns", type=float, default=100.0, help="span averaged for the final value (default: 100)")
     parser.add_argument("--band-pct", type=float, default=1.0, help="settling band in percent (default: 1)")
+    parser.add_argument("--nominal-railc", type=float, metavar="V", help="nominal compensator rail in V")
+    parser.add_argument("--nominal-railr", type=float, metavar="V", help="nominal receiver rail in V")
     return parser.parse_args(argv)
 
 
-def settle_time(time, values, end, span, band):
+def settle_time(time, values, end, span, band, final=None):
     if end - span <= time[0]:
         raise MeasurementError("the record is shorter than the span for the final value")
-    final = waves.average(time, values, end - span, end)
+    if final is None:
+        final = waves.average(time, values, end - span, end)
     if final <= 0:
         raise MeasurementError(f"final rail value {final:.4g} V is not positive")
     keep = time <= end
@@ -53,6 +58,16 @@ def measure(report, argv):
     times = [settle_time(time, data[name], end, args.final_ns * waves.NS, args.band_pct / 100)
              for name in ("railc", "railr")]
     report.figure("settle_us", lambda: max(times) * 1e6)
+
+    nominal = {"railc": args.nominal_railc, "railr": args.nominal_railr}
+    given = [name for name, value in nominal.items() if value is not None]
+    if given and len(given) < 2:
+        raise MeasurementError("give both --nominal-railc and --nominal-railr, or neither")
+    if given:
+        def against_nominal():
+            return max(settle_time(time, data[name], end, args.final_ns * waves.NS, args.band_pct / 100,
+                                   final=nominal[name]) for name in nominal) * 1e6
+        report.figure("settle_nominal_us", against_nominal)
 
 
 def main(argv=None):

@@ -31,6 +31,7 @@ threshold (half of it). The final window is the end of the record.
   duty_min_pct    lowest of the four, and duty_max_pct the highest
   freq_ghz        from the rising zero crossings of a0 - b0, final window
   idd_ma          mean idd over the whole periods of the final window
+  idd_disabled_ma mean idd from the start of the record to the en rising edge
 """
 
 
@@ -129,8 +130,13 @@ def measure(report, argv):
         report.figure("duty_min_pct", lambda: min(duties.values()))
         report.figure("duty_max_pct", lambda: max(duties.values()))
 
+    def disabled_current():
+        enable = enable_edge(time, data["en"], threshold)
+        return waves.average(time, data["idd"], time[0], enable) * 1e3
+
     report.figure("freq_ghz", frequency)
     report.figure("idd_ma", current)
+    report.figure("idd_disabled_ma", disabled_current)
 
 
 def main(argv=None):

@@ -60,3 +60,34 @@ def test_garbled_file_fails(tmp_path, capsys):
 def test_missing_folder_fails(tmp_path, capsys):
     status, figures, errors = run(settle, [tmp_path / "absent"], capsys)
     assert status == 1
+
+
+def test_nominal_matches_final_value(tmp_path, capsys):
+    folder = settle_case(tmp_path, 200 * NS, 100 * NS)
+    status, figures, errors = run(settle, [folder, "--nominal-railc", 1.45, "--nominal-railr", 1.60], capsys)
+    assert status == 0, errors
+    assert figures["settle_nominal_us"] == pytest.approx(figures["settle_us"], rel=0.02)
+
+
+@pytest.mark.parametrize("nominal", [("1.50", "1.60"), ("1.45", "1.55")])
+def test_rail_off_its_nominal_never_settles(tmp_path, capsys, nominal):
+    # either rail settling 3% away from its nominal value fails the nominal figure only
+    folder = settle_case(tmp_path)
+    status, figures, errors = run(settle, [folder, "--nominal-railc", nominal[0], "--nominal-railr", nominal[1]], capsys)
+    assert status == 1
+    assert "settle_us" in figures
+    assert "settle_nominal_us" not in figures
+
+
+def test_nominal_shifts_the_time(tmp_path, capsys):
+    # with the nominal 0.5% above the final value, the band's lower edge moves up and the rail enters it
+    # after about ln(200) time constants instead of ln(100)
+    folder = settle_case(tmp_path, 200 * NS, 100 * NS)
+    status, figures, errors = run(settle, [folder, "--nominal-railc", 1.45 * 1.005, "--nominal-railr", 1.60], capsys)
+    assert status == 0, errors
+    assert figures["settle_nominal_us"] == pytest.approx(np.log(200) * 0.2, rel=0.02)
+
+
+def test_one_nominal_alone_fails(tmp_path, capsys):
+    status, figures, errors = run(settle, [settle_case(tmp_path), "--nominal-railc", 1.45], capsys)
+    assert status == 1

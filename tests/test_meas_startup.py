@@ -14,7 +14,7 @@ COMMON = 0.65
 
 
 def startup_case(directory, swings=(1.3, 1.1, 1.25, 1.2), ramps=(6, 7, 8, 9), lags=(0, 90, 180, 270),
-                 highs=(VDD,) * 4, extra=None, drop=None, edit=None, duties=(0.5, 0.5, 0.5, 0.5)):
+                 highs=(VDD,) * 4, extra=None, drop=None, edit=None, duties=(0.5, 0.5, 0.5, 0.5), disabled=4e-3):
     outputs = four_phases(OUTPUTS_START, PERIOD, STOP, lags, duties)
     if extra:
         name, fall, rise = extra
@@ -26,7 +26,7 @@ def startup_case(directory, swings=(1.3, 1.1, 1.25, 1.2), ramps=(6, 7, 8, 9), la
     line_edges = np.arange(-PERIOD, STOP + 2 * PERIOD, PERIOD) + 0.1 * PERIOD
     phase = phase_from_edges(time, line_edges)
     columns = {"time": time, "en": square(time, [ENABLE], [])}
-    columns["idd"] = 12e-3 + 10e-3 * np.cos(phase)
+    columns["idd"] = np.where(time < ENABLE, disabled, 12e-3 + 10e-3 * np.cos(phase))
     for (name, shift), swing, ramp in zip((("a0", 0), ("b0", np.pi), ("a14", np.pi / 2), ("b14", 1.5 * np.pi)),
                                           swings, ramps):
         envelope = np.clip((time - ENABLE) / (ramp * NS), 0, 1)
@@ -58,6 +58,7 @@ def test_nominal_figures(tmp_path, capsys):
     assert figures["order_faults"] == 0
     assert figures["out_swing_frac"] == pytest.approx(1.0, abs=1e-3)
     assert figures["freq_ghz"] == pytest.approx(2.9, abs=1e-3)
+    assert figures["idd_disabled_ma"] == pytest.approx(4.0, abs=0.02)
     assert figures["idd_ma"] == pytest.approx(12.0, abs=0.02)
     for name in ("ph0", "ph90", "ph180", "ph270"):
         assert figures[f"duty_{name}_pct"] == pytest.approx(50, abs=0.2)
@@ -88,6 +89,13 @@ def test_start_time_scales_with_ramp(tmp_path, capsys):
     status, figures, errors = run(startup, [startup_case(tmp_path, ramps=(2, 3, 4, 4.5))], capsys)
     assert status == 0, errors
     assert 0.9 * 4.5 <= figures["t90_max_ns"] <= 0.9 * 4.5 + 0.35
+
+
+def test_disabled_current_apart_from_running(tmp_path, capsys):
+    status, figures, errors = run(startup, [startup_case(tmp_path, disabled=9e-3)], capsys)
+    assert status == 0, errors
+    assert figures["idd_disabled_ma"] == pytest.approx(9.0, abs=0.02)
+    assert figures["idd_ma"] == pytest.approx(12.0, abs=0.02)
 
 
 def test_reverse_rotation(tmp_path, capsys):

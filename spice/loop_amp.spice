@@ -1,0 +1,44 @@
+.subckt loop_amp vdd vss nbias swing ref ref90 q preset fb
+
+* integrator: transconductor into the footer gates
+* swing falls as the lines' swing grows, so swing under ref pulls fb down
+xin1 d1 swing s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xin2 fb ref s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xdegen s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 2 kohm; gm near 0.4 ms, about 30 mhz at tt with the 2.7 pf of fb
+xt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 $ 40 uA
+xt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+
+* tails steered, never switched off
+* switching them would kick nbias through their gate capacitance, and with it every current of the macro
+xe1 s1 run t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe2 s2 run t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1 vdd hold t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 vdd hold t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ low threshold lets fb reach 1.5 V at 1.71 V
+xl2 fb d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* precharge from the preset while held
+xpass_n preset hold fb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass_p preset run fb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* release at 90% of the target swing
+* c2 falls once swing drops under ref90
+xc1 c1 swing cs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2 c2 ref90 cs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xct cs nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 10 uA
+xcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcl2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xci c2 vss vss vdd vdd reached sky130_fd_sc_hd__inv_1
+
+* or after a time-out, for a corner where the preset cannot reach 90%
+* the weak pull-up times out about 10 ns after the shorts open; q resets it at once
+xtp slow q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn slow q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtc vss slow vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 pf
+xti slow vss vss vdd vdd late_n sky130_fd_sc_hd__inv_1
+xto late_n vss vss vdd vdd late sky130_fd_sc_hd__inv_1
+
+* set-reset latch, reset while the shorts are closed
+xhold reached late run vss vss vdd vdd hold sky130_fd_sc_hd__nor3_1
+xrun q hold vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
+.ends loop_amp
