@@ -2,20 +2,21 @@
 
 * integrator: transconductor into the footer gates
 * swing falls as the lines' swing grows, so swing under ref pulls fb down
-xin1 d1 swing s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xin2 fb ref s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xdegen s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 2 kohm; gm near 0.4 ms, about 30 mhz at tt with the 2.7 pf of fb
-xt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 $ 40 uA
-xt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+* the detector passes only about a third of a footer-gate step back to swing, so the pair runs
+* undegenerated at 200 uA to keep the loop's time constant near 10 ns
+xin1 d1 swing s vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xin2 fb ref s vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ standard threshold keeps s low, so the pair stays saturated with fb down at 0.65 V (ff_hot)
+xt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 100 uA
+xt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ low threshold lets fb reach 1.4 V at 1.71 V
+xl2 fb d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * tails steered, never switched off
 * switching them would kick nbias through their gate capacitance, and with it every current of the macro
-xe1 s1 run t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xe2 s2 run t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe1 s run t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe2 s run t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd1 vdd hold t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2 vdd hold t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ low threshold lets fb reach 1.5 V at 1.71 V
-xl2 fb d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * precharge from the preset while held
 xpass_n preset hold fb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,8 +32,8 @@ xcl2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xci c2 vss vss vdd vdd reached sky130_fd_sc_hd__inv_1
 
 * or after a time-out, for a corner where the preset cannot reach 90%
-* the weak pull-up times out about 10 ns after the shorts open; q resets it at once
-xtp slow q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the weak pull-up times out about 5 ns after the shorts open, after the wave has grown at every corner; q resets it at once
+xtp slow q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtn slow q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtc vss slow vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 pf
 xti slow vss vss vdd vdd late_n sky130_fd_sc_hd__inv_1

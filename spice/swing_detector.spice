@@ -12,8 +12,8 @@ xcmid vss mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps
 xr1 vref tap90 vss sky130_fd_pr__res_high_po w=0.35 l=411.5 $ 2 uA from vref in all
 xr2 tap90 tap vss sky130_fd_pr__res_high_po w=0.35 l=23.5 $ 90% of the target
 xr3 tap vss vss sky130_fd_pr__res_high_po w=0.35 l=165
-xctap vss tap vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xctap90 vss tap90 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xctap vss tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 35 ff, 4 ns with the divider, so the target follows vref well inside the loop crossover
+xctap90 vss tap90 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ac coupling to mid
 xca a ac_a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ about 30 ff on the line, a sixth of one section's own

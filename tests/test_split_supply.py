@@ -9,7 +9,7 @@ def rotor_lines():
     body = text[text.index("\n") + 1:text.index(".ends rotor")]
     body = body.replace("vss", "0")
     body = body.replace("xclock vdd railr railr railr railr 0", "xclock vdd_out rail_rx rail_seq rail_gate rail_drv 0")
-    body = body.replace("railc 0 q0 q1 q2 q3 comp_array", "rail_array 0 q0 q1 q2 q3 comp_array")
+    body = body.replace("railc 0 q0 q1 q2 q3 fb comp_array", "rail_array 0 q0 q1 q2 q3 fb comp_array")
     return [line for line in body.splitlines() if re.match(r"[xc]\w* ", line)]
 
 

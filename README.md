@@ -186,8 +186,9 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 
 | Block | File | Supply | Notes |
 |---|---|---|---|
-| Ring | ring.spice, ring_section.spice, ring_crossing.spice | | 28 pi sections of met5 over met1, corners 0, 7, 14, 21, crossing 27 |
-| Compensator array | comp_array.spice, comp_pair.spice | railc | Low-threshold pairs, W_N 6 um and W_P 16.2 um as four fingers each, with an A-to-B quench switch each; the pair is drawn (layout/comp_pair.tcl) |
+| Ring | ring.spice, ring_section.spice, ring_crossing.spice | | 28 pi sections of met5 over met1 on an 11 mm lap, corners 0, 7, 14, 21, crossing 27 |
+| Compensator array | comp_array.spice, comp_pair.spice | railc | Low-threshold pairs, W_N 9.6 um and W_P 25.92 um as four fingers each, a 24 um footer under each pair's NMOS sources with its gate on fb, and an A-to-B quench switch each; the pair is drawn (layout/comp_pair.tcl) |
+| Amplitude loop | swing_detector.spice, loop_amp.spice, loop_preset.spice | vdd | The detector couples both lines at tap 7 through 30 fF onto a bias from railc and follows their minimum with PMOS followers, beside the same followers on two taps of vref (target and 90%). The integrator is an NMOS pair at 200 uA into the footer gates. The preset is a footer-finger replica at 70 uA behind a unity-gain buffer, which holds fb while the shorts are closed and until the swing first reaches 90% of target or 10 ns have passed |
 | Quench control | quench_ctrl.spice | vdd | Gates en with both rails good, holds the late enable until the clock gates report shut (with an RC timeout for a stopped ring), drives four balanced branches |
 | Kick | kick.spice | vdd | Two 4 um NMOS sinks, b at section 10 first and a at section 3 later |
 | Regulators | regulator.spice, error_amp.spice, bias_gen.spice | vdd | PMOS pass, two-stage Miller amplifier, poly divider, MOS decap, rail-good comparator |

@@ -175,3 +175,19 @@ A gate enable taken straight from a flip-flop on the receiver's falling edge has
 ## Flip-flop clock overloaded at ss_cold
 
 The ph0 clock carried the synchroniser, the three delay flip-flops, the hand-off flip-flop, the prescaler and 20 fF of route, and at ss_cold it swung only 0.49 to 1.65 V with a low half of 93 ps, so the flip-flops missed cycles. The clock is now a copy of r buffered in two stages (2 and 5 um NMOS), the synchroniser moved to ph270 with one more hand-off to ph0, and the prescaler takes the ph180 clock, whose rising edge comes with r0's.
+
+## Pair too weak for the swing at slow and hot
+
+With the footer added at the first pair size (6 and 16.2 um) and its gate held at 1.7 V, the lines swung 0.90 V at ss, 1.71 V, 100 C (core with an ideal 1.45 V rail and a fixed footer gate, outside CI). A wider 24 um footer gave 0.96 V, and the pair at 1.5 times its size 1.14 V at 17.9 mA. The line runs close to square there, so the swing needs about its own value over Rp in current rather than the 14.5 mA the sine estimate gave. The pair is now 1.6 times its first size (9.6 and 25.92 um) with a 24 um footer, which reaches 1.17 V with the footer fully on, and the lap was cut from 12 to 11 mm to hold the frequency.
+
+## Swing target read through the wrong ratio
+
+The first detector divided the 1.15 V target by its coupling ratio instead of multiplying, so its target tap asked for about 1.49 V and the loop drove the footers on until the pair limited the swing (1.34 V at tt on the core run). The taps were recomputed from the ratio the run showed, and then once more from the swing at taps 0 and 14, which the detector at tap 7 reads about 5% high.
+
+## Detector reference drifted after enable
+
+The coupled inputs were biased from the same divider that made the target taps. At enable the lines' common mode steps, the coupling capacitors carried the step into that node, and the taps followed it with the divider's 100 ns time constant, so the target moved by about 2% over the first 50 ns. The coupled inputs now take their bias from a separate divider on the compensator rail, which recovers within about 15 ns, and the taps from vref see no line signal.
+
+## Switched integrator tails kicked the bias
+
+The integrator was held by switching off the sources of its tail devices. At release their sources fell by half a volt, and their 0.3 pF of gate capacitance pulled nbias down, which the bias filter's 30 ns time constant then spread over every current of the macro and over the detector's followers. The tails now run all the time and are steered, to the pair when running and to VDD when held.
