@@ -15,9 +15,14 @@ iline b0 a0 dc 0 ac 1u
 xline2 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 0 ring
 vline c0 0 dc 0 ac 1
 
+* footer gates at the levels that the loop sets in the core run, which fit.py passes in
+.csparam fb_start = {fb_start}
+.csparam fb_run = {fb_run}
+vfb fb 0 dc {fb_run}
+
 * the 28 pairs in parallel, shorts open
 * 1 H chokes set the dc level of each side from a source and leave the sides free at 3 GHz
-xarray pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb railc 0 0 0 0 0 comp_array
+xarray pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pa pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb pb railc 0 0 0 0 0 fb comp_array
 lpa pa sa 1
 lpb pb sb 1
 vsa sa 0 dc 0.7
@@ -25,7 +30,7 @@ vsb sb 0 dc 0.7
 ipair pb pa dc 0 ac 1
 
 * the same pairs with their sides joined through chokes, which finds the trip point
-xtrip ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb railc 0 0 0 0 0 comp_array
+xtrip ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta ta tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb tb railc 0 0 0 0 0 fb comp_array
 lta ta tmid 1
 ltb tb tmid 1
 
@@ -52,7 +57,19 @@ echo "r_total = $&r_total"
 echo "l_total = $&l_total"
 echo "c_line = $&c_line"
 
-* trip point, then the pairs and the loads at 3 GHz around it
+* the pairs' conductance at their trip point as the ring starts, with the footers at the preset
+alter vfb dc = fb_start
+op
+let start_op = v(ta)
+alter vsa dc = op1.start_op
+alter vsb dc = op1.start_op
+ac lin 1 3g 3g
+let ystart = 1/(v(pa)-v(pb))
+let g_start = real(ystart)
+echo "g_start = $&g_start"
+
+* trip point with the footers where the loop holds them, then the loads at 3 GHz around it
+alter vfb dc = fb_run
 op
 let trip_op = v(ta)
 let rail_op = v(railc)
@@ -66,7 +83,7 @@ echo "c_load = $&c_load"
 * pairs with the sides apart by vd, as the wave holds them
 * the loop's vectors live in the const plot, which every later analysis can see
 setplot const
-let trip = op1.trip_op
+let trip = op2.trip_op
 let vd = 0
 let step = 0.1
 while vd < 1.55

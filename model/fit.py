@@ -20,24 +20,37 @@ Fits the behavioural model to block simulations at the corner of the run and
 compares it with the transistors. Needs SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR, as signoff sets them for a command bench.
 
-  1. model/blocks.sp: AC runs of the line at 1 MHz (r_total, l_total, c_line),
+  1. model/core.sp: the core with its receivers and the amplitude loop,
+     enabled at 1 ns, to 52 ns, so that the loop has done most of its
+     settling before the window. frequency, t_path and duty come from the
+     window (duty as the set-reset drivers would make it from r0 and r180);
+     the gates and output drivers are not in this run, so t_path leaves out
+     their delay. t_quench runs from en to the fall of q1. The loop
+     sets the swing, so the model takes it from this run: swing is the mean
+     over the window and over taps 0, 7, 14 and 21 of half the peak-to-peak
+     of the differential voltage a - b, cycle by cycle. fb_start is the
+     footer gate as the shorts open (the preset), fb_run its mean over the
+     window.
+  2. model/blocks.sp: AC runs of the line at 1 MHz (r_total, l_total, c_line),
      of the four receivers and the kick sinks at 3 GHz (c_load), and of the 28
-     extracted pairs at 3 GHz with their sides held apart by vd (g and c).
-  2. The swing is where the fundamental conductance of the pairs at a sine of
-     that amplitude meets the line's loss, or the rail if the pairs still gain
-     there; c_array is the pairs' charge over that swing, over the swing.
-  3. model/core.sp: the core with its receivers, enabled at 1 ns, to 17 ns.
-     t_path and duty come from the receivers' edges (duty as the set-reset
-     drivers would make it from r0 and r180); the gates and output drivers
-     are not in this run, so t_path leaves out their delay.
+     extracted pairs at 3 GHz with their footers at fb_run and their sides
+     held apart by vd (g and c), and at their trip point with the footers at
+     fb_start (g_start).
+  3. c_array = Q(swing) / swing, the pairs' charge over the swing, over the
+     swing. g_array = -g_start, the gain that the envelope grows with until
+     the loop takes over.
   4. model/rotor.sv under Icarus, with those parameters in DIR/model.params.
 
   core_freq_ghz   transistors, mean of the last 3 ns of a0 - b0 rising crossings
   model_freq_ghz  the model's ph0 frequency
   err_pct         100 |model - core| / core
+  g_swing_ms      -G1(swing), the pairs' fundamental conductance at a sine of
+                  the swing's amplitude, beside g_need_ms for a check; the
+                  lines run closer to square waves, so the two differ
 """
 
-LINE_NAMES = ("r_total", "l_total", "c_line", "trip_v", "rail_v", "c_load")
+LINE_NAMES = ("r_total", "l_total", "c_line", "g_start", "trip_v", "rail_v", "c_load")
+SWING_TAPS = ("vd", "vd7", "vd14", "vd21")
 CORE_WINDOW = 3 * NS
 RECEIVER_THRESHOLD = 0.8  # half the receiver rail
 
@@ -123,37 +136,21 @@ def charge_capacitance(vd, c, amplitude, points=2048):
     return float(np.mean(np.interp(grid, vd, c)))
 
 
-def swing(figures, sweep):
-    vd, g, c = sweep[:, 0], sweep[:, 1], sweep[:, 2]
-    fixed = figures["c_line"] + figures["c_load"]
-
-    def excess(amplitude):
-        c_total = fixed + charge_capacitance(vd, c, amplitude)
-        need = figures["r_total"] * c_total / figures["l_total"]
-        return -fundamental_conductance(vd, g, amplitude) - need
-
-    # a line cannot leave the rail, so a swing the pairs would drive further clips there
-    low, high = 1e-3, min(figures["rail_v"], vd[-1])
-    if excess(low) <= 0:
-        raise MeasurementError("the pairs do not cover the line's loss at the trip point, so the ring cannot start")
-    if excess(high) >= 0:
-        return high, charge_capacitance(vd, c, high)
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    amplitude = 0.5 * (low + high)
-    return amplitude, charge_capacitance(vd, c, amplitude)
+def array_figures(figures, sweep, amplitude):
+    # the loop sets the swing, and the envelope grows at the preset's gain until the loop takes over
+    g_array = -figures["g_start"]
+    if g_array <= 0:
+        raise MeasurementError("the pairs do not gain at their trip point with the footers at the preset, so the ring cannot start")
+    return charge_capacitance(sweep[:, 0], sweep[:, 2], amplitude), g_array
 
 
-def run_ngspice(directory, name, body):
+def run_ngspice(directory, name, body, parameters=None):
     deck = directory / f"{name}.sp"
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
+    values = "".join(f".param {key} = {value:.9g}\n" for key, value in (parameters or {}).items())
     deck.write_text(f"model fit: {name}\n.include {header}\n.include {netlist}\n"
-                    f".include {ROOT / 'spice/comp_array.spice'}\n.include {ROOT / 'model' / body}\n.end\n")
+                    f".include {ROOT / 'spice/comp_array.spice'}\n{values}.include {ROOT / 'model' / body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     (directory / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
@@ -161,8 +158,15 @@ def run_ngspice(directory, name, body):
     return result.stdout
 
 
+def cycle_amplitude(time, vd, start, stop, what):
+    # half the peak-to-peak of a - b between consecutive rising zero crossings
+    edges = waves.require_edges(waves.inside(waves.crossings(time, vd, 0.0, "rise"), start, stop), 3,
+                                f"core {what} rising crossings")
+    return float(np.mean([waves.peak_to_peak(time, vd, first, last) / 2 for first, last in zip(edges[:-1], edges[1:])]))
+
+
 def core_figures(directory):
-    record = waves.load(directory, ("en", "q1", "vd", "r0", "r180"))
+    record = waves.load(directory, ("en", "q1", "fb", "r0", "r180") + SWING_TAPS)
     time = record["time"]
     start, stop = waves.final_window(time, CORE_WINDOW)
     rising = waves.inside(waves.crossings(time, record["vd"], 0.0, "rise"), start, stop)
@@ -184,6 +188,9 @@ def core_figures(directory):
         "t_quench": float(opened[0] - enable[0]),
         "t_path": float(path),
         "duty": float(100 * np.mean(high) / period),
+        "swing": float(np.mean([cycle_amplitude(time, record[tap], start, stop, tap) for tap in SWING_TAPS])),
+        "fb_start": float(np.interp(opened[0], time, record["fb"])),
+        "fb_run": waves.average(time, record["fb"], start, stop),
     }
 
 
@@ -209,12 +216,14 @@ def body(report, argv):
     args = parse(argv)
     directory = Path(environment("SIGNOFF_DIR"))
 
-    figures, sweep = read_blocks(run_ngspice(directory, "blocks", "blocks.sp"))
-    amplitude, c_array = swing(figures, sweep)
-    g_array = -float(sweep[0, 1])
-    c_total = figures["c_line"] + c_array + figures["c_load"]
     run_ngspice(directory, "core", "core.sp")
     core = core_figures(directory)
+    figures, sweep = read_blocks(run_ngspice(directory, "blocks", "blocks.sp",
+                                             {"fb_start": core["fb_start"], "fb_run": core["fb_run"]}))
+    vd, g = sweep[:, 0], sweep[:, 1]
+    amplitude = core["swing"]
+    c_array, g_array = array_figures(figures, sweep, amplitude)
+    c_total = figures["c_line"] + c_array + figures["c_load"]
 
     parameters = {
         "l_total": figures["l_total"],
@@ -240,8 +249,11 @@ def body(report, argv):
     report.figure("c_load_pf", lambda: figures["c_load"] * 1e12)
     report.figure("g_array_ms", lambda: g_array * 1e3)
     report.figure("g_need_ms", lambda: figures["r_total"] * c_total / figures["l_total"] * 1e3)
+    report.figure("g_swing_ms", lambda: -fundamental_conductance(vd, g, amplitude) * 1e3)
     report.figure("q_line", lambda: 2 * math.pi * 3e9 * figures["l_total"] / figures["r_total"])
     report.figure("swing_v", lambda: amplitude)
+    report.figure("fb_start_v", lambda: core["fb_start"])
+    report.figure("fb_run_v", lambda: core["fb_run"])
     report.figure("core_freq_ghz", lambda: core["frequency"] / 1e9)
     report.figure("model_freq_ghz", lambda: model / 1e9)
     report.figure("err_pct", lambda: 100 * abs(model - core["frequency"]) / core["frequency"])

@@ -243,6 +243,7 @@ module rotor (
 
       if (en_late === 1'b1) envelope = envelope * $exp(sigma * period / 4.0);
       else envelope = envelope * $exp(-period / 4.0 / t_collapse);
+      // the amplitude loop holds the envelope at swing
       if (envelope > swing) envelope = swing;
     end
     envelope = 0.0;

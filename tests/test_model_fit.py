@@ -1,3 +1,4 @@
+import subprocess
 import sys
 
 import numpy as np
@@ -17,8 +18,8 @@ SWEEP = np.round(np.arange(0.0, 1.55, 0.1), 2)
 def blocks_text(g=None, c=None, drop=None, extra=""):
     g = -30e-3 + 20e-3 * SWEEP**2 if g is None else g
     c = np.full_like(SWEEP, 1.1e-12) if c is None else c
-    figures = {"r_total": "16.8", "l_total": "6.65e-09", "c_line": "2.81e-12", "trip_v": "0.76",
-               "rail_v": "1.45", "c_load": "4.2e-14"}
+    figures = {"r_total": "16.8", "l_total": "6.65e-09", "c_line": "2.81e-12", "g_start": "-0.038",
+               "trip_v": "0.76", "rail_v": "1.45", "c_load": "4.2e-14"}
     lines = [f"{name} = {value}" for name, value in figures.items() if name != drop]
     lines += ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
     lines += [f"pair {v:g} {gv:.9g} {cv:.9g}" for v, gv, cv in zip(SWEEP, g, c)]
@@ -48,31 +49,25 @@ def test_averages_refuse_an_amplitude_past_the_sweep():
         fit.charge_capacitance(SWEEP, SWEEP, 1.6)
 
 
-# swing
+# array figures at the loop's swing
 
-def test_swing_meets_the_loss_by_hand():
-    # -G1(A) = 30 mS - k A^2 / 4 equals g_need = r c / l, so A = sqrt(4 (30 mS - g_need) / k)
-    figures, sweep = fit.read_blocks(blocks_text())
-    fine = np.column_stack([np.linspace(0, 1.5, 3001), -30e-3 + 40e-3 * np.linspace(0, 1.5, 3001) ** 2,
-                            np.full(3001, 1.1e-12)])
-    need = 16.8 * (2.81e-12 + 4.2e-14 + 1.1e-12) / 6.65e-9
-    amplitude, capacitance = fit.swing(figures, fine)
-    assert amplitude == pytest.approx(np.sqrt(4 * (30e-3 - need) / 40e-3), rel=1e-4)
-    assert capacitance == pytest.approx(1.1e-12, rel=1e-9)
-    assert sweep.shape == (len(SWEEP), 3)
+def test_array_figures_by_hand():
+    figures, sweep = fit.read_blocks(blocks_text(c=1e-12 + 0.4e-12 * SWEEP))
+    c_array, g_array = fit.array_figures(figures, sweep, 1.1)
+    assert c_array == pytest.approx(1e-12 + 0.2e-12 * 1.1, rel=1e-6)
+    assert g_array == pytest.approx(0.038)
 
 
-def test_swing_of_a_ring_that_cannot_start_fails():
-    figures, sweep = fit.read_blocks(blocks_text(g=-5e-3 + 20e-3 * SWEEP**2))
+def test_array_that_does_not_gain_at_the_preset_fails():
+    figures, sweep = fit.read_blocks(blocks_text().replace("g_start = -0.038", "g_start = 0.002"))
     with pytest.raises(MeasurementError, match="cannot start"):
-        fit.swing(figures, sweep)
+        fit.array_figures(figures, sweep, 1.1)
 
 
-def test_swing_clips_at_the_rail():
-    figures, sweep = fit.read_blocks(blocks_text(g=np.full_like(SWEEP, -30e-3), c=1e-12 + 0.2e-12 * SWEEP))
-    amplitude, capacitance = fit.swing(figures, sweep)
-    assert amplitude == pytest.approx(1.45)
-    assert capacitance == pytest.approx(1e-12 + 0.1e-12 * 1.45, rel=1e-6)
+def test_array_figures_refuse_a_swing_past_the_sweep():
+    figures, sweep = fit.read_blocks(blocks_text())
+    with pytest.raises(MeasurementError):
+        fit.array_figures(figures, sweep, 1.6)
 
 
 # block run output
@@ -83,7 +78,7 @@ def test_blocks_parse():
     assert sweep[3, 0] == pytest.approx(0.3)
 
 
-@pytest.mark.parametrize("name", ["r_total", "l_total", "c_line", "rail_v", "c_load"])
+@pytest.mark.parametrize("name", ["r_total", "l_total", "c_line", "g_start", "rail_v", "c_load"])
 def test_blocks_missing_a_figure_fail(name):
     with pytest.raises(MeasurementError, match=name):
         fit.read_blocks(blocks_text(drop=name))
@@ -112,9 +107,34 @@ def test_blocks_garbled_sweep_line_fails():
         fit.read_blocks(blocks_text(extra="pair 1.6 nan\n"))
 
 
+# deck
+
+def test_deck_carries_the_footer_levels(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(fit.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "", ""))
+    fit.run_ngspice(tmp_path, "blocks", "blocks.sp", {"fb_start": 0.731, "fb_run": 0.756})
+    lines = (tmp_path / "blocks.sp").read_text().splitlines()
+    assert lines.index(".param fb_run = 0.756") < lines.index(f".include {ROOT / 'model' / 'blocks.sp'}")
+    assert ".param fb_start = 0.731" in lines
+
+
+def test_deck_of_a_failed_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(fit.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "Error: unknown subckt\n", ""))
+    with pytest.raises(MeasurementError, match="core failed"):
+        fit.run_ngspice(tmp_path, "core", "core.sp")
+
+
 # core run
 
-def core_case(directory, frequency=3.0e9, duty=0.5, path=200 * PS, drop=None):
+TAP_LAGS = {"vd": 0.0, "vd7": 0.25, "vd14": 0.5, "vd21": 0.75}
+
+
+def core_case(directory, frequency=3.0e9, duty=0.5, path=200 * PS, amplitudes=None, drop=None):
+    amplitudes = amplitudes or {"vd": 1.1, "vd7": 1.12, "vd14": 1.14, "vd21": 1.16}
     period = 1 / frequency
     stop = 17 * NS
     crossings = np.arange(2 * NS, stop, period)
@@ -123,11 +143,13 @@ def core_case(directory, frequency=3.0e9, duty=0.5, path=200 * PS, drop=None):
         "time": time,
         "en": square(time, [1 * NS], []),
         "q1": square(time, [], [3.5 * NS]),
-        "vd": np.sin(2 * np.pi * frequency * (time - 2 * NS)),
+        "fb": np.where(time < 5 * NS, 0.73, 0.76),
         "r0": square(time, crossings + path, crossings + path + period / 2, high=1.6),
         "r180": square(time, crossings + path + duty * period, crossings + path + duty * period + period / 2,
                        high=1.6),
     }
+    for tap, lag in TAP_LAGS.items():
+        columns[tap] = amplitudes[tap] * np.sin(2 * np.pi * (frequency * (time - 2 * NS) - lag))
     if drop:
         del columns[drop]
     return write_waves(directory, columns)
@@ -142,12 +164,33 @@ def test_core_figures_by_hand(tmp_path, monkeypatch):
     assert figures["duty"] == pytest.approx(45, abs=0.1)
 
 
+def test_core_swing_is_the_mean_amplitude_of_the_four_taps(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    figures = fit.core_figures(core_case(tmp_path))
+    assert figures["swing"] == pytest.approx(1.13, rel=1e-3)
+
+
+def test_core_footer_levels(tmp_path, monkeypatch):
+    # fb_start is read as the shorts open at 3.5 ns, fb_run over the last 3 ns
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    figures = fit.core_figures(core_case(tmp_path))
+    assert figures["fb_start"] == pytest.approx(0.73)
+    assert figures["fb_run"] == pytest.approx(0.76)
+
+
 def test_core_duty_reads_the_reset_edge_not_the_set_edge(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert fit.core_figures(core_case(tmp_path, duty=0.55))["duty"] == pytest.approx(55, abs=0.1)
 
 
-@pytest.mark.parametrize("column", ["en", "q1", "vd", "r0", "r180"])
+def test_core_tap_without_a_wave_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    amplitudes = {"vd": 1.1, "vd7": 1.1, "vd14": 0.0, "vd21": 1.1}
+    with pytest.raises(MeasurementError, match="vd14"):
+        fit.core_figures(core_case(tmp_path, amplitudes=amplitudes))
+
+
+@pytest.mark.parametrize("column", ["en", "q1", "fb", "vd", "vd7", "vd14", "vd21", "r0", "r180"])
 def test_core_missing_column_fails(tmp_path, monkeypatch, column):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(MeasurementError):

@@ -118,7 +118,7 @@ The datasheet, doc/datasheet.md, carries the electrical-characteristics table th
 
 ## Behavioural model
 
-model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total))·sqrt(1 − r_total²·C_total/(π²·l_total)) with C_total = c_line + c_array + c_load. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), because the wave passes the Möbius crossing twice a period. The second is the delay that the line's loss leaves on a wave whose loss the array cancels, from the telegrapher's equations with a shunt conductance of −R'C'/L', about 0.9% at the line's Q of 7.5. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it limits at swing. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The prescaler, the sequencer, the hand-off of open, the gate latches and the set-reset stages follow the schematic cycle for cycle, as described below. The envelope decays with a 50 ps time constant once the shorts close.
+model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total))·sqrt(1 − r_total²·C_total/(π²·l_total)) with C_total = c_line + c_array + c_load. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), because the wave passes the Möbius crossing twice a period. The second is the delay that the line's loss leaves on a wave whose loss the array cancels, from the telegrapher's equations with a shunt conductance of −R'C'/L', about 0.9% at the line's Q of 7.5. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it reaches swing, where the amplitude loop holds it. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The prescaler, the sequencer, the hand-off of open, the gate latches and the set-reset stages follow the schematic cycle for cycle, as described below. The envelope decays with a 50 ps time constant once the shorts close.
 
 In the clock path every flip-flop takes a rising edge of its own phase's receiver output and is cleared while en_late is low. Two flip-flops on r270 synchronise open into synced, which is then handed on one phase at a time to b0, b90, b180 and b270. The schematic delays each hand-off by a quarter period, so it misses the next phase's nearest edge and is taken at the one after, a cycle and a quarter after the launching edge. The model lets each hand-off settle 3/8 of a period after its launching edge. Further flip-flops hold back the gate inputs of ph0, ph90 and ph180 by three, two and one cycles, so the four gate inputs rise 17, 18, 19 and 20 quarter periods after synced.
 
@@ -146,17 +146,33 @@ The model reads its parameters from the file named by the plusarg `+params=PATH`
 | c_line | F | Line capacitance of one lap |
 | c_array | F | Compensator array capacitance on the line |
 | c_load | F | Other load on the line (receiver inputs, kick) |
-| g_array | S | Array conductance at its metastable point |
-| swing | V | Peak-to-peak swing of each line once limited |
+| g_array | S | Array conductance at its trip point, with the footers at the preset |
+| swing | V | Peak-to-peak swing of each line that the amplitude loop holds, the amplitude of a − b |
 | t_quench | s | From en_int rising to the shorts opening |
 | t_path | s | From a line crossing at a tap to the receiver's edge |
 | duty | % | Output high time over the period, below 100 |
 | vdd_good | V | VDD at or above which the rails count as good |
 | t_settle | s | Time VDD must hold vdd_good before en is taken |
 
-tests/cases/model/tt.params holds typical transistor figures at tt for the model's own tests.
+tests/cases/model/tt.params holds the transistor figures that the model bench fitted at tt, rounded, for the model's own tests.
 
-The model bench (`signoff sim signoff/rotor.toml model --corner tt`) runs model/fit.py, which fits the parameters at the corner of the run and compares the model with the transistors. AC runs (model/blocks.sp) give the line's r_total, l_total and c_line at 1 MHz, the receivers' and kick sinks' c_load at 3 GHz, and the extracted pairs' admittance at 3 GHz with their sides held 0 to 1.5 V apart. The swing is where the pairs' fundamental conductance at a sine of that amplitude meets the line's loss, or the compensator rail if the pairs still gain there, and c_array is the pairs' charge over that swing divided by the swing, because the lines run close to square waves. g_array is the pairs' conductance at the trip point. A 17 ns run of the core with its four receivers (model/core.sp) gives the transistors' frequency over its last 3 ns, t_quench, t_path and duty. The model then runs in Icarus with model/tb_frequency.sv, and the bench prints both frequencies and err_pct, which the model_frequency row holds to 2%. The own row model_core_frequency holds the core's frequency to 2.7 to 3.3 GHz at every corner, and the planted fault ring_inductance_per_loop, which writes the loop inductance into each line, moves both frequencies to about 2.1 GHz and fails it.
+The model bench (`signoff sim signoff/rotor.toml model --corner tt`) runs model/fit.py, which fits the parameters at the corner of the run and compares the model with the transistors. It first runs the core with its four receivers and the amplitude loop for 52 ns (model/core.sp), with the swing detector on a7 and b7, the preset, the loop amplifier on q1 and the 1 pF estimated load on fb, as in the macro. The loop does most of its settling within 30 to 40 ns of the shorts opening, so the last 3 ns of this run give the transistors' frequency, t_path and duty, and the run gives t_quench from its start. The loop sets the swing, not the pairs, so the model takes swing from this run: half the peak-to-peak of a − b, cycle by cycle over the last 3 ns, averaged over taps 0, 7, 14 and 21. The same run gives the footer gate voltage fb as the shorts open, which is the preset, and its mean over the last 3 ns. AC runs (model/blocks.sp) then give the line's r_total, l_total and c_line at 1 MHz, the receivers' and kick sinks' c_load at 3 GHz, and the extracted pairs' admittance at 3 GHz with their footers at the running fb and their sides held 0 to 1.5 V apart. c_array is the pairs' charge over the swing divided by the swing, because the lines run close to square waves. g_array is the pairs' conductance at their trip point with the footers at the preset, because the envelope grows with the preset's gain until the loop takes over at 90% of its target. The bench also prints g_swing_ms, the pairs' fundamental conductance at a sine of the swing's amplitude, beside g_need_ms. The model then runs in Icarus with model/tb_frequency.sv, and the bench prints both frequencies and err_pct, which the model_frequency row holds to 2%. The own row model_core_frequency holds the core's frequency to 2.7 to 3.3 GHz at every corner, and the planted fault ring_inductance_per_loop, which writes the loop inductance into each line, moves both frequencies and fails it. In a run of that fault at tt (the patch applied to a copy of the tree, `signoff sim` of the model bench) the core ran at 2.182 GHz and the model at 2.154 GHz.
+
+The model bench gave the figures below, one `signoff sim signoff/rotor.toml model` run at each corner on the schematic with the extracted pair, outside the sign-off run. The CPU time is the user time of each whole run, with two runs at once and other work on the shared machine.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Core frequency, transistors (core_freq_ghz) | 3.037 GHz | 2.994 GHz | 3.027 GHz |
+| Model frequency (model_freq_ghz) | 3.025 GHz | 3.015 GHz | 3.000 GHz |
+| Model against the transistors (err_pct) | 0.39 % | 0.69 % | 0.88 % |
+| Swing held by the loop (swing_v) | 1.135 V | 1.108 V | 1.153 V |
+| Footer gate as the shorts open, and running (fb_start_v, fb_run_v) | 0.732 V, 0.756 V | 0.835 V, 0.819 V | 0.642 V, 0.693 V |
+| Array capacitance over the swing (c_array_pf) | 1.80 pF | 1.46 pF | 2.14 pF |
+| Array conductance at the preset (g_array_ms) | 38.2 mS | 29.5 mS | 37.6 mS |
+| Fundamental conductance at the swing, and the line's need (g_swing_ms, g_need_ms) | 12.6 mS, 11.1 mS | 13.1 mS, 11.0 mS | 12.0 mS, 11.3 mS |
+| CPU time of the bench | 11.0 min | 12.9 min | 13.0 min |
+
+At 50 ns the swing still drifts by about 1 mV/ns at ss_cold (down) and ff_hot (up), so the loop has not fully settled there. The model reads its swing from the same 3 ns as the transistors' frequency, so the drift does not enter err_pct.
 
 The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) runs model/sequencer_bench.sh, which compiles model/tb_sequencer.sv and model/tb_reset.sv around the model twice, once with rtl/sequencer.sv and once with the synthesised build/synth/sequencer.v on the kit's functional cell models with a 1 ps unit delay. It prints the sums over both as `failures` and `reset_unknowns`. It also lints model/rotor.sv with rtl/sequencer.sv in Verilator (`--lint-only --timing`) and prints the count of its `%Error` lines as `lint_errors`, which the own row model_lint holds to zero. Two warnings are switched off, because Verilator takes a delay known only at run time as zero (ZERODLY) and keeps only the rise delay of the quench release (RISEFALLDLY), so the model runs in Icarus alone. Any other warning stops Verilator with an `%Error` line and counts. A missing or crashing Verilator stops the bench.
 

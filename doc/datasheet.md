@@ -171,16 +171,16 @@ The phase noise is an estimate from .noise, not a periodic noise analysis. ngspi
 
 ## Behavioural model
 
-model/rotor.sv is a timed real-number SystemVerilog model of the macro, module rotor, with the macro's ports. It runs in Icarus and instantiates the sequencer's RTL unchanged. Its frequency is 1/(2·sqrt(L_total·C_total))·sqrt(1 − R_total²·C_total/(π²·L_total)), with C_total the sum of the line's, the array's and the loads' capacitance. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), and the second is the delay that the line's loss leaves on a wave whose loss the array cancels, about 0.9% at a Q of 7.5. After the shorts open, the envelope grows at the rate (g_array − g_need)/(2·C_total), where g_need = R_total·C_total/L_total, until it limits at the measured swing. The ring never starts when g_array does not exceed g_need. The receivers' threshold, the prescaler, the hand-off of open, the gate latches, the set-reset stages and the disable sequence are modelled cycle for cycle on the transistor circuit.
+model/rotor.sv is a timed real-number SystemVerilog model of the macro, module rotor, with the macro's ports. It runs in Icarus and instantiates the sequencer's RTL unchanged. Its frequency is 1/(2·sqrt(L_total·C_total))·sqrt(1 − R_total²·C_total/(π²·L_total)), with C_total the sum of the line's, the array's and the loads' capacitance. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), and the second is the delay that the line's loss leaves on a wave whose loss the array cancels, about 0.9% at a Q of 7.5. After the shorts open, the envelope grows at the rate (g_array − g_need)/(2·C_total), where g_need = R_total·C_total/L_total, until it reaches the swing that the amplitude loop holds. The ring never starts when g_array does not exceed g_need. The receivers' threshold, the prescaler, the hand-off of open, the gate latches, the set-reset stages and the disable sequence are modelled cycle for cycle on the transistor circuit.
 
-The parameters are read from a plain text file named by the plusarg +params. Each line holds a name and a value in SI units (duty in percent), and `#` starts a comment. The names are l_total, r_total, c_line, c_array, c_load, g_array, swing, t_quench, t_path, duty, vdd_good and t_settle, each exactly once. A missing file, a missing, repeated or unknown name, or a value that does not parse stops the run with a non-zero exit. tests/cases/model/tt.params holds figures of the transistors at tt.
+The parameters are read from a plain text file named by the plusarg +params. Each line holds a name and a value in SI units (duty in percent), and `#` starts a comment. The names are l_total, r_total, c_line, c_array, c_load, g_array, swing, t_quench, t_path, duty, vdd_good and t_settle, each exactly once. A missing file, a missing, repeated or unknown name, or a value that does not parse stops the run with a non-zero exit. tests/cases/model/tt.params holds the transistor figures that the model bench fitted at tt, rounded.
 
 ```
 iverilog -g2012 -o build/model.vvp model/rotor.sv rtl/sequencer.sv model/tb_frequency.sv
 vvp build/model.vvp +params=tests/cases/model/tt.params
 ```
 
-model/tb_frequency.sv enables the model at 5 ns, waits for ready and prints freq_ghz and ready_ns. The model's agreement with the transistors on frequency, at most 2% at each corner, is the row "Model frequency against the transistors at the same corner" of the table, whose bench takes the model's parameters from the block simulations of the same corner. AC runs give the line's R_total, L_total and C_line, the receivers' and kick sinks' load, and the extracted pairs' admittance with their sides held 0 to 1.5 V apart. The array's capacitance is its charge over the swing divided by the swing, because the lines run close to square waves, and the swing is where the pairs' fundamental conductance meets the line's loss. A 17 ns run of the core with its receivers gives the transistors' frequency.
+model/tb_frequency.sv enables the model at 5 ns, waits for ready and prints freq_ghz and ready_ns. The model's agreement with the transistors on frequency, at most 2% at each corner, is the row "Model frequency against the transistors at the same corner" of the table, whose bench takes the model's parameters from simulations of the same corner. A 52 ns run of the core with its receivers and the amplitude loop gives the transistors' frequency over its last 3 ns, by which time the loop has done most of its settling. The loop sets the swing, so the model takes the swing from that run, as half the peak-to-peak of the differential line voltage at taps 0, 7, 14 and 21, together with the footer gate voltage as the shorts open (the preset) and its mean over the last 3 ns. AC runs then give the line's R_total, L_total and C_line, the receivers' and kick sinks' load, and the extracted pairs' admittance with their footers at that mean and their sides held 0 to 1.5 V apart. The array's capacitance is its charge over the swing divided by the swing, because the lines run close to square waves. g_array is the pairs' conductance at their trip point with the footers at the preset, the gain with which the envelope grows until the loop takes over.
 
 ## Sequencer
 
