@@ -12,8 +12,8 @@ COLUMNS = ("time", "a", "b")
 DESCRIPTION = """\
 Response of the amplitude loop to a step of its target, read from DIR/waves.txt
 with the columns time, a and b (both lines at one tap). The swing of a is taken
-cycle by cycle, between consecutive rising zero crossings of a - b, and timed at
-the middle of each cycle.
+cycle by cycle, between consecutive rising zero crossings of a - b, timed at
+the middle of each cycle, and averaged over the cycles within --smooth-ns of it.
   swing_before_v   mean swing over the --span-ns before the step
   swing_after_v    mean swing over the last --span-ns of the record
   overshoot_pct    largest swing beyond swing_after_v in the step's direction,
@@ -30,6 +30,8 @@ def parse(argv):
     parser.add_argument("--step-ns", type=float, required=True, help="time of the target step in ns")
     parser.add_argument("--span-ns", type=float, default=10.0, help="averaging span before and at the end (default: 10)")
     parser.add_argument("--band-pct", type=float, default=10.0, help="settling band in percent of the step (default: 10)")
+    parser.add_argument("--smooth-ns", type=float, default=1.0,
+                        help="half-width of the moving mean over cycles in ns (default: 1)")
     parser.add_argument("--min-step-pct", type=float, default=1.0,
                         help="smallest step, in percent of the swing before it, that is measured (default: 1)")
     return parser.parse_args(argv)
@@ -44,6 +46,10 @@ def cycle_swings(time, a, b):
     return np.array(middles), np.array(swings)
 
 
+def smoothed(middles, swings, half_width):
+    return np.array([swings[np.abs(middles - middle) <= half_width].mean() for middle in middles])
+
+
 def mean_between(middles, swings, start, stop, what):
     chosen = swings[(middles >= start) & (middles <= stop)]
     if chosen.size < 3:
@@ -53,8 +59,8 @@ def mean_between(middles, swings, start, stop, what):
 
 def measure(report, argv):
     args = parse(argv)
-    if args.span_ns <= 0 or args.band_pct <= 0:
-        raise MeasurementError("--span-ns and --band-pct must be positive")
+    if args.span_ns <= 0 or args.band_pct <= 0 or args.smooth_ns < 0:
+        raise MeasurementError("--span-ns and --band-pct must be positive and --smooth-ns not negative")
     data = waves.load(args.directory, COLUMNS)
     time = data["time"]
     step = args.step_ns * NS
@@ -62,6 +68,7 @@ def measure(report, argv):
     if not time[0] + span <= step <= time[-1] - 2 * span:
         raise MeasurementError(f"step at {args.step_ns} ns leaves no {args.span_ns} ns span on each side")
     middles, swings = cycle_swings(time, data["a"], data["b"])
+    swings = smoothed(middles, swings, args.smooth_ns * NS)
     before = mean_between(middles, swings, step - span, step, "before the step")
     after = mean_between(middles, swings, time[-1] - span, time[-1], "at the end")
     change = after - before

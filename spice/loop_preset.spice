@@ -1,6 +1,8 @@
 .subckt loop_preset vdd vss nbias preset
 
-* replica of one footer finger at an eighth of a footer's current at the tt need
+* replica of one footer finger as a diode
+* the quenched footers sit at a lower drain voltage than the replica, so at its gate voltage they carry
+* about 10 mA at tt, near the running need
 xsink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 10 uA
 xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpr replica pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ 80 uA, which starts the lines within 90% of target at ff_hot

@@ -47,7 +47,7 @@ def test_first_order_rise(tmp_path, capsys):
 
 @pytest.mark.parametrize("before,after", [(1.10, 1.16), (1.16, 1.10)])
 def test_overshoot_either_direction(tmp_path, capsys, before, after):
-    folder = lines(tmp_path, lambda t: envelope_ringing(t, before, after, 2 * NS, 0.25))
+    folder = lines(tmp_path, lambda t: envelope_ringing(t, before, after, 4 * NS, 0.25))
     status, figures, errors = run(loop_step, [folder, "--step-ns", 40], capsys)
     assert status == 0, errors
     assert figures["overshoot_pct"] == pytest.approx(25, abs=3)
@@ -85,4 +85,18 @@ def test_missing_column_fails(tmp_path, capsys):
 def test_step_outside_record_fails(tmp_path, capsys):
     folder = lines(tmp_path, lambda t: envelope_first_order(t, 1.10, 1.16, 2 * NS))
     status, figures, errors = run(loop_step, [folder, "--step-ns", 75], capsys)
+    assert status == 1
+
+
+def test_cycle_noise_is_smoothed(tmp_path, capsys):
+    # alternate cycles 1% apart would leave the band on their own without the moving mean
+    tau = 4 * NS
+
+    def noisy(t):
+        return envelope_first_order(t, 1.10, 1.16, tau) * (1 + 0.005 * np.sign(np.sin(np.pi * FREQUENCY * t)))
+    folder = lines(tmp_path, noisy)
+    status, figures, errors = run(loop_step, [folder, "--step-ns", 40], capsys)
+    assert status == 0, errors
+    assert figures["settle_ns"] == pytest.approx(tau / NS * np.log(10), abs=1.0)
+    status, figures, errors = run(loop_step, [folder, "--step-ns", 40, "--smooth-ns", 0], capsys)
     assert status == 1
