@@ -52,7 +52,7 @@ cw_busy busy 0 40f
 cw_late en_late 0 60f
 cw_int en_int 0 40f
 cw_pck pck 0 20f
-cw_fb fb 0 1p
+cw_fb fb 0 1p $ the footer gates share one net round the whole lap
 
 xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .include bench/phase_loads.spice

@@ -32,5 +32,5 @@ cw_busy busy vss 40f
 cw_late en_late vss 60f
 cw_int en_int vss 40f
 cw_pck pck vss 20f
-cw_fb fb vss 1p
+cw_fb fb vss 1p $ the footer gates share one net round the whole lap
 .ends rotor
