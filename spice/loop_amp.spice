@@ -15,11 +15,11 @@ xl2 fb d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18
 * switching them would kick nbias through their gate capacitance, and with it every current of the macro
 xe1 s run t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xe2 s run t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd1 vdd hold t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2 vdd hold t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1 vdd idle t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 vdd idle t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* precharge from the preset while held
-xpass_n preset hold fb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge from the preset whenever the integrator is not running, from power-up on
+xpass_n preset idle fb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpass_p preset run fb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * release at 90% of the target swing
@@ -42,4 +42,5 @@ xto late_n vss vss vdd vdd late sky130_fd_sc_hd__inv_1
 * set-reset latch, reset while the shorts are closed
 xhold reached late run vss vss vdd vdd hold sky130_fd_sc_hd__nor3_1
 xrun q hold vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
+xidle run vss vss vdd vdd idle sky130_fd_sc_hd__inv_1
 .ends loop_amp
