@@ -1,13 +1,13 @@
 powerup: vdd from zero in 100 ns with en low, then one enable once the rails have settled
 * 100 ps step limit while en is low and nothing switches fast; the ring's own edges bound the step later
-* en rises at 1.2 us, past the rails' settling near 0.3 to 0.6 us, and 40 ns leaves the slowest release time to run
+* en rises at 0.8 us, past the rails' settling near 0.3 to 0.6 us, and 40 ns leaves the slowest release time to run
 vsup vsup 0 pwl(0 0 100n {vdd})
 rsup vsup vdd 0.1
 vrefs vrefs 0 pwl(0 0 100n {vref})
 rref vrefs vref 1k
 iiref vdd iref {iref}
 
-ven en_n 0 pwl(0 0 100n {vdd} 1.2u {vdd} 1.2001u 0)
+ven en_n 0 pwl(0 0 100n {vdd} 0.8u {vdd} 0.8001u 0)
 xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
 xdut vdd 0 en vref iref ph0 ph90 ph180 ph270 ready rotor
@@ -21,7 +21,7 @@ xload ph0 ph90 ph180 ph270 vdd 0 phase_loads
 .control
 set num_threads=1
 save v(en) v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.railc) v(xdut.railr)
-tran 100p 1.24u 0 100p uic
+tran 100p 0.84u 0 100p uic
 let en = v(en)
 let ph0 = v(ph0)
 let ph90 = v(ph90)

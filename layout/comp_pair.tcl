@@ -39,7 +39,7 @@ set pcell [device sky130::sky130_fd_pr__pfet_01v8_lvt {w 6.48 l 0.35 nf 2 guard 
 # the footer is one cell of eight 3 um fingers, its four inner strips the drain (tail)
 set fcell [device sky130::sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.15 nf 8 guard 0 topc 1 botc 0 min_allc 0}]
 # the quench switch stays one finger, so a and b each see one strip
-set qcell [device sky130::sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
+set qcell [device sky130::sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 
 # rows
 # columns A B B A, so each half of the pair has its centroid on the axis

@@ -40,5 +40,7 @@ xf8 tail fb vss vss sky130_fd_pr__nfet_01v8_lvt w={wff} l=0.15 ad={0.165*wff} as
 
 * quench: 4 um, so the 28 switches in parallel damp the line within a fraction of a nanosecond
 * while adding only a few fF of drain to each line when open
-xq a q b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low threshold, because the footer-limited array rests near 0.87 V, and a standard switch there let the
+* 1.6 times wider pairs hold a 0.5 V oscillation with the shorts closed
+xq a q b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends comp_pair

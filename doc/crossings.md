@@ -26,7 +26,26 @@ The corners are in `crossings/crossings.toml`, which includes the project's conf
 
 Only rows that hold at every corner are judged. The frequency and supply current rows hold at tt alone and are left out. duty runs without mismatch (`--samples 0`), and its nominal figures are held to the limits of the mismatch rows.
 
-## Results
+## Results with the amplitude loop
+
+Every figure in this section is from `make crossings CROSSING_JOBS=4` on the tree of commit 7f18fec, schematic with the compensator pair's extracted layout in all 28 sections, four runs at once beside up to four other runs on eight cores (outside CI). Commit 3c81445 later made the preset hold the footer gates whenever the integrator is not running; that changes nothing once the shorts have opened, so the startup and duty figures stand for it. The sections further down describe earlier circuits and are kept for their history.
+
+| Block | Bench | Corner | Figures | Status | CPU time |
+|---|---|---|---|---|---|
+| Compensator array | comp_gm | ss_hot, ff_hot_low_vdd, ss_cold_low_rc, ff_hot_high_rc, ff_cold | margin 2.02, 3.93, 4.67, 2.29, 6.42 | met | 17 to 19 s |
+| Regulators | reg_loop | the same five | phase margin 86.9, 85.0, 75.5, 64.3, 70.6 deg | met | 22 to 43 s |
+| Whole macro | startup | ss_hot | swing 1.068 V, 12.1 ns to 90%, lag 89.0 deg, 1 order fault, output swing 0.997, duty 39.6 to 40.0%, 23.2 mA | swing target, duty and order missed | 800 s |
+| Whole macro | startup | ff_hot_low_vdd | swing 1.152 V, no output edge | outputs missed | 817 s |
+| Whole macro | startup | ss_cold_low_rc | swing 1.112 V, 5.52 ns, lag 87.3 deg, no order fault, output swing 0.961, duty 38.5 to 40.6%, 14.9 mA | duty missed | 921 s |
+| Whole macro | startup | ff_hot_high_rc | swing 1.083 V, 9.97 ns, lag 88.9 deg, no order fault, output swing 1.042, duty 51.9 to 52.1%, 29.0 mA | swing target and current missed | 790 s |
+| Whole macro | startup | ff_cold | swing 1.153 V, 4.14 ns, lag 88.9 deg, no order fault, output swing 1.054, duty 53.3 to 53.5%, 18.4 mA | met | 726 s |
+| Whole macro | duty, nominal | ss_hot, ff_hot_low_vdd, ss_cold_low_rc, ff_hot_high_rc, ff_cold | duty 39.9 to 40.2%, 47.4 to 47.7%, 39.4 to 41.2%, 51.9 to 52.0%, 53.2 to 53.4% | ss_hot and ss_cold_low_rc missed | 328 to 461 s |
+
+The locked line swing row (1.0 V) is met at every crossing, and the loop brings the ss_hot swing from 0.914 V to 1.068 V, but the own 1.1 V row is missed at ss_hot and ff_hot_high_rc. At both the line's resistance is high and hot, Rp is lowest, and the footers run near full conduction. At ff_hot_high_rc that costs 29.0 mA against the own 24 mA row.
+
+Three misses belong to the clock path, whose redesign (commit bfc13e8) had not been run at the crossings before. At slow transistors with a hot die or low passives the outputs' duty falls to 38.5 to 41%, and at ss_hot the first ph270 pulse came a cycle late. At ff_hot_low_vdd the startup run gave no output edge at all. A second run there with the clock path's nodes saved showed the gate enables rising in order, 23.7 to 23.9 ns after time zero, while ph0's set-reset node stayed between 1.1 and 1.35 V, so its set and reset windows overlap there and neither wins. The duty run at the same corner, enabled 4 ns earlier, gave 47.4%. None of these is mended, and they stand in the pending list.
+
+## Results on earlier circuits
 
 Every figure below is from a schematic run, with the compensator pair's extracted layout in all 28 sections, made by `make crossings CROSSING_JOBS=3` on the tree of commit d06b33f. Two changes landed while it ran: the duty deck that stops 9 ns after ready (every duty run but ss_hot's used it) and the quench drivers written as multi-finger devices (fc9cef2). CPU times are per run, with eight to ten runs at once on eight cores.
 

@@ -207,3 +207,7 @@ The preset's buffer had a standard-threshold PMOS pair. At ss_cold, with the pre
 ## Supply current stretch row
 
 The 15 mA stretch row stays missed. At tt the lines need about 11 to 12 mA for the 1.15 V target, because they run close to square and the swing approaches I·Rp with Rp near 100 ohm, and the clock path on the receiver rail draws about 6.5 mA, so the two alone pass 15 mA. Three attempts are recorded: the amplitude loop at its 1.15 V target (startup at tt: 20.5 to 21 mA, against 21.31 mA without the loop), a smaller flip-flop clock buffer in the receivers (about 0.45 mA less, reverted because the ph0 gate latch came a cycle late at ss_cold), and the loop's target lowered to the 1.0 V row (see the run named in the datasheet's supply current section).
+
+## Quench that no longer held the ring
+
+With the footers at the preset the quenched lines rest near 0.87 V instead of 0.65 V, because the footers limit the array's current, so the standard-threshold shorts had about 30% less overdrive, while the pairs had grown to 1.6 times their first size. With the shorts closed the ring then held a 0.5 V differential oscillation at 3.03 GHz at tt, ss_cold and ff_hot, grown from a 2 mA push or, in the powerup run, from the VDD ramp, and the receivers switched throughout, which also made the powerup run about three times slower (core with the shorts closed and the footers at the preset, and powerup to 560 ns with every node saved, both outside CI). The shorts are now low-threshold devices of the same size, and the same push decays to under a microvolt within 10 ns at all three corners.
