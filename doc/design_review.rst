@@ -170,7 +170,7 @@ Findings on the first whole-macro schematic
 Findings on the complete macro
 ------------------------------
 
-The complete macro was read as netlists and waveforms: the sign-off runs at every corner, a reenable run at ss_cold with the gate and hand-off nodes saved, disables of other lengths and startup runs at crossings of the specification's ranges, and a lint of the model. The findings on the clock path and the model are below; those on the array's current are not repaired yet and stand in the pending list. The status column is from the sign-off run of d691cdc.
+The complete macro was read as netlists and waveforms: the sign-off runs at every corner, a reenable run at ss_cold with the gate and hand-off nodes saved, disables of other lengths and startup runs at crossings of the specification's ranges, and a lint of the model. The status column is from the sign-off run of f4d79a0 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -182,20 +182,25 @@ The complete macro was read as netlists and waveforms: the sign-off runs at ever
      - Fix
      - Test or run, status
    * - V1
-     - The VDD current at tt was 30.85 mA against the 30 mA row, and the receiver rail carried 15.6 mA (receivers 4.7, gates and flip-flops 3.4, set-reset stages 5.5) against 4 mA planned.
+     - The VDD current at tt was 30.85 mA against the 30 mA row, and the receiver rail carried 15.6 mA (receivers 4.7, gates and flip-flops 3.4, set-reset stages 5.5) against 4 mA planned. The array's current was left to its devices, 3.4 times the loss at tt and 4.2 times at ff_hot.
      - high
-     - The clock path was rebuilt. Each output is set by its own receiver and reset by the complementary one through quarter-period windows in one set-reset stage, with no pulse generators or always-open gate copies. The flip-flops store shut, so an open gate costs them no switching. The final stages are sized for the ports' load (16 and 5.5 um against 36 and 12 um). The array's own current is the amplitude loop's, not repaired here.
-     - startup idd_ma: 21.31 mA at tt, met (19.23 and 24.09 mA at ss_cold and ff_hot). split_supply at tt (make split, outside CI): array 12.41 mA, receiver rail 6.49 mA, final stages 1.59 mA.
+     - The clock path was rebuilt. Each output is set by its own receiver and reset by the complementary one through quarter-period windows in one set-reset stage, with no pulse generators or always-open gate copies. The flip-flops store shut, so an open gate costs them no switching. The final stages are sized for the ports' load (16 and 5.5 um against 36 and 12 um). The array's current is set by the amplitude loop through a footer under each pair.
+     - startup idd_ma: 20.87 mA at tt, met (own row of 24 mA at every corner: 19.41 mA at ss_cold, 22.68 mA at ff_hot). split_supply at tt on 3c81445 (make split, outside CI): array 11.77 mA, receiver rail 6.49 mA, final stages 1.61 mA, the rest 0.99 mA.
+   * - V2
+     - At ss, 1.71 V, 100 C the lines swung 0.914 V, under the 1.0 V row, with gm margin 1.66.
+     - high
+     - An amplitude loop holds the swing near 1.15 V through the footers. The pair is 1.6 times its first size (9.6 and 25.92 um) with a 24 um footer, so the lines reach 1.17 V at that corner with the footers fully on, and the lap is 11 mm instead of 12 mm to hold the frequency.
+     - startup swing_min_v (own row line_swing_target, 1.1 V): 1.148 V, 1.111 V and 1.154 V at tt, ss_cold and ff_hot, met. make crossings on 7f18fec: 1.068 V at ss, 1.71 V, 100 C, over the 1.0 V row but under the own 1.1 V row, and 1.083 V at ff_hot_high_rc; listed in the pending list with the crossings' other misses.
    * - V3
      - At ss_cold every disable ended with one extra ph270 pulse a cycle after ph180's last, because ph270's gate latch took its enable straight from ph180's flip-flop and latched it 20 ps before its own edge.
      - high
      - Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase's rising edge, a cycle and a quarter after the launch, through the launching flip-flop's delayed output. Each gate's latch takes its input only from its own phase's last flip-flop and is open while its own receiver is low.
-     - reenable order_faults over the whole run (own row reenable_order) at every corner, with a 2 ns disable, shorter than the disable latency: 0 at every corner; shortest pulse 148.2 to 160.6 ps.
+     - reenable order_faults over the whole run (own row reenable_order) at every corner, with a 2 ns disable, shorter than the disable latency: 0 at every corner; shortest pulse 136.0 to 161.4 ps.
    * - V4
      - The receiver rail sat at 1.555 V under its load and took about 35 ns to carry the outputs' start.
      - medium
      - The receiver regulator's Miller zero moved up (280 um) with 10 nF of decoupling and a feed-forward capacitor across the divider; its divider sets 1.606 V unloaded. The lighter clock path leaves a smaller step.
-     - startup railr_v: 1.593 to 1.597 V; railr_droop_pct: 0.38 to 0.64%; reg_loop: 71.7 to 81.5 deg, all met.
+     - startup railr_v: 1.589 to 1.594 V; railr_droop_pct: 0.38 to 0.74%; reg_loop: 71.7 to 81.5 deg, all met.
    * - V6
      - The model's supply and bias ports were real-valued nets, which IEEE 1800 does not allow and Verilator's lint rejects.
      - medium
@@ -205,9 +210,24 @@ The complete macro was read as netlists and waveforms: the sign-off runs at ever
      - Counting only the extra pulse at disable would leave the latch's setup at ss_cold, and narrower devices would make it worse.
      - high
      - As V3, with the disable latency and the quiet window read again from the runs.
-     - reenable latency_ns: 3.49, 3.81 and 3.19 ns at tt, ss_cold and ff_hot; toggles counted from 4.5 ns after each fall of en: 0.
+     - reenable latency_ns: 3.36, 3.53 and 3.14 ns at tt, ss_cold and ff_hot; toggles counted from 4.5 ns after each fall of en: 0.
    * - P4
      - The budgets left about 0.1 pF a cycle for the clock path once the amplifiers' bias and the final stages' gate charge were counted.
      - medium
      - Every stage sized for the load it drives, the flip-flops' clock kept off the receivers' outputs by its own buffer, and the receivers' amplifiers at 0.18 mA.
-     - split_supply at tt (make split, outside CI): receivers 4.66 mA for four, the receiver rail 6.49 mA against 6 mA, not reached and listed in the pending list.
+     - split_supply at tt (make split on 3c81445, outside CI): receivers 4.65 mA for four, the receiver rail 6.49 mA against 6 mA, not reached and listed in the pending list. The array takes 11.77 mA there against the 10 mA budget, and the macro 20.86 mA against 18.5 mA. The 15 mA stretch row is missed after three recorded attempts (document Design failures, section Supply current stretch row).
+   * - V5
+     - The disabled current followed device strength: 4.2 mA at ss_cold, 11.0 mA at tt and 21.9 mA at ff_hot.
+     - low
+     - While the shorts are closed the footers carry the preset, a replica of one footer finger at 80 uA behind a buffer, so the quenched array's current no longer follows the devices alone. The shorts are low-threshold switches, because the footer-limited array rests near 0.87 V and standard switches there let the wider pairs hold a 0.5 V oscillation with the shorts closed.
+     - startup idd_disabled_ma, printed at every corner: 9.99 mA, 5.12 mA and 14.03 mA at tt, ss_cold and ff_hot. A 2 mA push into the quenched core decays below a microvolt within 10 ns at all three corners (core with the shorts closed, outside CI).
+   * - P1
+     - With the footer gates held only once the ring had run, at power-up the footers would sit at 0 V, the compensator regulator's only load would be its divider, and at the first enable the preset could not charge the bias net before the kick fired.
+     - high
+     - The preset drives the footer gates whenever the integrator is not running, from power-up on. The integrator's tails are steered to VDD while it is held, so they never switch off and kick nbias.
+     - reg_loop with the quenched array at the preset: 71.7 to 81.5 deg worst case, met. powerup settle_nominal_us (own row regulator_settling_nominal, against 1.45 V and 1.60 V): 0.38, 0.43 and 0.71 us at tt, ss_cold and ff_hot, met. powerup and powerup_enable_tied direction: met at every corner.
+   * - P2
+     - A loop crossover below the regulators' would settle in about 0.75 us, after every bench's window, so the benches would read the preset.
+     - high
+     - The integrator is an undegenerated NMOS pair at 200 uA into the footer gates, held until the swing first reaches 90% of target or about 5 ns after the shorts open. vdd_step's first window now ends at the step 47 ns after en. The detector passes only about a third of a footer-gate step back, and a slower residual drift of 2 to 4% over the next 50 ns remains (document Design failures, section Integrator too slow through the detector).
+     - loop_step settle_ns for a 5% step of the target (own row loop_settling, 30 ns): 24.0, 22.4 and 26.7 ns at tt, ss_cold and ff_hot, met, with overshoot of 3.1 to 4.2%. startup t90_max_ns: 5.27, 6.34 and 11.24 ns (ff_hot read 16.0 ns with a 70 uA preset and a 10 ns time-out, document Design failures, section Start-up slowed by the preset at ff_hot).

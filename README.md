@@ -1,12 +1,13 @@
 # mallow-rotor
 
-mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY130 process. It gives an application processor's core clock four rail-to-rail phases at 0, 90, 180 and 270 degrees, and it shares its supply and substrate with switching logic. The resonator is a differential line ring closed through a Möbius crossing. Twenty-eight cross-coupled inverter pairs on a regulated 1.45 V rail replace the line's loss. While the macro is disabled, the ring is held quenched at its metastable point, and at enable a directional kick launches the wave in the commanded direction. Four self-biased receivers on a regulated 1.60 V rail turn the line voltages into clocks, and glitch-free clock gates release them once a small synthesised sequencer has counted the ring's first cycles.
+mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY130 process. It gives an application processor's core clock four rail-to-rail phases at 0, 90, 180 and 270 degrees, and it shares its supply and substrate with switching logic. The resonator is a differential line ring closed through a Möbius crossing. Twenty-eight cross-coupled inverter pairs on a regulated 1.45 V rail replace the line's loss, and an amplitude loop sets their current through a footer under each pair so that each line swings about 1.15 V peak to peak. While the macro is disabled, the ring is held quenched at its metastable point, and at enable a directional kick launches the wave in the commanded direction. Four self-biased receivers on a regulated 1.60 V rail turn the line voltages into clocks, and glitch-free clock gates release them once a small synthesised sequencer has counted the ring's first cycles.
 
 ```
  vdd, vref, iref
    │
    ├──> compensator regulator ──> railc 1.45 V ──> compensator array, 28 pairs <── quench (4 branches)
-   │            │ good_c                                  ║
+   │            │ good_c                   footers (fb) ▲ ║
+   │            │      amplitude loop, target from vref ┘ ╟──> swing detector at tap 7
    │            ▼                                         ║
    │     quench control ── en_late ── kick (sinks on b10, then a3) ═╬═ ring, 28 RLC sections
    │            ▲ good_r                                  ║  taps 0 and 14
@@ -21,39 +22,42 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Line swing, each line at each tap (startup) | at least 1.0 V | 1.289 V | 1.238 V | 1.302 V |
-| Enable to 90% swing (startup) | at most 15 ns | 5.17 ns | 8.08 ns | 4.26 ns |
-| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 89.3 deg | 88.8 deg | 89.4 deg |
+| Line swing, each line at each tap (startup) | at least 1.0 V (own row 1.1 V) | 1.148 V | 1.111 V | 1.154 V |
+| Enable to 90% swing (startup) | at most 15 ns | 5.27 ns | 6.34 ns | 11.24 ns |
+| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.8 deg | 87.8 deg | 89.2 deg |
 | Order faults (startup) | 0 | 0 | 0 | 0 |
-| Output swing over VDD (startup) | at least 0.9 | 1.053 | 1.047 | 1.037 |
-| Duty of each phase, no mismatch (startup, own rows) | 45 to 55% | 49.7 % to 49.9 % | 47.1 % to 47.4 % | 50.7 % to 51.1 % |
-| Frequency (startup) | 2.7 to 3.3 GHz at tt | 2.996 GHz | - | - |
-| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA) | 21.31 mA, stretch missed | - | - |
-| Receiver rail under its running load (startup, own rows) | 1.584 to 1.616 V | 1.597 V | 1.596 V | 1.593 V |
-| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.42 % | 0.38 % | 0.64 % |
-| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.015 % | 0.064 % | 0.043 % |
-| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.029 % | 0.107 % | 0.001 % |
-| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 0.94 ps | 1.68 ps | - |
+| Output swing over VDD (startup) | at least 0.9 | 1.051 | 1.038 | 1.037 |
+| Duty of each phase, lowest, no mismatch (startup, own row) | at least 45% | 49.8 % | 46.6 % | 51.0 % |
+| Duty of each phase, highest, no mismatch (startup, own row) | at most 55% | 49.9 % | 46.9 % | 51.3 % |
+| Frequency (startup) | 2.7 to 3.3 GHz at tt | 3.037 GHz | - | - |
+| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA), own row 24 mA at every corner | 20.87 mA | 19.41 mA | 22.68 mA |
+| Receiver rail under its running load (startup, own rows) | 1.584 to 1.616 V | 1.593 V | 1.594 V | 1.589 V |
+| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.46 % | 0.38 % | 0.74 % |
+| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.162 % | 0.097 % | 0.225 % |
+| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.114 % | 0.377 % | 0.023 % |
+| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 1.29 ps | 3.30 ps | - |
 | Regulator phase margin, worst case (reg_loop) | at least 45 deg | 71.7 deg | 81.5 deg | 77.0 deg |
-| Rail settling after power-up (powerup) | at most 2 us | 0.36 us | 0.41 us | 0.32 us |
+| Rail settling after power-up (powerup) | at most 2 us | 0.41 us | 0.47 us | 0.50 us |
+| Rail settling against 1.45 V and 1.60 V (powerup, own row) | at most 2 us | 0.38 us | 0.43 us | 0.71 us |
 | Toggles during power-up, 100 ns ramp (powerup) | 0 | 0 | 0 | 0 |
 | Toggles during power-up, 10 ns ramp (powerup_fast, own row) | 0 | 0 | 0 | 0 |
-| Direction at the first enable (powerup) | 45 to 135 deg | 89.4 deg | 88.9 deg | 89.5 deg |
+| Direction at the first enable (powerup) | 45 to 135 deg | 88.7 deg | 88.9 deg | 89.1 deg |
 | Toggles before ready, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 |
-| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 89.4 deg | 88.7 deg | 89.5 deg |
+| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 88.9 deg | 87.6 deg | 89.3 deg |
 | Order faults, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 |
 | Toggles while disabled (reenable) | 0 | 0 | 0 | 0 |
-| Direction after each re-enable (reenable) | 45 to 135 deg | 89.4 deg | 88.9 deg | 89.5 deg |
+| Direction after each re-enable (reenable) | 45 to 135 deg | 88.9 deg | 87.9 deg | 89.3 deg |
 | Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 0 |
-| Shortest output pulse (reenable, own row) | at least 100 ps | 152.0 ps | 148.2 ps | 160.6 ps |
-| Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.5 deg | 89.2 deg | 89.3 deg |
-| Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.5 deg | 89.3 deg | 89.4 deg |
-| Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.43 | 2.01 | 4.21 |
-| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 47.3 to 49.4 % | | |
-| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 49.9 to 52.7 % | | |
-| Direction under mismatch (duty) | 45 to 135 deg | 84.8 to 94.6 deg | | |
-| Model frequency against the transistors (model) | at most 2% | 1.19 % | 0.83 % | 1.30 % |
-| Core frequency in the model bench (model, own row) | 2.7 to 3.3 GHz | 2.996 GHz | 2.907 GHz | 3.052 GHz |
+| Shortest output pulse (reenable, own row) | at least 100 ps | 145.4 ps | 136.0 ps | 161.4 ps |
+| Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.7 deg | 89.7 deg | 89.2 deg |
+| Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.7 deg | 89.8 deg | 89.3 deg |
+| Settling after a 5% step of the loop's target (loop_step, own row) | at most 30 ns | 24.0 ns | 22.4 ns | 26.7 ns |
+| Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.85 | 2.68 | 3.96 |
+| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 46.9 to 50.0 % | | |
+| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 50.3 to 53.9 % | | |
+| Direction under mismatch (duty) | 45 to 135 deg | 81.7 to 92.5 deg | | |
+| Model frequency against the transistors (model) | at most 2% | 0.40 % | 0.70 % | 0.84 % |
+| Core frequency in the model bench (model, own row) | 2.7 to 3.3 GHz | 3.037 GHz | 2.997 GHz | 3.026 GHz |
 | Sequencer testbench failures, RTL and gates (sequencer) | 0 | 0 | | |
 | Unknown outputs in the reset test (sequencer) | 0 | 0 | | |
 | Verilator lint errors of the model (sequencer, own row) | 0 | 0 | | |
@@ -61,31 +65,35 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 | Hold slack, fast view, 5% derate (sequencer_flow) | at least 0 ns | 0.202 ns | | |
 | Routing and design-rule violations (sequencer_flow) | 0 | 0 | | |
 
-The lines settle at 1.24 to 1.30 V and the outputs toggle rail to rail at every corner. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 47.1 to 51.1% over the three corners and 47.3 to 52.7% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
+The amplitude loop holds the lines at 1.111 to 1.154 V at the three corners, where the array's devices alone gave 1.24 to 1.30 V, and the outputs toggle rail to rail at every corner. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over the three corners and 46.9 to 53.9% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.81 ns at ss_cold and 3.19 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 375 to 401 ns after the ramp starts (powerup_enable_tied).
+The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. The disable latency, from en falling to the last output edge, is 3.36 ns at tt, 3.53 ns at ss_cold and 3.14 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
 
-The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 16.8 Ohm and L_total 6.65 nH for both lines over the 12 mm lap). The extracted array adds 1.13 pF of differential capacitance to the line's 2.81 pF, and the loss-compensation figure R_total C_total / L_total is 9.93 mS against a measured 34.0 mS of array gm (comp_gm, tt). The VDD current is 21.31 mA at tt (19.23 mA at ss_cold, 24.09 mA at ff_hot). A run with every block of the clock path and the array on its own ammeter (make split, tt, outside CI) splits it into 12.41 mA for the array, 6.49 mA on the receiver rail (receivers 4.66, set-reset stages 0.81, predrivers 1.02, flip-flops under 1 uA) and 1.59 mA for the final stages on VDD. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.8 to 1.3% at the three corners. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
+The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 20.87 mA at tt (19.41 mA at ss_cold, 22.68 mA at ff_hot), and 9.99, 5.12 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 3c81445, tt, outside CI) splits the running current into 11.77 mA for the array, 6.49 mA on the receiver rail (receivers 4.65, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 0.99 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.84% at the three corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
+
+The crossing runs (`make crossings` on 7f18fec, outside CI) miss rows at four of the five crossing corners: the own 1.1 V swing row and, at one corner, the own 24 mA current row where the line's loss is highest and hot, the duty at slow transistors with a hot die or low passives, and the outputs at ff, 1.71 V, 100 C. They stand in `signoff/pending`, and the document Crossing runs gives the figures.
 
 ### CPU time
 
-Each ngspice run is one process on one thread, with KLU as its solver. The times are the wall times of each run in the sign-off run of d691cdc (from its run folders), with up to eight runs at once on eight cores and, for its first twelve minutes, one more run outside it, so they are upper bounds on CPU time.
+Each ngspice run is one process on one thread, with KLU as its solver. The times are the wall times of each run in the sign-off run of f4d79a0 (from its run folders), with up to eight runs at once on eight cores, so they are upper bounds on CPU time.
 
 | Bench | Simulated | Step limit | tt | Every run |
 |---|---|---|---|---|
-| startup | 40 ns after ready | 4 ps | 14.7 min | 14.7 to 15.4 min |
-| vdd_step | 83 ns | 8 ps | 14.0 min | 11.2 to 15.0 min |
-| vdd_step_down | 83 ns | 8 ps | 12.0 min | 10.0 to 13.4 min |
-| ripple | 46 ns after ready | 6 ps | 11.8 min | 11.8 to 12.7 min |
-| powerup | 1.24 us | 100 ps | 11.9 min | 10.0 to 12.4 min |
-| powerup_fast | 600 ns | 100 ps | 4.4 min | 3.6 to 4.5 min |
-| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 6.3 min | 5.6 to 6.4 min |
-| reenable | 8 ns after the third ready | 10 ps | 15.0 min | 12.2 to 16.8 min |
-| reenable_core | 110 ns | 4 ps | 11.1 min | 10.5 to 11.1 min |
-| duty | 9 ns after ready | 4 ps |  | 5.7 to 9.1 min |
+| startup | 40 ns after ready | 4 ps | 14.3 min | 14.0 to 15.5 min |
+| vdd_step | 107 ns | 8 ps | 13.3 min | 13.2 to 14.3 min |
+| vdd_step_down | 107 ns | 8 ps | 14.0 min | 13.2 to 14.0 min |
+| ripple | 46 ns after ready | 6 ps | 10.7 min | 10.7 to 11.5 min |
+| powerup | 0.84 us | 100 ps | 8.3 min | 7.8 to 8.6 min |
+| powerup_fast | 600 ns | 100 ps | 4.4 min | 4.1 to 4.6 min |
+| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 6.4 min | 5.4 to 6.4 min |
+| reenable | 8 ns after the third ready | 10 ps | 11.6 min | 11.1 to 11.6 min |
+| reenable_core | 110 ns | 4 ps | 14.4 min | 14.4 min |
+| loop_step | 80 ns | 4 ps | 11.1 min | 10.9 to 11.1 min |
+| model | core to 52 ns, then AC runs and Icarus | 4 ps | 15.3 min | 14.2 to 15.3 min |
+| duty | 9 ns after ready | 4 ps |  | 6.8 to 7.3 min |
 | sequencer, reg_loop, comp_gm | Icarus, ac | | under 1 min | under 1 min |
 
-Run alone with the clock path of d691cdc, the startup run took 7.4 min of CPU at tt and the reenable run at ff_hot, the longest in CI, 9.3 min (outside CI), so no run needs more than 15 minutes of CPU. The whole `.ci/run`, with its three planted faults, took 60.6 minutes and 382 CPU-minutes on eight cores, over the 30 minutes and 200 CPU-minutes aimed at; its spec check alone took 50 minutes.
+Run alone, the model bench took 11.0 min of CPU at tt and 13.0 min at ff_hot, and the vdd_step_down run at ss_cold 11.2 min (outside CI), so no run measured alone needs more than 15 minutes of CPU, but the model, startup and reenable_core runs pass 14 minutes of wall time with eight runs at once. «CITOTAL»
 
 ## Getting started
 

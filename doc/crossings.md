@@ -28,7 +28,7 @@ Only rows that hold at every corner are judged. The frequency and supply current
 
 ## Results with the amplitude loop
 
-Every figure in this section is from `make crossings CROSSING_JOBS=4` on the tree of commit 7f18fec, schematic with the compensator pair's extracted layout in all 28 sections, four runs at once beside up to four other runs on eight cores (outside CI). Commit 3c81445 later made the preset hold the footer gates whenever the integrator is not running; that changes nothing once the shorts have opened, so the startup and duty figures stand for it. The sections further down describe earlier circuits and are kept for their history.
+Every figure in this section is from `make crossings CROSSING_JOBS=4` on the tree of commit 7f18fec, schematic with the compensator pair's extracted layout in all 28 sections, four runs at once beside up to four other runs on eight cores (outside CI). Two later commits were not run at the crossings. 3c81445 made the preset hold the footer gates whenever the integrator is not running, which changes nothing once the shorts have opened. f4d79a0 made the shorts low-threshold switches, after a quenched core held a 0.5 V oscillation with standard ones (document Design failures, section Quench that no longer held the ring). The startup and duty runs begin from an operating point with the shorts closed, where that oscillation had not grown, but their figures are of the earlier shorts. The sections further down describe earlier circuits and are kept for their history.
 
 | Block | Bench | Corner | Figures | Status | CPU time |
 |---|---|---|---|---|---|

@@ -8,7 +8,8 @@ While the macro is disabled, a switch at every section shorts line A to line B a
  vdd, vref, iref
    │
    ├─> compensator regulator ─> railc 1.45 V ─> compensator array, 28 pairs <─ quench
-   │          │ good_c                                    ║
+   │          │ good_c                      footers (fb) ▲ ║
+   │          │          amplitude loop, target from vref ┘ ╟─> swing detector at tap 7
    │   quench control (en, good_c, good_r) ─> kick ════ ring, 28 sections, lines A and B
    │          ▲ good_r                                    ║ taps 0 and 14
    ├─> receiver regulator ─> railr 1.60 V ─> receivers ×4 ─> gates and set-reset stages ×4 ─> drivers ─> ph0 ph90 ph180 ph270
@@ -16,7 +17,7 @@ While the macro is disabled, a switch at every section shorts line A to line B a
    └──────────────────────────────────────────> prescaler /8 ─> sequencer ─> ready
 ```
 
-The ring is a lumped model of the line and is not drawn. The compensator pair is the drawn block of the macro, and every other block is a hand-written SPICE schematic. The lap is 12 mm of 40 µm lines with a 40 µm gap over a met1 ground.
+The ring is a lumped model of the line and is not drawn. The compensator pair is the drawn block of the macro, and every other block is a hand-written SPICE schematic. The lap is 11 mm of 40 µm lines with a 40 µm gap over a met1 ground.
 
 ## Ports
 
@@ -34,11 +35,17 @@ The whole-macro benches drive en through a kit inverter (sky130_fd_sc_hd__inv_2)
 
 ## Operation
 
-The figures in this section are from the sign-off run of d691cdc, schematic with the extracted pair.
+The figures in this section are from the sign-off run of f4d79a0, schematic with the extracted pair.
 
 ### Enable and start-up
 
-The quench control ANDs en with the good signals of both rails into the internal enable. The late enable follows it up, the A-to-B shorts open, and the kick fires once the shorts of the quarter that holds section 10 have opened. The lines grow from their common mode, near half the rail, to a swing of 1.2 to 1.3 V peak to peak on each line. ph90 lags ph0 by a quarter period when the wave runs in the commanded direction (the direction rows of the table), and a reversed wave would read 270 degrees.
+The quench control ANDs en with the good signals of both rails into the internal enable. The late enable follows it up, the A-to-B shorts open, and the kick fires once the shorts of the quarter that holds section 10 have opened. The lines grow from their common mode, near 0.87 V with the footers at the preset, to the swing that the amplitude loop sets. ph90 lags ph0 by a quarter period when the wave runs in the commanded direction (the direction rows of the table), and a reversed wave would read 270 degrees.
+
+### Amplitude loop
+
+Each pair's NMOS sources meet in a tail node above a 24 µm footer, and the 28 footer gates share one net, fb. A detector at tap 7 couples both lines through 30 fF onto a bias taken from the compensator rail and follows their lower excursion with two PMOS followers. The same follower sits on two taps of a divider from vref, one for the 1.15 V target and one for 90% of it, so the followers' gate-source voltages cancel. An NMOS pair at 200 µA compares the detector with the target and integrates the difference on the footer gates.
+
+While the shorts are closed, and from power-up on, a buffered replica of one footer finger at 80 µA holds fb at a preset, so the quenched array carries about 10 mA at tt and the kick meets an array with gain. After the shorts open the integrator starts from that preset once the swing first reaches 90% of target, or about 5 ns later if it does not. The swing then settles near 1.15 V at every corner. The loop's response to a 5% step of its target is shown by the loop_step bench in the running core (table above). A slower drift of 2 to 4% follows over the next 50 ns, which the detector at tap 7 does not see at taps 0 and 14.
 
 ### Ready and the first pulses
 
@@ -46,23 +53,23 @@ The prescaler divides the ph180 receiver's flip-flop clock, whose rising edge co
 
 | From en rising (startup bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ready rises | 17.6 ns | 23.8 ns | 16.3 ns |
-| First ph0 rising edge | 20.1 ns | 26.9 ns | 18.7 ns |
-| First ph270 rising edge | 20.4 ns | 27.2 ns | 18.9 ns |
+| ready rises | 17.2 ns | 22.9 ns | 16.2 ns |
+| First ph0 rising edge | 19.8 ns | 26.0 ns | 18.6 ns |
+| First ph270 rising edge | 20.0 ns | 26.2 ns | 18.9 ns |
 
-ready is generated on the prescaled clock, which is asynchronous to the processor's clocks, and must be synchronised before use. Logic that needs running clocks must allow for the 2.4 to 3.2 ns between ready and the first ph0 edge.
+ready is generated on the prescaled clock, which is asynchronous to the processor's clocks, and must be synchronised before use. Logic that needs running clocks must allow for the 2.4 to 3.1 ns between ready and the first ph0 edge.
 
 ### Disable
 
 When en falls, the internal enable falls and the sequencer drops open and ready at once. The clock gates then shut in phase order, each after completing the pulse in progress. One cycle after the last gate has shut, the late enable falls, which clears the gate latches and the set-reset stages and closes the shorts. An RC timeout in the quench control closes the shorts on its own if the ring has stopped and no gate reports back.
 
-The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.81 ns at ss_cold and 3.19 ns at ff_hot (reenable latency_ns, 20 ns disable). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at any corner. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
+The disable latency, from en falling to the last output edge, is 3.36 ns at tt, 3.53 ns at ss_cold and 3.14 ns at ff_hot (reenable latency_ns, 20 ns disable). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at any corner. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
 
 ### Power-up
 
-Both regulators run whenever VDD is present, whatever en does. Each one reports its rail good through a comparator with hysteresis, set to rise at 97% and fall at 95% of the rail's target. en has no effect until both rails are good, so en may be high during the VDD ramp. With en tied high through a 100 ns ramp the first ph0 edge followed at 375 ns (tt), 401 ns (ss_cold) and 380 ns (ff_hot) after the ramp began (powerup_enable_tied).
+Both regulators run whenever VDD is present, whatever en does. Each one reports its rail good through a comparator with hysteresis, set to rise at 97% and fall at 95% of the rail's target. en has no effect until both rails are good, so en may be high during the VDD ramp. With en tied high through a 100 ns ramp the first ph0 edge followed at 437 ns (tt), 462 ns (ss_cold) and 434 ns (ff_hot) after the ramp began (powerup_enable_tied).
 
-During the ramp the outputs are held low by a header and a pull-down in each output driver until the receiver rail is good. They stayed below 0.17 V (tt), 0.18 V (ss_cold) and 0.24 V (ff_hot) over the first 1.2 µs of the powerup bench, with en low.
+During the ramp the outputs are held low by a header and a pull-down in each output driver until the receiver rail is good. They stayed below 0.11 V (tt), 0.12 V (ss_cold) and 0.14 V (ff_hot) over the first 0.8 µs of the powerup bench, with en low.
 
 ### Outputs while disabled
 
@@ -72,54 +79,58 @@ While en is low every phase and ready are driven low. In the reenable bench, fro
 
 The table holds every row of the configuration signoff/rotor.toml, with its locked limits. Rows that a corner does not judge show a dash, and rows with no figure in the run show "not run". Every deck bench simulates the schematic of each block with the compensator pair taken from its extracted layout (capacitance only) in all 28 sections. signoff's own table calls these runs schematic. The benches include spice/rotor.spice and spice/comp_array.spice above the listed pair, whose layout signoff extracts. The rows from the downward supply step on are the project's own. The corners are tt (1.80 V, 25 °C), ss_cold (1.71 V, −20 °C, high R and C) and ff_hot (1.89 V, 100 °C, low R and C). The status is signoff's own verdict, and a stretch row gates nothing.
 
-<!-- table: generated by doc/datasheet_tables.py from the sign-off run of d691cdc; do not edit -->
+<!-- table: generated by doc/datasheet_tables.py from the sign-off run of f4d79a0; do not edit -->
 | Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.289 | 1.238 | 1.302 | met | schematic with comp_pair extracted |
-| Enable to 90% of final swing, worst line and tap | startup | at most 15 | ns | 5.173 | 8.076 | 4.261 | met | schematic with comp_pair extracted |
-| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 89.25 | 88.77 | 89.42 | met | schematic with comp_pair extracted |
+| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.148 | 1.111 | 1.154 | met | schematic with comp_pair extracted |
+| Enable to 90% of final swing, worst line and tap | startup | at most 15 | ns | 5.268 | 6.337 | 11.24 | met | schematic with comp_pair extracted |
+| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 88.77 | 87.80 | 89.17 | met | schematic with comp_pair extracted |
 | Output rising edges out of the order 0, 90, 180, 270 after enable | startup | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.053 | 1.047 | 1.037 | met | schematic with comp_pair extracted |
-| Oscillation frequency | startup | 2.7 to 3.3 | GHz | 2.996 | - | - | met | schematic with comp_pair extracted |
-| Mean VDD current while oscillating | startup | at most 30 | mA | 21.31 | - | - | met | schematic with comp_pair extracted |
-| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 21.31 | - | - | missed (stretch) | schematic with comp_pair extracted |
-| Frequency shift after a VDD step, 20 cycles from 50 ns after the step | vdd_step | at most 1.5 | % | 0.01462 | 0.06430 | 0.04255 | met | schematic with comp_pair extracted |
-| Frequency shift after a VDD step (stretch) | vdd_step | at most 0.5 | % | 0.01462 | 0.06430 | 0.04255 | met (stretch) | schematic with comp_pair extracted |
-| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 0.9355 | 1.677 | - | met | schematic with comp_pair extracted |
-| Worst loop phase margin of the regulators, each with its own load (the compensator array quenched and running, and the receivers) | reg_loop | at least 45 | deg | 71.71 | 81.55 | 76.96 | met | schematic with comp_pair extracted |
-| Rail settling after VDD power-up | powerup | at most 2 | us | 0.3550 | 0.4092 | 0.3241 | met | schematic with comp_pair extracted |
+| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.051 | 1.038 | 1.037 | met | schematic with comp_pair extracted |
+| Oscillation frequency | startup | 2.7 to 3.3 | GHz | 3.037 | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating | startup | at most 30 | mA | 20.87 | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 20.87 | - | - | missed (stretch) | schematic with comp_pair extracted |
+| Frequency shift after a VDD step, 20 cycles from 50 ns after the step | vdd_step | at most 1.5 | % | 0.1619 | 0.09715 | 0.2249 | met | schematic with comp_pair extracted |
+| Frequency shift after a VDD step (stretch) | vdd_step | at most 0.5 | % | 0.1619 | 0.09715 | 0.2249 | met (stretch) | schematic with comp_pair extracted |
+| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 1.286 | 3.301 | - | met | schematic with comp_pair extracted |
+| Worst loop phase margin of the regulators, each with its own load (the compensator array quenched and running, and the receivers) | reg_loop | at least 45 | deg | 71.71 | 81.55 | 76.95 | met | schematic with comp_pair extracted |
+| Rail settling after VDD power-up | powerup | at most 2 | us | 0.4145 | 0.4685 | 0.5009 | met | schematic with comp_pair extracted |
 | Output toggles during power-up with enable low | powerup | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 89.38 | 88.92 | 89.50 | met | schematic with comp_pair extracted |
+| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 88.70 | 88.90 | 89.12 | met | schematic with comp_pair extracted |
 | Output toggles while disabled between enables | reenable | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Direction after each re-enable | reenable | 45 to 135 | deg | 89.39 | 88.88 | 89.48 | met | schematic with comp_pair extracted |
-| Measured compensator gm over the loss-compensation figure | comp_gm | at least 1 |  | 3.428 | 2.007 | 4.208 | met | schematic with comp_pair extracted |
-| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 47.32 to 49.36 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 49.88 to 52.69 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Direction under mismatch | duty | 45 to 135 | deg | 84.82 to 94.61 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Model frequency against the transistors at the same corner | model | at most 2 | % | 1.186 | 0.8334 | 1.301 | met | model against the core's schematic with the extracted pair |
+| Direction after each re-enable | reenable | 45 to 135 | deg | 88.91 | 87.88 | 89.30 | met | schematic with comp_pair extracted |
+| Measured compensator gm over the loss-compensation figure | comp_gm | at least 1 |  | 3.846 | 2.685 | 3.956 | met | schematic with comp_pair extracted |
+| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 46.88 to 50.02 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 50.33 to 53.87 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Direction under mismatch | duty | 45 to 135 | deg | 81.73 to 92.45 (10 samples) | - | - | met | schematic with comp_pair extracted |
+| Model frequency against the transistors at the same corner | model | at most 2 | % | 0.3986 | 0.7047 | 0.8420 | met | model against the core's schematic with the extracted pair |
 | Failed checks of the sequencer testbench around the model | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
 | Unknown outputs after reset in Icarus | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
 | Worst setup slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.1567 | - | - | met | routed sequencer, OpenROAD |
 | Worst hold slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.2018 | - | - | met | routed sequencer, OpenROAD |
 | Routing and design-rule violations of the sequencer | sequencer_flow | at most 0 |  | 0 | - | - | met | routed sequencer, OpenROAD |
-| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.02925 | 0.1067 | 0.0007800 | met | schematic with comp_pair extracted |
-| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.02925 | 0.1067 | 0.0007800 | met (stretch) | schematic with comp_pair extracted |
-| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 152.0 | 148.2 | 160.6 | met | schematic with comp_pair extracted |
+| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.1143 | 0.3769 | 0.02344 | met | schematic with comp_pair extracted |
+| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.1143 | 0.3769 | 0.02344 | met (stretch) | schematic with comp_pair extracted |
+| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 145.4 | 136.0 | 161.4 | met | schematic with comp_pair extracted |
+| Rail settling after VDD power-up, against 1.45 V and 1.60 V instead of each rail's own final value | powerup | at most 2 | us | 0.3840 | 0.4305 | 0.7096 | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating, at every corner | startup | at most 24 | mA | 20.87 | 19.41 | 22.68 | met | schematic with comp_pair extracted |
+| Peak-to-peak swing of each line at each tap, against the 1.15 V the amplitude loop aims at | startup | at least 1.1 | V | 1.148 | 1.111 | 1.154 | met | schematic with comp_pair extracted |
 | Rising edges out of phase order over the whole reenable run, every disable and re-enable included | reenable | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Smallest lag of tap 14 behind tap 0 after 2 ns off, at eight disable instants an eighth of a period apart (the core alone, with busy low) | reenable_core | at least 45 | deg | 89.47 | 89.20 | 89.33 | met | schematic with comp_pair extracted |
-| Largest lag of tap 14 behind tap 0 in the same runs (reverse rotation reads 270) | reenable_core | at most 135 | deg | 89.49 | 89.29 | 89.39 | met | schematic with comp_pair extracted |
-| Largest phase step between neighbouring disable instants of reenable_core, so that the eight cover the period | reenable_core | at most 55 | deg | 48.10 | 47.50 | 47.09 | met | schematic with comp_pair extracted |
-| Receiver rail under its running load, mean over the final window of the startup run, at least 1% under 1.60 V | startup | at least 1.584 | V | 1.597 | 1.596 | 1.593 | met | schematic with comp_pair extracted |
-| Receiver rail under its running load, mean over the final window of the startup run, at most 1% over 1.60 V | startup | at most 1.616 | V | 1.597 | 1.596 | 1.593 | met | schematic with comp_pair extracted |
-| Lowest receiver rail after ready below its mean over the 2 ns before ready, as a share of 1.60 V, as the outputs start | startup | at most 2 | % | 0.4201 | 0.3765 | 0.6368 | met | schematic with comp_pair extracted |
-| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 49.73 | 47.15 | 50.66 | met | schematic with comp_pair extracted |
-| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 49.90 | 47.41 | 51.10 | met | schematic with comp_pair extracted |
+| Time for the swing at tap 7 to settle within 10% of a 5% step of the amplitude loop's target, in the running core | loop_step | at most 30 | ns | 23.98 | 22.38 | 26.75 | met | schematic with comp_pair extracted |
+| Smallest lag of tap 14 behind tap 0 after 2 ns off, at eight disable instants an eighth of a period apart (the core alone, with busy low) | reenable_core | at least 45 | deg | 89.68 | 89.73 | 89.22 | met | schematic with comp_pair extracted |
+| Largest lag of tap 14 behind tap 0 in the same runs (reverse rotation reads 270) | reenable_core | at most 135 | deg | 89.75 | 89.78 | 89.28 | met | schematic with comp_pair extracted |
+| Largest phase step between neighbouring disable instants of reenable_core, so that the eight cover the period | reenable_core | at most 55 | deg | 48.68 | 47.86 | 48.48 | met | schematic with comp_pair extracted |
+| Receiver rail under its running load, mean over the final window of the startup run, at least 1% under 1.60 V | startup | at least 1.584 | V | 1.593 | 1.594 | 1.589 | met | schematic with comp_pair extracted |
+| Receiver rail under its running load, mean over the final window of the startup run, at most 1% over 1.60 V | startup | at most 1.616 | V | 1.593 | 1.594 | 1.589 | met | schematic with comp_pair extracted |
+| Lowest receiver rail after ready below its mean over the 2 ns before ready, as a share of 1.60 V, as the outputs start | startup | at most 2 | % | 0.4577 | 0.3844 | 0.7368 | met | schematic with comp_pair extracted |
+| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 49.82 | 46.56 | 50.99 | met | schematic with comp_pair extracted |
+| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 49.95 | 46.94 | 51.30 | met | schematic with comp_pair extracted |
 | Output toggles while VDD ramps from zero in 10 ns with en low, until 600 ns | powerup_fast | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
 | Output toggles before ready with en tied high through the 100 ns VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 89.37 | 88.71 | 89.52 | met | schematic with comp_pair extracted |
+| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 88.94 | 87.63 | 89.34 | met | schematic with comp_pair extracted |
 | Rising edges out of phase order from the first ph0 pulse with en tied high through the VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
 | Verilator lint errors of the behavioural model | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
-| Frequency of the core with its receivers in the model bench's transistor run, at every corner | model | 2.7 to 3.3 | GHz | 2.996 | 2.907 | 3.052 | met | model against the core's schematic with the extracted pair |
+| Frequency of the core with its receivers in the model bench's transistor run, at every corner | model | 2.7 to 3.3 | GHz | 3.037 | 2.997 | 3.026 | met | model against the core's schematic with the extracted pair |
 <!-- end of table -->
 
 The run is `.ci/run` on a clean clone of commit d691cdc with an empty HOME (SIGNOFF PASS). The sections below cite it unless they name another run.
@@ -128,34 +139,33 @@ The run is `.ci/run` on a clean clone of commit d691cdc with an empty HOME (SIGN
 
 | VDD current | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Running, mean over whole periods at the end of the startup run, 35 to 40 ns after ready | 21.31 mA | 19.23 mA | 24.09 mA | startup idd_ma |
-| Disabled, en low | 10.72 mA | 4.04 mA | 20.68 mA | startup, first 5 ns |
-| Array of 28 pairs quenched, from a 1.45 V rail | 9.69 mA | 3.41 mA | 19.15 mA | comp_pair_gm |
+| Running, mean over whole periods at the end of the startup run, 35 to 40 ns after ready | 20.87 mA | 19.41 mA | 22.68 mA | startup idd_ma |
+| Disabled, en low | 9.99 mA | 5.12 mA | 14.03 mA | startup idd_disabled_ma |
 
-The running and disabled figures are from the startup bench (schematic with the extracted pair). The disabled figure is the mean of the VDD current over the first 5 ns of that run, before en rises, from an operating point that converged through gmin stepping at each corner. It includes the bench's enable inverter and phase loads and the 10 µA of iref. Most of it is the array's metastable current, which the last line gives for the drawn pair alone (comp_pair_gm, extracted, commit ba3f7c8, layout unchanged since). The supply current row holds at tt only.
+Both figures are from the startup bench in the sign-off run of f4d79a0 (schematic with the extracted pair). The disabled figure is the mean of the VDD current from the start of that run to en rising (5 ns), from an operating point that converged through gmin stepping at each corner. It includes the bench's enable inverter and phase loads and the 10 µA of iref. Most of it is the quenched array at the preset that the amplitude loop holds while the shorts are closed, about 10 mA at tt, which varies with the corner because the replica sets the footers' gate voltage and the quenched footers run at a lower drain voltage than the replica. The supply current row of the specification holds at tt only, and an own row holds the running current to 24 mA at every corner.
 
-The running current splits by block as below, from the same stimulus with every block of the clock path and the array on its own ammeter (split_supply through `make split`, tt, circuit of d691cdc, outside CI). The receiver rail carries 6.49 mA against the 6 mA that the plan gives the clock path, and the row stands in the pending list.
+The running current splits by block as below, from the same stimulus with every block of the clock path and the array on its own ammeter (split_supply through `make split`, tt, circuit of 3c81445, outside CI). The receiver rail carries 6.49 mA against the 6 mA that the plan gives the clock path, and the row stands in the pending list.
 
 | Block, running at tt | Current |
 |---|---|
-| Compensator array, from railc | 12.41 mA |
-| Receivers, four, from railr | 4.66 mA |
+| Compensator array, from railc | 11.77 mA |
+| Receivers, four, from railr | 4.65 mA |
 | Gate flip-flops and latches, from railr | under 1 µA |
 | Set-reset stages, from railr | 0.81 mA |
-| Predrivers, from railr | 1.02 mA |
-| Final output stages, from VDD into the ports' load | 1.59 mA |
-| Regulators, bias, quench control, prescaler and sequencer (the rest) | 0.81 mA |
-| VDD, whole macro | 21.30 mA |
+| Predrivers, from railr | 1.03 mA |
+| Final output stages, from VDD into the ports' load | 1.61 mA |
+| Regulators, bias, amplitude loop, quench control, prescaler and sequencer (the rest) | 0.99 mA |
+| VDD, whole macro | 20.86 mA |
 
-The flip-flops store their phase's shut state, so once the gates are open their clocked second stages no longer switch. Each receiver's 1.17 mA is its 0.18 mA amplifier and the switching of r, rb and the flip-flops' clock buffer.
+The flip-flops store their phase's shut state, so once the gates are open their clocked second stages no longer switch. The 15 mA stretch row is missed. The lines need about 11 to 12 mA for the 1.15 V target at tt, because they run close to square and the swing approaches I·Rp with Rp near 100 Ω, and the clock path adds about 6.5 mA. With the loop's target lowered to the 1.0 V of the line swing row the macro drew 19.22 mA at tt (startup on a copy of 402fa06 with the target taps moved, swing 1.004 V, outside CI), so no target that the rows allow reaches 15 mA (document Design failures, section Supply current stretch row).
 
 ## Resonator
 
-The line model alone has a Q of 7.47 at 3 GHz at tt (7.60 at ss_cold, 7.44 at ff_hot), with R_total 16.8 Ω and L_total 6.65 nH for both lines over one lap (comp_gm). Q is ωL_total/R_total of the line's series impedance, taken at 1 MHz from the model, whose met5 resistance does not depend on frequency. The line's own differential capacitance is 2.81 pF, and the extracted array adds 1.13 pF at tt.
+The line model alone has a Q of 7.47 at 3 GHz at tt (7.60 at ss_cold, 7.43 at ff_hot), with R_total 15.4 Ω and L_total 6.10 nH for both lines over one 11 mm lap (comp_gm). Q is ωL_total/R_total of the line's series impedance, taken at 1 MHz from the model, whose met5 resistance does not depend on frequency. The line's own differential capacitance is 2.57 pF, and the extracted array with its footers at the preset adds 1.57 pF at tt.
 
 | Oscillation frequency (startup freq_ghz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Schematic with the extracted pair | 2.996 GHz | 2.910 GHz | 3.051 GHz |
+| Schematic with the extracted pair | 3.037 GHz | 2.998 GHz | 3.026 GHz |
 
 Only the tt figure is judged.
 
@@ -196,17 +206,17 @@ The flow's LVS fails as installed and is not run.
 
 ## Design choices
 
-The figures in this section are from the sign-off run of d691cdc, schematic with the extracted pair, unless another source is named.
+The figures in this section are from the sign-off run of f4d79a0, schematic with the extracted pair, unless another source is named.
 
 ### Frequency and the compensator's capacitance
 
-The pair must supply the line's loss, g_need = R_total·C_total/L_total, and every pair adds its own capacitance to C_total. The ratio that matters is the pair's gm per capacitance against the line's R_total/L_total, which is 2.5 µS/fF for the met5 line at every corner. The low-threshold pair gives 30.2 µS/fF at tt, 21.8 µS/fF at ss_cold and 33.4 µS/fF at ff_hot (comp_gm, array gm over array capacitance at 3 GHz). With gm per capacitance 9 to 13 times R_total/L_total, the array carries 2.0 to 4.2 times the loss while adding only 30% (ss_cold) to 47% (ff_hot) to the line's capacitance, 40% at tt. By f = 1/(2·sqrt(L_total·C_total)) this loading takes the line's own 3.66 GHz down to 3.09 GHz at tt. The startup run gives 2.99 GHz, about 3% lower. The model bench accounts for most of the difference: the receivers and kick sinks add 42 fF, the array's capacitance over the full swing is 1.19 pF rather than 1.13 pF at the metastable point, and the loss that the array cancels still slows the wave by about 0.9%. A pair whose gm per capacitance came close to R_total/L_total would need ever more capacitance for the same margin, and the frequency would fall with it.
+The pair must supply the line's loss, g_need = R_total·C_total/L_total, and every pair adds its own capacitance to C_total. The ratio that matters is the pair's gm per capacitance against the line's R_total/L_total, which is 2.5 µS/fF for the met5 line at every corner. With the footers at the preset, the low-threshold pair gives 25.6 µS/fF at tt, 21.7 µS/fF at ss_cold and 23.7 µS/fF at ff_hot (comp_gm, array gm over array capacitance at 3 GHz). With gm per capacitance 9 to 10 times R_total/L_total, the array carries 2.7 to 4.0 times the loss while adding 44% (ss_cold) to 73% (ff_hot) to the line's capacitance, 61% at tt. The pair is 1.6 times its first size, so that the lines reach the 1.15 V target at slow transistors and 100 °C with the footers fully on, and the lap was cut from 12 to 11 mm to hold the frequency. By f = 1/(2·sqrt(L_total·C_total)) the loading takes the line's own 3.99 GHz down to 3.14 GHz at tt. The startup run gives 3.04 GHz, about 3% lower: the receivers, the kick sinks and the detector add capacitance that comp_gm leaves out, the array's capacitance over the swing differs from its value at the metastable point, and the loss that the array cancels still slows the wave. A pair whose gm per capacitance came close to R_total/L_total would need ever more capacitance for the same margin, and the frequency would fall with it.
 
-Read as a bandwidth, gm/(2πC) of the pair is 4.8 GHz at tt and 3.5 GHz at ss_cold, above the frequency at which the ring runs at each corner. comp_gm takes gm as the admittance at 3 GHz, so the margin already includes the devices' own speed. The standard-threshold pair sits below threshold at the metastable point on a 1.45 V rail, and in the planted fault comp_pair_standard_vt it fails the gm margin row.
+Read as a bandwidth, gm/(2πC) of the pair is 4.1 GHz at tt and 3.4 GHz at ss_cold, above the frequency at which the ring runs at each corner. comp_gm takes gm as the admittance at 3 GHz, so the margin already includes the devices' own speed. The standard-threshold pair sits below threshold at the metastable point on a 1.45 V rail, and in the planted fault comp_pair_standard_vt it fails the gm margin row.
 
 ### Regulated rails
 
-The compensators run from their own 1.45 V rail and the receivers and gates from a 1.60 V rail. Only the final driver of each phase runs from VDD. The error amplifiers' output stages are referenced to VDD, so each pass device's gate follows VDD ripple above the loop's crossover (reg_loop) and the rail rejects it. In the vdd_step bench, VDD steps by 180 mV in 100 ps and the compensator rail stays between 1.4450 and 1.4477 V at tt (1.4334 and 1.4396 V at ss_cold) from the step to the end of the run. With 50 mV, 50 MHz ripple on VDD, the compensator rail moves by 2.4 mV peak to peak at tt and 6.0 mV at ss_cold, and the receiver rail by 5.2 and 5.1 mV, a figure that also holds the receivers' own switching (ripple, 40 ns window). The frequency shift and period deviation rows of the table are the result. A fixed-rail run of the first cut's core at tt moved the frequency by about 0.5% for each 100 mV of compensator rail (document Design failures, section Rail droop after enable). By that figure the same 180 mV step on the array's own supply would move the frequency by roughly 0.9%.
+The compensators run from their own 1.45 V rail and the receivers and gates from a 1.60 V rail. Only the final driver of each phase runs from VDD. The error amplifiers' output stages are referenced to VDD, so each pass device's gate follows VDD ripple above the loop's crossover (reg_loop) and the rail rejects it. In the vdd_step bench, VDD steps by 180 mV in 100 ps and the compensator rail stays between 1.4385 and 1.4439 V at tt (1.4312 and 1.4350 V at ss_cold) from the step to the end of the run. With 50 mV, 50 MHz ripple on VDD, the compensator rail moves by 3.6 mV peak to peak at tt and 3.8 mV at ss_cold, and the receiver rail by 5.5 and 5.2 mV, a figure that also holds the receivers' own switching (ripple, 40 ns window). The frequency shift and period deviation rows of the table are the result. A fixed-rail run of the first cut's core at tt moved the frequency by about 0.5% for each 100 mV of compensator rail (document Design failures, section Rail droop after enable). By that figure the same 180 mV step on the array's own supply would move the frequency by roughly 0.9%.
 
 ### Direction kick
 
@@ -220,23 +230,24 @@ Two receivers sit at tap 0 and two at tap 14, half a lap apart. At each tap one 
 
 ![Start-up at tt](startup.png)
 
-Start-up at tt, with the lines at taps 0 and 14 and the four phases from en rising, and the phases over the last three periods (startup, sign-off run of d691cdc, schematic with the extracted pair).
+Start-up at tt, with the lines at taps 0 and 14 and the four phases from en rising, and the phases over the last three periods (startup, sign-off run of f4d79a0, schematic with the extracted pair).
 
 ![Supply step at tt](supply_step.png)
 
-VDD stepping from 1.71 to 1.89 V at tt and the frequency of each cycle, with the 20 cycles before the step and from 50 ns after it marked (vdd_step, sign-off run of d691cdc, schematic with the extracted pair).
+VDD stepping from 1.71 to 1.89 V at tt and the frequency of each cycle, with the 20 cycles before the step and from 50 ns after it marked (vdd_step, sign-off run of f4d79a0, schematic with the extracted pair).
 
 ![Phases at three corners](phases.png)
 
-The four phases over three periods at tt, ss_cold and ff_hot, with the duty of each (startup final window, sign-off run of d691cdc, schematic with the extracted pair).
+The four phases over three periods at tt, ss_cold and ff_hot, with the duty of each (startup final window, sign-off run of f4d79a0, schematic with the extracted pair).
 
 ![Layout of the compensator pair](comp_pair_layout.png)
 
-The drawn compensator pair, plotted from the layout of commit ba3f7c8 (`make plot`), which has not changed since. Its checks and figures are in the document Drawn compensator pair.
+The drawn compensator pair with its footer, plotted from the layout of commit a366b02 (`make plot`); f4d79a0 changed only the quench switch's threshold implant. Its checks and figures are in the document Drawn compensator pair.
 
 ## Limitations
 
-- At slow transistors and 100 °C with VDD at 1.71 V, a corner inside the specification's ranges but not among the locked corners, the lines swing 0.914 V against the 1.0 V of the line swing row (startup, schematic with the extracted pair, outside CI). It is not mended, and it stands in the pending list (document Crossing runs).
+- At four of the five crossing corners of the specification's ranges, none of them locked, rows are missed (document Crossing runs, outside CI): the swing is 1.068 V at ss, 1.71 V, 100 °C and 1.083 V at ff, 1.89 V, 100 °C with high passives, under the own 1.1 V row, where the latter also draws 29.0 mA; the outputs' duty falls to 38.5 to 41% at slow transistors with a hot die or low passives; and at ff, 1.71 V, 100 °C one run gave no output edge because ph0's set and reset windows overlapped. They stand in the pending list.
+- After the loop has settled, the swing at taps 0 and 14 drifts by 2 to 4% over the next 50 ns while the detector at tap 7 reads a constant swing (core runs at three corners, outside CI). The supply-step shift rose to 0.10 to 0.22% (vdd_step, sign-off run of f4d79a0) from 0.015 to 0.064% at d691cdc, whose array had no loop. The drift is a likely part of the rise, but the two have not been separated.
 - The receiver rail carries 6.49 mA at tt, over the 6 mA planned for the clock path (section Supply current). A smaller flip-flop clock buffer in the receivers saved about 0.45 mA but left the ph0 gate latch a cycle late at ss_cold on the clock path bench, so it was not kept.
 - At ss_cold a gate's enable can reach its latch late in the receiver's low half, and on the clock path bench with ideal line voltages (outside CI) the enables rose, dipped and rose again in the first cycles there. The whole-macro runs at ss_cold show no short pulse (no_runt_pulse 148 ps) and no order fault, but the margin is small.
-- The shorts close 1.5 to 2.5 ns after en falls and open up to 3.3 ns after it rises, later than planned (document Design failures, section Quench later than planned). After 2 ns off the shorts therefore open on up to 26 mV (tt), 84 mV (ss_cold) and 1.8 mV (ff_hot) of the old forward wave (reenable_core residual_mv). Every re-enable in that run started forward.
+- The shorts close 1.5 to 2.5 ns after en falls and open up to 3.3 ns after it rises, later than planned (document Design failures, section Quench later than planned). After 2 ns off the shorts therefore open on up to 20.8 mV (tt), 18.2 mV (ss_cold) and 15.4 mV (ff_hot) of the old forward wave, in the sign-off run of f4d79a0 (reenable_core residual_mv). Every re-enable in that run started forward.

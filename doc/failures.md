@@ -206,7 +206,7 @@ The preset's buffer had a standard-threshold PMOS pair. At ss_cold, with the pre
 
 ## Supply current stretch row
 
-The 15 mA stretch row stays missed. At tt the lines need about 11 to 12 mA for the 1.15 V target, because they run close to square and the swing approaches I·Rp with Rp near 100 ohm, and the clock path on the receiver rail draws about 6.5 mA, so the two alone pass 15 mA. Three attempts are recorded: the amplitude loop at its 1.15 V target (startup at tt: 20.5 to 21 mA, against 21.31 mA without the loop), a smaller flip-flop clock buffer in the receivers (about 0.45 mA less, reverted because the ph0 gate latch came a cycle late at ss_cold), and the loop's target lowered to the 1.0 V row (see the run named in the datasheet's supply current section).
+The 15 mA stretch row stays missed. At tt the lines need about 11 to 12 mA for the 1.15 V target, because they run close to square and the swing approaches I·Rp with Rp near 100 ohm, and the clock path on the receiver rail draws about 6.5 mA, so the two alone pass 15 mA. Three attempts are recorded. The amplitude loop at its 1.15 V target gave 20.87 mA (startup at tt in the sign-off run of f4d79a0), against 21.31 mA with the array's current left to its devices. A smaller flip-flop clock buffer in the receivers saved about 0.45 mA but was reverted, because the ph0 gate latch came a cycle late at ss_cold. The loop's target lowered to the 1.0 V of the line swing row gave 19.22 mA and a swing of 1.004 V (startup at tt on a copy of 402fa06 with the target taps moved, outside CI).
 
 ## Quench that no longer held the ring
 
