@@ -18,7 +18,7 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit d691cdc with an empty HOME (SIGNOFF PASS, exit 0, 60.6 minutes, 250 tests passed, all planted faults caught). The clone had no `../shared` beside it, so that run compared no lock; `signoff lock` in the working tree beside `../shared` gave LOCK PASS. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault).
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit f4d79a0 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF PASS, exit 0, 78.6 minutes, 277 tests passed, all planted faults caught). Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ Each ngspice run is one process on one thread, with KLU as its solver. The times
 | duty | 9 ns after ready | 4 ps |  | 6.8 to 7.3 min |
 | sequencer, reg_loop, comp_gm | Icarus, ac | | under 1 min | under 1 min |
 
-Run alone, the model bench took 11.0 min of CPU at tt and 13.0 min at ff_hot, and the vdd_step_down run at ss_cold 11.2 min (outside CI), so no run measured alone needs more than 15 minutes of CPU, but the model, startup and reenable_core runs pass 14 minutes of wall time with eight runs at once. «CITOTAL»
+Run alone, the model bench took 11.0 min of CPU at tt and 13.0 min at ff_hot, and the vdd_step_down run at ss_cold 11.2 min (outside CI), so no run measured alone needs more than 15 minutes of CPU, but the model, startup and reenable_core runs pass 14 minutes of wall time with eight runs at once. The whole `.ci/run`, with its three planted faults, took 78.6 minutes and 467 CPU-minutes on eight cores, over the 60 minutes kept as the CI budget and the 30 minutes and 200 CPU-minutes aimed at; its spec check alone took 58 minutes and the planted faults 20 minutes, most of it the model bench rerun at three corners for the inductance fault.
 
 ## Getting started
 

@@ -251,3 +251,4 @@ The drawn compensator pair with its footer, plotted from the layout of commit a3
 - The receiver rail carries 6.49 mA at tt, over the 6 mA planned for the clock path (section Supply current). A smaller flip-flop clock buffer in the receivers saved about 0.45 mA but left the ph0 gate latch a cycle late at ss_cold on the clock path bench, so it was not kept.
 - At ss_cold a gate's enable can reach its latch late in the receiver's low half, and on the clock path bench with ideal line voltages (outside CI) the enables rose, dipped and rose again in the first cycles there. The whole-macro runs at ss_cold show no short pulse (no_runt_pulse 148 ps) and no order fault, but the margin is small.
 - The shorts close 1.5 to 2.5 ns after en falls and open up to 3.3 ns after it rises, later than planned (document Design failures, section Quench later than planned). After 2 ns off the shorts therefore open on up to 20.8 mV (tt), 18.2 mV (ss_cold) and 15.4 mV (ff_hot) of the old forward wave, in the sign-off run of f4d79a0 (reenable_core residual_mv). Every re-enable in that run started forward.
+- In the sign-off run of f4d79a0 signoff noted that the reenable_core bench's operating point converged only through ngspice's transient fallback, so a node of the core with the amplitude loop may have started unsettled. Its direction rows were met at every corner. The other whole-macro benches reached their operating points directly.
