@@ -1,6 +1,6 @@
 powerup: vdd from zero in 100 ns with en low, then one enable once the rails have settled
 * 100 ps step limit while en is low and nothing switches fast; the ring's own edges bound the step later
-* en rises at 0.8 us, past the rails' settling near 0.3 to 0.6 us, and 40 ns leaves the slowest release time to run
+* en rises at 0.8 us, after the rails' settling (0.38 to 0.71 us against 1.45 and 1.60 V in the sign-off run of f4d79a0), and 40 ns leaves the slowest release time to run
 vsup vsup 0 pwl(0 0 100n {vdd})
 rsup vsup vdd 0.1
 vrefs vrefs 0 pwl(0 0 100n {vref})

@@ -224,7 +224,7 @@ The complete macro was read as netlists and waveforms: the sign-off runs at ever
    * - P1
      - With the footer gates held only once the ring had run, at power-up the footers would sit at 0 V, the compensator regulator's only load would be its divider, and at the first enable the preset could not charge the bias net before the kick fired.
      - high
-     - The preset drives the footer gates whenever the integrator is not running, from power-up on. The integrator's tails are steered to VDD while it is held, so they never switch off and kick nbias.
+     - The preset drives the footer gates whenever the integrator is not running, from power-up on. The integrator's tails are steered to VDD while it is held, so their sources never switch. A dip of about 40 mV on the detector's reference at release remained in a core run at ff_hot after that change (outside CI) and has not been traced.
      - reg_loop with the quenched array at the preset: 71.7 to 81.5 deg worst case, met. powerup settle_nominal_us (own row regulator_settling_nominal, against 1.45 V and 1.60 V): 0.38, 0.43 and 0.71 us at tt, ss_cold and ff_hot, met. powerup and powerup_enable_tied direction: met at every corner.
    * - P2
      - A loop crossover below the regulators' would settle in about 0.75 us, after every bench's window, so the benches would read the preset.

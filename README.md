@@ -93,7 +93,7 @@ Each ngspice run is one process on one thread, with KLU as its solver. The times
 | duty | 9 ns after ready | 4 ps |  | 6.8 to 7.3 min |
 | sequencer, reg_loop, comp_gm | Icarus, ac | | under 1 min | under 1 min |
 
-Run alone, the model bench took 11.0 min of CPU at tt and 13.0 min at ff_hot, and the vdd_step_down run at ss_cold 11.2 min (outside CI), so no run measured alone needs more than 15 minutes of CPU, but the model, startup and reenable_core runs pass 14 minutes of wall time with eight runs at once. The whole `.ci/run`, with its three planted faults, took 78.6 minutes and 467 CPU-minutes on eight cores, over the 60 minutes kept as the CI budget and the 30 minutes and 200 CPU-minutes aimed at; its spec check alone took 58 minutes and the planted faults 20 minutes, most of it the model bench rerun at three corners for the inductance fault.
+Run alone, the model bench took 11.0 min of CPU at tt and 13.0 min at ff_hot, and the vdd_step_down run at ss_cold 11.2 min (outside CI), so no run measured alone needs more than 15 minutes of CPU, but the model, startup and reenable_core runs pass 14 minutes of wall time with eight runs at once. The powerup bench enables at 0.8 us instead of 1.2 us since f4d79a0. A run at ff_hot of the earlier 1.24 us record, with the quench fixed, passed 15 minutes of CPU alone without finishing and was stopped (outside CI). The whole `.ci/run`, with its three planted faults, took 78.6 minutes and 467 CPU-minutes on eight cores, over the 60 minutes kept as the CI budget and the 30 minutes and 200 CPU-minutes aimed at; its spec check alone took 58 minutes and the planted faults 20 minutes, most of it the model bench rerun at three corners for the inductance fault.
 
 ## Getting started
 
