@@ -206,6 +206,11 @@ The complete macro was read as netlists and waveforms: the sign-off runs at ever
      - medium
      - Variable ports (input var real). The sequencer bench lints the model with Verilator and fails on a missing or crashing Verilator.
      - sequencer lint_errors (own row model_lint): 0.
+   * - V7
+     - en falling as the gates opened cut pulses and freed stray ones.
+     - high
+     - Flip-flop set wins. busy only holds the late enable, rises with synced, and the entry stays open until b270 opens.
+     - disable_window rows, met except at ss_hot.
    * - P3
      - Counting only the extra pulse at disable would leave the latch's setup at ss_cold, and narrower devices would make it worse.
      - high

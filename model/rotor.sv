@@ -196,7 +196,7 @@ module rotor (
   wire en_int = powered ? en === 1'b1 && rails_good : 1'bx;
   wire quench_released;
   logic en_late = 1'b0;
-  logic busy = 1'b0;
+  wire busy;
 
   assign #(t_quench / ns, 0) quench_released = en_int;
 
@@ -306,12 +306,17 @@ module rotor (
       hold180 <= b180;
     end
 
+  // Once synced has opened, the entry holds open until b270 has opened too, so every run of open is
+  // longer than the chain. busy covers the run from synced to a cycle after b270, with no gap.
+  logic idle_n = 1'b0;
+  assign busy = synced || idle_n;
+
   always @(posedge r270 or negedge en_late)
-    if (!en_late) {open_sync, b270, busy} <= 4'b0;
+    if (!en_late) {open_sync, b270, idle_n} <= 4'b0;
     else begin
-      open_sync <= {open_sync[0], open};
+      open_sync <= {open_sync[0], open || (synced && !b270)};
       b270 <= to_b270;
-      busy <= b270;
+      idle_n <= b270;
     end
 
   // clock gates and set-reset drivers

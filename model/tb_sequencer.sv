@@ -8,9 +8,10 @@ module tb_sequencer;
   localparam int ready_edges = 44;
   localparam int edge_tolerance = 1;
 
-  // Up to two periods until synced falls, five more to ph270's last rise (four hand-offs of a
-  // cycle and a quarter) and its high time, under a period, so eight
-  localparam real latency_periods = 8.0;
+  // A disable as the gates open holds the entry open until b270 has opened, so synced falls up to
+  // seven periods after en, and ph270's last rise (four hand-offs of a cycle and a quarter) and its
+  // high time follow within six more, so thirteen
+  localparam real latency_periods = 13.0;
   localparam real runt_fraction = 1.0 / 3.0;
   localparam real period_tolerance = 0.05;
   localparam int run_periods = 40;
@@ -161,6 +162,30 @@ module tb_sequencer;
     check_running();
   endtask
 
+  // A disable that lands as the gates open, a number of quarter periods after synced opens: either
+  // no gate opens, or all four open and shut in order, with no runt (the watchers above)
+  task abort_at(int quarters);
+    quiet = 1'b0;
+    en = 1'b1;
+    fork
+      wait (dut.synced === 1'b1);
+      begin
+        repeat (ready_limit_ns) #1;
+        fail($sformatf("synced did not rise within %0d ns of enable", ready_limit_ns));
+      end
+    join_any
+    disable fork;
+    #(quarters * period / 4.0);
+    en = 1'b0;
+    #(latency_periods * period);
+    if (started !== 4'b0000 && started !== 4'b1111)
+      fail($sformatf("disable %0d quarter periods after synced opened gates %b only", quarters, started));
+    if (started === 4'b1111) begin
+      check_order(0);
+      check_order(1);
+    end
+  endtask
+
   task automatic disable_for(real low_ns);
     en = 1'b0;
     #(low_ns);
@@ -205,6 +230,12 @@ module tb_sequencer;
     disable_for(2.0);
     release_and_run();
     disable_for(40.0);
+
+    // disables over the whole opening, a quarter period apart
+    for (int quarters = 0; quarters < 28; quarters++) begin
+      abort_at(quarters);
+      disable_for(20.0);
+    end
 
     if (failures > printed_failures) $display("(%0d failures not printed)", failures - printed_failures);
     $display("failures = %0d", failures);

@@ -10,8 +10,19 @@ xrx270 rx vss b14 a14 r270 rb270 ck270 receiver
 * phase's rising edge. The phases are then held back three, two and one further cycles (ph0, ph90, ph180),
 * so the gates open in phase order within one cycle and shut the same way. Each phase's last flip-flop
 * feeds its gate latch, which passes the enable only while that phase's receiver is low.
+
+* Entry. Once synced has opened, the entry is held open until b270 has opened too, so that a disable
+* landing as the gates open still sends a run of open at least as long as the chain, and the gates all
+* open and then all shut in order. hold and synced both move just after a rising edge of r270, a cycle
+* ahead of the next sample.
+xhold_n1 hold synced vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of synced and shut270_b, one flip-flop input
+xhold_n2 hold shut270_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of synced and shut270_b
+xhold_p1 xh1 synced seq seq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+xhold_p2 hold shut270_b xh1 seq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xopen_n shut open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level from the sequencer
-xopen_p shut open vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static level from the sequencer
+xhopen_n shut hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of open and hold
+xopen_p xo1 open seq seq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series; the sequencer's vdd level keeps it off
+xhopen_p shut hold xo1 seq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xclear_n clear en_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ static level for the four gate latches
 xclear_p clear en_late seq seq sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ static level; en_late at vdd reaches gates only
 
@@ -36,8 +47,14 @@ xe90 seq vss r90 rb90 d90b clear en90 gate_enable
 xe180 seq vss r180 rb180 d180 clear en180 gate_enable
 xe270 seq vss r270 rb270 shut270 clear en270 gate_enable
 
-* busy falls a cycle after the last gate has shut and lets quench control take the late enable down
-xbusy seq vss ck270 shut270 en_late idle busy idle_d gate_flop strength=0.7
+* Busy rises as synced opens, before any gate input can, and falls a cycle after the last gate has shut,
+* letting quench control take the late enable down. The held entry keeps synced open until idle has
+* fallen, so busy has no gap between the two.
+xidle seq vss ck270 shut270 en_late idle idle_b idle_d gate_flop strength=0.7
+xbusy_n1 busy synced xb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand of synced and idle, two in series into quench control's input and 40 ff of route
+xbusy_n2 xb1 idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xbusy_p1 busy synced seq seq sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ raises busy into 40 ff of route
+xbusy_p2 busy idle seq seq sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ raises busy into 40 ff of route
 
 * set-reset stages: set by the own phase and reset by the complementary one
 xgate0 gate vss r0 rb90 r180 rb270 en0 en_late drive0 clock_gate

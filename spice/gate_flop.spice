@@ -11,8 +11,9 @@ xpin db d vrx vrx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 * first stage, n1 follows d while ck is low
 xp1 x1 db vrx vrx sky130_fd_pr__pfet_01v8 w={4*strength} l=0.15 ad={1.16*strength} as={1.16*strength} pd={2*(4*strength+0.29)} ps={2*(4*strength+0.29)} $ series pull-up, raises n1 within the low half of ck at ss_cold; 2.5 um missed the hand-off there
 xp2 n1 ck x1 vrx sky130_fd_pr__pfet_01v8 w={4*strength} l=0.15 ad={1.16*strength} as={1.16*strength} pd={2*(4*strength+0.29)} ps={2*(4*strength+0.29)} $ series pull-up
-xn1 n1 db vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ single pull-down, free to act while ck is high
-xpset1 n1 set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ set holds n1 high; d is high then, so nothing fights it
+xn1 n1 db x3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ pull-down, free to act while ck is high; two in series as strong as one of 0.65 um
+xnset x3 set_n vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ cuts the pull-down while set, so the set wins whatever d and ck do
+xpset1 n1 set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ set holds n1 high against nothing
 
 * second stage, precharged while ck is low
 xp3 n2 ck vrx vrx sky130_fd_pr__pfet_01v8 w={2*strength} l=0.15 ad={0.58*strength} as={0.58*strength} pd={2*(2*strength+0.29)} ps={2*(2*strength+0.29)} $ precharge, high again within the low half of ck at ss_cold
@@ -27,8 +28,8 @@ xpset3 q set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885
 
 * qd, a quarter period later than q, goes to the next phase, whose edge comes that quarter period after
 * this one, so qd must not reach it before that edge
-xnb qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the qd stage, and at the busy flip-flop quench control's input and 40 ff of route
-xpb qb q vrx vrx sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the qd stage, and at the busy flip-flop quench control's input and 40 ff of route
+xnb qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the qd stage, and at b270 the entry hold gate
+xpb qb q vrx vrx sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the qd stage, and at b270 the entry hold gate
 xnd qd qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flip-flop input and 10 ff of wire
 xpd qd qb vrx vrx sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives one flip-flop input and 10 ff of wire
 .ends gate_flop

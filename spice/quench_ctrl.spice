@@ -8,10 +8,13 @@ xgi en_n vss vss vdd vdd en_int sky130_fd_sc_hd__inv_2
 * the rc node behind it only times out a ring that has stopped, so it must outlast the slowest shutdown
 xd1 en_int vss vss vdd vdd d1 sky130_fd_sc_hd__inv_1
 xdp d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rearms the timeout at once; en_late rises 0.6 ns after en at tt
-xdn d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ times out 4.2 ns (tt) to 5.6 ns (ss_cold) after en falls, past the 3.8 ns disable latency at ss_cold (reenable)
+xdn d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ times out 6.3 ns (ff_hot) to 10.3 ns (ss_hot) after en falls, past the 13-cycle shutdown of a disable that lands as the gates open
 xdc vss d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 pf
-* busy comes from the receiver rail, high enough for the nmos input and leaving the pmos nearly off
-xd3 en_int busy d2 vss vss vdd vdd d3 sky130_fd_sc_hd__o21ai_1
+* Busy only holds the late enable, through its own feedback, and never raises it, so once en_late has
+* fallen it stays low until en_int rises again. busy comes from the receiver rail, high enough for the
+* nmos input and leaving the pmos nearly off.
+xdh busy en_late vss vss vdd vdd held sky130_fd_sc_hd__and2_1
+xd3 en_int held d2 vss vss vdd vdd d3 sky130_fd_sc_hd__o21ai_1
 xd4 d3 vss vss vdd vdd en_late sky130_fd_sc_hd__inv_2
 
 * quench root, then a balanced branch to the middle of each quarter

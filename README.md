@@ -67,11 +67,11 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 
 The amplitude loop holds the lines at 1.111 to 1.154 V at the three corners, where the array's devices alone gave 1.24 to 1.30 V, and the outputs toggle rail to rail at every corner. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over the three corners and 46.9 to 53.9% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. The disable latency, from en falling to the last output edge, is 3.36 ns at tt, 3.53 ns at ss_cold and 3.14 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
+The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.36 ns at tt, 3.53 ns at ss_cold and 3.14 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
 
 The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 20.87 mA at tt (19.41 mA at ss_cold, 22.68 mA at ff_hot), and 9.99, 5.12 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 3c81445, tt, outside CI) splits the running current into 11.77 mA for the array, 6.49 mA on the receiver rail (receivers 4.65, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 0.99 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.84% at the three corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
 
-The crossing runs (`make crossings` on 7f18fec, outside CI) miss rows at four of the five crossing corners: the own 1.1 V swing row and, at one corner, the own 24 mA current row where the line's loss is highest and hot, the duty at slow transistors with a hot die or low passives, and the outputs at ff, 1.71 V, 100 C. They stand in `signoff/pending`, and the document Crossing runs gives the figures.
+The crossing runs (`make crossings`, with disable_window added, on the present circuit, outside CI) meet every row judged at ff_hot_low_vdd and ff_cold. At ff_hot_high_rc the own 1.1 V swing row and the own 24 mA current row are missed, where the line's loss is highest and hot. At ss_cold_low_rc the duty is 38.2 to 40.5% and ph270's first pulse of each start comes a cycle late, and the shutdowns of disable_window there all end in whole rounds in phase order. They stand in `signoff/pending`, and the document Crossing runs gives the figures.
 
 ### CPU time
 
@@ -132,7 +132,7 @@ In the clock path every flip-flop takes a rising edge of its own phase's receive
 
 | Register | Clock, rising edge | Data | Use |
 |---|---|---|---|
-| open_sync[0] | r270 | open | First synchroniser stage |
+| open_sync[0] | r270 | open, or held open while synced is open and b270 is not | First synchroniser stage |
 | synced (open_sync[1]) | r270 | open_sync[0] | Second synchroniser stage |
 | b0 | r0 | synced, delayed | Hand-off |
 | b90 | r90 | b0, delayed | Hand-off |
@@ -141,9 +141,9 @@ In the clock path every flip-flop takes a rising edge of its own phase's receive
 | hold0[2:0] | r0 | b0, in series | Gate input of ph0 (hold0[2]) |
 | hold90[1:0] | r90 | b90, in series | Gate input of ph90 (hold90[1]) |
 | hold180 | r180 | b180 | Gate input of ph180 |
-| busy | r270 | b270 | Holds en_late high until the last gate has shut |
+| idle_n | r270 | b270 | With synced, busy, which holds en_late high until the last gate has shut |
 
-Each phase has a gate latch that is transparent while its receiver output is low and holds while it is high, and the latch output is the gate enable. A gate input moves at a rising edge, while its latch holds, and reaches the enable at the falling edge that follows. Each output is set by a rising edge of its own receiver output while its enable is high, and falls high_time later, the duty times the period. The latches and the outputs are cleared while en_late is low. The gates therefore open in the order ph0, ph90, ph180, ph270 within one period, the first pulses 21 to 24 quarter periods after synced rises, and shut in the same order, the last pulses 17 to 20 quarter periods after synced falls. The synchroniser output synced follows open by one to two periods. busy falls 24 quarter periods after synced, and en_late with it once en_int is low. The prescaler counts rising edges of r0, which reach it through an inverter, so ready rises with the 44th rising edge of r0 after en_int rises.
+Each phase has a gate latch that is transparent while its receiver output is low and holds while it is high, and the latch output is the gate enable. A gate input moves at a rising edge, while its latch holds, and reaches the enable at the falling edge that follows. Each output is set by a rising edge of its own receiver output while its enable is high, and falls high_time later, the duty times the period. The latches and the outputs are cleared while en_late is low. The gates therefore open in the order ph0, ph90, ph180, ph270 within one period, the first pulses 21 to 24 quarter periods after synced rises, and shut in the same order, the last pulses 17 to 20 quarter periods after synced falls. The synchroniser output synced follows open by one to two periods. Once synced has opened, the first stage holds open until b270 has, so every run of open through the chain is at least seven periods long and all four gates open before any shuts. busy is synced or idle_n, so it rises with synced, before any gate input, and falls 24 quarter periods after synced falls. en_late falls with busy once en_int is low and then stays low until en_int rises again. The prescaler counts rising edges of r0, which reach it through an inverter, so ready rises with the 44th rising edge of r0 after en_int rises.
 
 The model reads its parameters from the file named by the plusarg `+params=PATH`. Each line holds one name and one value in SI units, separated by blanks, and `#` starts a comment. Every name below must appear exactly once with a finite positive number. A missing file, a missing, repeated or unknown name, a line with more or fewer than two words, or a value that is not a whole number token (`3.1e-9x`, `abc`) stops the run with `$fatal`, and vvp then exits with status 1.
 
@@ -186,7 +186,7 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 
 | Testbench | Checks |
 |---|---|
-| tb_sequencer | No output, open or ready while en is low (after a latency of 8 periods), with VDD below vdd_good, or before the rails have settled. Ready 44 r0 cycles (within one) after en_int rises, again after a 2 ns disable. First and last pulses in the order ph0, ph90, ph180, ph270 within one period, then a rise every period within 5%. Open and ready low within one r0 period of en falling. No high or low time under a third of the period |
+| tb_sequencer | No output, open or ready while en is low (after a latency of 13 periods), with VDD below vdd_good, or before the rails have settled. Ready 44 r0 cycles (within one) after en_int rises, again after a 2 ns disable. First and last pulses in the order ph0, ph90, ph180, ph270 within one period, then a rise every period within 5%. Open and ready low within one r0 period of en falling. No high or low time under a third of the period. Disables at every quarter period from synced opening to 27 quarter periods later, each leaving either no gate or all four opened |
 | tb_reset | Every macro output and the sequencer's open and ready are 0 or 1, sampled every 100 ps and at each change from 10 ps on, through power-up with en low, a 2 ns reset while running and a disable. `reset_unknowns` counts the samples (one output at one instant) that read x or z |
 
 ## Layout of the sources
@@ -213,11 +213,11 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 | Ring | ring.spice, ring_section.spice, ring_crossing.spice | | 28 pi sections of met5 over met1 on an 11 mm lap, corners 0, 7, 14, 21, crossing 27 |
 | Compensator array | comp_array.spice, comp_pair.spice | railc | Low-threshold pairs, W_N 9.6 um and W_P 25.92 um as four fingers each, a 24 um footer under each pair's NMOS sources with its gate on fb, and an A-to-B quench switch each; the pair is drawn (layout/comp_pair.tcl) |
 | Amplitude loop | swing_detector.spice, loop_amp.spice, loop_preset.spice | vdd | The detector couples both lines at tap 7 through 30 fF onto a bias from railc and follows their minimum with PMOS followers, beside the same followers on two taps of vref (target and 90%). The integrator is an NMOS pair at 200 uA into the footer gates. The preset is a footer-finger replica at 70 uA behind a unity-gain buffer, which holds fb while the shorts are closed and until the swing first reaches 90% of target or 10 ns have passed |
-| Quench control | quench_ctrl.spice | vdd | Gates en with both rails good, holds the late enable until the clock gates report shut (with an RC timeout for a stopped ring), drives four balanced branches |
+| Quench control | quench_ctrl.spice | vdd | Gates en with both rails good, holds the late enable until the clock gates report shut (with an RC timeout for a stopped ring) and never raises it again while en is low, drives four balanced branches |
 | Kick | kick.spice | vdd | Two 4 um NMOS sinks, b at section 10 first and a at section 3 later |
 | Regulators | regulator.spice, error_amp.spice, bias_gen.spice | vdd | PMOS pass, two-stage Miller amplifier, poly divider, MOS decap, rail-good comparator |
 | Receivers | receiver.spice | railr | Bazes amplifier at 0.18 mA with MIM-coupled inputs (53 fF, 41 kOhm to its own bias), an AC-coupled first inverter, then r, its inverse rb, and ck, a two-stage buffered copy of r for the flip-flops |
-| Clock path | clock_path.spice, gate_flop.spice, gate_enable.spice, clock_gate.spice | railr | open is synchronised on ph270 and handed to ph0, ph90, ph180 and ph270 through flip-flops on each phase's rising edge, a cycle and a quarter a hand-off; ph0, ph90 and ph180 are held back three, two and one further cycles, and each phase's gate latch, open while its receiver is low, gives the enable, so the gates open and shut in phase order within one cycle. Each set-reset stage (clock_gate) is set by the own receiver's rising edge and reset through a nand by the complementary one's, each for a quarter period |
+| Clock path | clock_path.spice, gate_flop.spice, gate_enable.spice, clock_gate.spice | railr | open is synchronised on ph270 and handed to ph0, ph90, ph180 and ph270 through flip-flops on each phase's rising edge, a cycle and a quarter a hand-off; ph0, ph90 and ph180 are held back three, two and one further cycles, and each phase's gate latch, open while its receiver is low, gives the enable, so the gates open and shut in phase order within one cycle. Once synced has opened, the entry holds open until b270 has, and busy, the nand of synced and a flip-flop a cycle behind b270, holds the late enable until the last gate has shut. The late enable's low level sets every flip-flop whatever its d and clock do. Each set-reset stage (clock_gate) is set by the own receiver's rising edge and reset through a nand by the complementary one's, each for a quarter period |
 | Output drivers | out_driver.spice | railr, vdd | Two-stage predriver on railr and a final stage on vdd (16 and 5.5 um) for 50 fF and a clkbuf_16 input, with a PMOS header and a pull-down held by the inverted rail-good signal while the receiver rail is down |
 | Prescaler | prescaler.spice | vdd | Divide by eight, true single-phase flip-flops |
 | Sequencer | rtl/sequencer.sv | vdd | Kit cells, simulated as transistors |

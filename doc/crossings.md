@@ -1,16 +1,15 @@
 # Crossing runs
 
-The three locked corners move process, supply, temperature and the passives together: tt, ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high, cwire 1.18) and ff_hot (ff, 1.89 V, 100 C, resistors and capacitors low, cwire 0.87). The specification's ranges (VDD 1.71 to 1.89 V, -20 to 100 C) also allow the combinations in between, so each block's shortest bench is run once more at the crossing corners below. These runs are not part of CI. vref is 1.2 V and iref 10 uA at every corner, as at the locked corners.
+The four locked corners move process, supply, temperature and the passives together: tt, ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high, cwire 1.18), ss_hot (ss, 1.71 V, 100 C, resistors and capacitors high, cwire 1.18) and ff_hot (ff, 1.89 V, 100 C, resistors and capacitors low, cwire 0.87). The specification's ranges (VDD 1.71 to 1.89 V, -20 to 100 C) also allow the combinations in between, so each block's shortest bench is run once more at the crossing corners below. These runs are not part of CI. vref is 1.2 V and iref 10 uA at every corner, as at the locked corners.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors | cwire | Crossing |
 |---|---|---|---|---|---|---|
-| ss_hot | ss | 1.71 V | 100 C | high | 1.18 | slow and hot at low supply |
 | ff_hot_low_vdd | ff | 1.71 V | 100 C | low | 0.87 | fast and hot at low supply |
 | ss_cold_low_rc | ss | 1.71 V | -20 C | low | 0.87 | slow transistors, low passives |
 | ff_hot_high_rc | ff | 1.89 V | 100 C | high | 1.18 | fast transistors, high passives |
 | ff_cold | ff | 1.89 V | -20 C | low | 0.87 | fast and cold |
 
-Slow and cold at low supply is the locked ss_cold corner itself, so it is not repeated here.
+Slow and cold at low supply is the locked ss_cold corner itself, and slow and hot at low supply the locked ss_hot, so neither is repeated here. The results further down that name ss_hot are from the time when it was a crossing.
 
 ## Running
 
@@ -26,9 +25,27 @@ The corners are in `crossings/crossings.toml`, which includes the project's conf
 
 Only rows that hold at every corner are judged. The frequency and supply current rows hold at tt alone and are left out. duty runs without mismatch (`--samples 0`), and its nominal figures are held to the limits of the mismatch rows.
 
+## Results on the present circuit
+
+The figures in this section are from `make crossings CROSSING_JOBS=2` and from `signoff sim crossings/crossings.toml disable_window` at each crossing corner, on the circuit in which a disable landing as the gates open runs the opening to its end, schematic with the compensator pair's extracted layout in all 28 sections, beside up to twelve other runs on eight cores (outside CI). disable_window is judged against its own three rows. The CPU times are user and system time, and a disable_window time covers both of its parts.
+
+| Block | Bench | Corner | Figures | Status | CPU time |
+|---|---|---|---|---|---|
+| Compensator array | comp_gm | ff_hot_low_vdd, ss_cold_low_rc, ff_hot_high_rc, ff_cold | margin 3.93, 4.67, 2.29, 6.43 | met | 8 to 12 s |
+| Regulators | reg_loop | the same four | phase margin 85.0, 75.5, 64.3, 70.6 deg | met | 8 to 25 s |
+| Whole macro | startup | ff_hot_low_vdd | swing 1.144 V, 13.5 ns to 90%, lag 89.2 deg, no order fault, output swing 1.045, duty 47.5 to 47.8%, 21.2 mA | met | 662 s |
+| Whole macro | startup | ss_cold_low_rc | swing 1.112 V, 5.67 ns, lag 87.2 deg, 1 order fault, output swing 0.957, duty 38.2 to 40.5%, 15.0 mA | order and duty missed | 668 s |
+| Whole macro | startup | ff_hot_high_rc | swing 1.084 V, 10.5 ns, lag 88.9 deg, no order fault, output swing 1.042, duty 51.9 to 52.1%, 29.0 mA | swing target and current missed | 469 s |
+| Whole macro | startup | ff_cold | swing 1.153 V, 4.14 ns, lag 88.9 deg, no order fault, output swing 1.054, duty 53.3 to 53.5% | met | 497 s |
+| Whole macro | duty, nominal | ff_hot_low_vdd, ss_cold_low_rc, ff_hot_high_rc, ff_cold | duty 47.4 to 47.7%, 37.8 to 40.2%, 51.9 to 52.0%, 53.2 to 53.4% | ss_cold_low_rc missed | 197 to 277 s |
+| Whole macro | disable_window | ff_hot_low_vdd, ff_hot_high_rc, ff_cold | no order fault, shortest pulse 155.0, 172.2 and 146.9 ps, no toggle while disabled | met | 810, 771 and 724 s |
+| Whole macro | disable_window | ss_cold_low_rc | 9 and 5 order faults in the two parts, shortest pulse 32.1 ps, no toggle while disabled | order and pulse missed | 1069 s |
+
+At ff_hot_low_vdd, where the clock path gave no output edge on 7f18fec, the outputs now start and meet every row. At ss_cold_low_rc ph270's first pulse comes a cycle late at every start, and at four of disable_window's nine starts ph0's first pulse too. Every order fault of disable_window there lies within the first four pulses of a start, and every shutdown ends in whole rounds in phase order, so the disables themselves hold the order. The first pulses of ph0 and ph180 there are 32 to 93 ps. At ff_hot_high_rc the line's loss is highest and hot, the footers run near full conduction, the swing stays under the own 1.1 V row and the current over the own 24 mA row, as on 7f18fec.
+
 ## Results with the amplitude loop
 
-Every figure in this section is from `make crossings CROSSING_JOBS=4` on the tree of commit 7f18fec, schematic with the compensator pair's extracted layout in all 28 sections, four runs at once beside up to four other runs on eight cores (outside CI). Two later commits were not run at the crossings. 3c81445 made the preset hold the footer gates whenever the integrator is not running, which changes nothing once the shorts have opened. f4d79a0 made the shorts low-threshold switches, after a quenched core held a 0.5 V oscillation with standard ones (document Design failures, section Quench that no longer held the ring). The startup and duty runs begin from an operating point with the shorts closed, where that oscillation had not grown, but their figures are of the earlier shorts. The sections further down describe earlier circuits and are kept for their history.
+Every figure in this section is from `make crossings CROSSING_JOBS=4` on the tree of commit 7f18fec, schematic with the compensator pair's extracted layout in all 28 sections, four runs at once beside up to four other runs on eight cores (outside CI). Two later commits were not run at the crossings. 3c81445 made the preset hold the footer gates whenever the integrator is not running, which changes nothing once the shorts have opened. f4d79a0 made the shorts low-threshold switches, after a quenched core held a 0.5 V oscillation with standard ones (document Design failures, section Quench that no longer held the ring). The startup and duty runs begin from an operating point with the shorts closed, where that oscillation had not grown, but their figures are of the earlier shorts. The sections from this one on describe earlier circuits and are kept for their history.
 
 | Block | Bench | Corner | Figures | Status | CPU time |
 |---|---|---|---|---|---|

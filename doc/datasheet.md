@@ -61,9 +61,20 @@ ready is generated on the prescaled clock, which is asynchronous to the processo
 
 ### Disable
 
-When en falls, the internal enable falls and the sequencer drops open and ready at once. The clock gates then shut in phase order, each after completing the pulse in progress. One cycle after the last gate has shut, the late enable falls, which clears the gate latches and the set-reset stages and closes the shorts. An RC timeout in the quench control closes the shorts on its own if the ring has stopped and no gate reports back.
+When en falls, the internal enable falls and the sequencer drops open and ready at once. The clock gates then shut in phase order, each after completing the pulse in progress. One cycle after the last gate has shut, the late enable falls, which clears the gate latches and the set-reset stages and closes the shorts. The late enable then stays low until en rises again. An RC timeout in the quench control closes the shorts on its own if the ring has stopped and no gate reports back, 6.6 ns (tt), 8.1 ns (ss_cold), 10.3 ns (ss_hot) and 6.3 ns (ff_hot) after en falls (quench control alone with busy held high, outside CI).
 
-The disable latency, from en falling to the last output edge, is 3.36 ns at tt, 3.53 ns at ss_cold and 3.14 ns at ff_hot (reenable latency_ns, 20 ns disable). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at any corner. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
+en may fall at any instant, also while the gates are opening. Once the synchroniser has passed open, about five periods before the first output edge, the opening runs to its end, so all four gates open in phase order and then shut in phase order, with whole pulses. A disable before that point opens no gate. The disable_window bench starts the macro nine times and disables each start at its own instant, 0.19 ns apart over 1.52 ns around its first output edge, and counts order faults and pulse widths over the whole record.
+
+| Figure (disable_window, instants from 1.10 ns before to 0.42 ns after the first ph0 edge) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Order faults, nine starts with their disables | 0 | 0 | 0 |
+| Shortest output pulse | 143.3 ps | 134.5 ps | 161.5 ps |
+| Toggles from 4.5 ns after each fall of en | 0 | 0 | 0 |
+| Longest time from en falling to the last output edge | 3.84 ns | 3.96 ns | 3.87 ns |
+
+These are `signoff sim` runs of the bench with a 10 ps step limit on the present circuit (schematic with the extracted pair, outside CI), and the last row is read from their waveforms. At ss_hot the same bench finds the first pulses of each start short and ph270's first pulse a cycle late, as the startup bench does there, and those rows stand in the pending list.
+
+The disable latency of a disable while the outputs run, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns over the 20 ns disable, one instant of en, `signoff sim` runs of the same circuit outside CI). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at tt, ss_cold and ff_hot. At ss_hot it finds one at each start's first opening and none at a disable. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
 
 ### Power-up
 

@@ -211,3 +211,7 @@ The 15 mA stretch row stays missed. At tt the lines need about 11 to 12 mA for t
 ## Quench that no longer held the ring
 
 With the footers at the preset the quenched lines rest near 0.87 V instead of 0.65 V, because the footers limit the array's current, so the standard-threshold shorts had about 30% less overdrive, while the pairs had grown to 1.6 times their first size. With the shorts closed the ring then held a 0.5 V differential oscillation at 3.03 GHz at tt, ss_cold and ff_hot, grown from a 2 mA push or, in the powerup run, from the VDD ramp, and the receivers switched throughout, which also made the powerup run about three times slower (core with the shorts closed and the footers at the preset, and powerup to 560 ns with every node saved, both outside CI). The shorts are now low-threshold devices of the same size, and the same push decays to under a microvolt within 10 ns at all three corners.
+
+## Disable as the gates opened
+
+A fall of en within about half a nanosecond of a start's first output edge cut pulses and let stray ones out of order. Nine starts at tt, each disabled at its own instant from 1.0 ns before to 0.5 ns after the first ph0 edge, gave 5 order faults and a shortest pulse of 63.5 ps (disable_window in one record on 6c3c8c6, schematic with the extracted pair, outside CI). busy rose only a cycle after ph270's gate input had opened, so a disable before then dropped the late enable at once and the clear cut the gates already open in mid-pulse. With the late enable low the flip-flops' set lost to a low d while the receivers still clocked, so busy rose again and quench control raised the late enable once more before its timeout, which reopened the shorts and released two stray pulses. Three changes mend it. The set now cuts the first stage's pull-down, so it wins whatever d and the clock do. busy only holds the late enable through an and with the late enable itself, so it can never raise it again while en is low. busy rises as synced opens, and the entry holds the chain open from then until b270 has opened, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses. The longest shutdown, a disable just after synced opens, is then about 13 cycles, so the quench timeout was lengthened to 6.3 ns or more (quench control alone, outside CI).
