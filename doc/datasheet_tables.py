@@ -23,7 +23,7 @@ END = "<!-- end of table -->"
 
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>[1-9][0-9]*))?$")
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>[1-9][0-9]*))?(?P<point>(?: [A-Za-z0-9_]+=[^ ]+)*)$")
 
 # command benches say nothing of their netlist, so each one's source is named here
 COMMAND_SOURCES = {
@@ -124,7 +124,7 @@ def read_values(path, specs, corners):
             if not netlist:
                 raise TableError(f"{where}: no netlist named")
             sample = int(match["sample"]) if match["sample"] else None
-            entry = (match["corner"], sample)
+            entry = (match["corner"], sample, match["point"].strip())
             if entry in values.setdefault(name, {}):
                 raise TableError(f"{where}: {name} at {place} appears twice")
             values[name][entry] = (value, netlist)
@@ -208,11 +208,27 @@ def judged_corners(spec, corners):
     return [corner["name"] for corner in corners]
 
 
+def points(spec):
+    count = 1
+    for values in spec.get("at", {}).values():
+        count *= len(values) if isinstance(values, list) else 1
+    return count
+
+
 def cell_text(spec, corner, found):
+    if "at" in spec:
+        runs = sorted(value for (place, _, _), (value, _) in found.items() if place == corner)
+        if not runs:
+            return "not run", False
+        wanted = points(spec)
+        text = figure(runs[0]) if runs[0] == runs[-1] else f"{figure(runs[0])} to {figure(runs[-1])}"
+        if len(runs) != wanted:
+            text += f" ({len(runs)} of {wanted} runs)"
+        return text, len(runs) == wanted
     if "samples" not in spec:
-        entry = found.get((corner, None))
+        entry = found.get((corner, None, ""))
         return ("not run", False) if entry is None else (figure(entry[0]), True)
-    samples = sorted(value for (place, sample), (value, _) in found.items() if place == corner)
+    samples = sorted(value for (place, sample, _), (value, _) in found.items() if place == corner)
     if not samples:
         return "not run", False
     wanted = spec["samples"]
@@ -255,9 +271,12 @@ def table(config, values, verdicts, pending):
         unknown = [corner for corner in judged if corner not in names]
         if unknown:
             raise TableError(f"row {name} names corners {unknown} that the configuration does not define")
-        for corner, sample in found:
-            if corner not in judged or (sample is None) != ("samples" not in spec):
-                place = corner if sample is None else f"{corner} sample {sample}"
+        if "at" in spec and "samples" in spec:
+            raise TableError(f"row {name} has both samples and at, which this table does not show")
+        for corner, sample, point in found:
+            if (corner not in judged or (sample is None) != ("samples" not in spec)
+                    or (point == "") != ("at" not in spec)):
+                place = " ".join(part for part in (corner, "" if sample is None else f"sample {sample}", point) if part)
                 raise TableError(f"values.csv has row {name} at {place}, where the row is not judged")
         cells = [cell_text(spec, corner, found) if corner in judged else ("-", True) for corner in names]
 

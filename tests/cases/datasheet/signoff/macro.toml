@@ -17,6 +17,10 @@ name = "duty"
 deck = "bench/duty.sp"
 
 [[bench]]
+name = "disable_window"
+deck = "bench/disable_window.sp"
+
+[[bench]]
 name = "sequencer_flow"
 command = "flow/run.sh $SIGNOFF_DIR/flow"
 no_corners = "the flow times its own corners"
@@ -36,3 +40,13 @@ min = 0
 unit = "ns"
 corners = ["tt"]
 about = "Worst setup slack of the routed sequencer"
+
+[[spec]]
+name = "disable_window_pulse"
+figure = "disable_window.min_pulse_ps"
+min = 100
+unit = "ps"
+at = {part = [1, 2]}
+corners = ["tt"]
+reason = "a test case"
+about = "Shortest output pulse over nine starts and disables"

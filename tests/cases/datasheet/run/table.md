@@ -7,3 +7,4 @@
 | Model frequency against the transistors at the same corner | at most 2 |  | % |  |  |  | not measured |
 | Peak-to-peak period deviation under VDD ripple | at most 3.5 |  | ps |  |  |  | not measured |
 | Worst setup slack of the routed sequencer | at least 0 | 0.1567 | ns | tt | 0.1567 | 0.1567 | met on the schematic |
+| Shortest output pulse over nine starts and disables | at least 100 | 143.33 | ps | tt part=1 | 143.33 | 150.51 | met on the schematic |
