@@ -221,7 +221,8 @@ def cell_text(spec, corner, found):
         if not runs:
             return "not run", False
         wanted = points(spec)
-        text = figure(runs[0]) if runs[0] == runs[-1] else f"{figure(runs[0])} to {figure(runs[-1])}"
+        low, high = figure(runs[0]), figure(runs[-1])
+        text = low if low == high else f"{low} to {high}"
         if len(runs) != wanted:
             text += f" ({len(runs)} of {wanted} runs)"
         return text, len(runs) == wanted

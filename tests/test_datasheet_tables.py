@@ -152,3 +152,11 @@ def test_run_point_on_a_plain_row_fails(case):
     result = tables(case)
     assert result.returncode != 0
     assert "not judged" in result.stderr
+
+
+def test_runs_that_round_alike_show_one_figure(case):
+    edit(case / "run" / "values.csv", "tt part=2,150.51", "tt part=2,143.334")
+    result = tables(case)
+    assert result.returncode == 0, result.stderr
+    assert ("| Shortest output pulse over nine starts and disables | disable_window | at least 100 | ps | 143.3 "
+            "| - | - | met | schematic with comp_pair extracted |") in result.stdout.splitlines()

@@ -18,82 +18,86 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit f4d79a0 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF PASS, exit 0, 78.6 minutes, 277 tests passed, all planted faults caught). Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault).
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit e9f5345 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF OPEN, exit 0, 56.3 minutes, 287 tests passed, all planted faults caught). The run is open, not signed off: every row it misses is on the pending list, and every such miss is at ss_hot, the corner that joined the locked limits last. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). The nominal rail settling row has no figure in the run's table, because its ss_hot run gives none, and the figures below are from the same runs' logs.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Line swing, each line at each tap (startup) | at least 1.0 V (own row 1.1 V) | 1.148 V | 1.111 V | 1.154 V |
-| Enable to 90% swing (startup) | at most 15 ns | 5.27 ns | 6.34 ns | 11.24 ns |
-| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.8 deg | 87.8 deg | 89.2 deg |
-| Order faults (startup) | 0 | 0 | 0 | 0 |
-| Output swing over VDD (startup) | at least 0.9 | 1.051 | 1.038 | 1.037 |
-| Duty of each phase, lowest, no mismatch (startup, own row) | at least 45% | 49.8 % | 46.6 % | 51.0 % |
-| Duty of each phase, highest, no mismatch (startup, own row) | at most 55% | 49.9 % | 46.9 % | 51.3 % |
-| Frequency (startup) | 2.7 to 3.3 GHz at tt | 3.037 GHz | - | - |
-| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA), own row 24 mA at every corner | 20.87 mA | 19.41 mA | 22.68 mA |
-| Receiver rail under its running load (startup, own rows) | 1.584 to 1.616 V | 1.593 V | 1.594 V | 1.589 V |
-| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.46 % | 0.38 % | 0.74 % |
-| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.162 % | 0.097 % | 0.225 % |
-| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.114 % | 0.377 % | 0.023 % |
-| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and ss_cold | 1.29 ps | 3.30 ps | - |
-| Regulator phase margin, worst case (reg_loop) | at least 45 deg | 71.7 deg | 81.5 deg | 77.0 deg |
-| Rail settling after power-up (powerup) | at most 2 us | 0.41 us | 0.47 us | 0.50 us |
-| Rail settling against 1.45 V and 1.60 V (powerup, own row) | at most 2 us | 0.38 us | 0.43 us | 0.71 us |
-| Toggles during power-up, 100 ns ramp (powerup) | 0 | 0 | 0 | 0 |
-| Toggles during power-up, 10 ns ramp (powerup_fast, own row) | 0 | 0 | 0 | 0 |
-| Direction at the first enable (powerup) | 45 to 135 deg | 88.7 deg | 88.9 deg | 89.1 deg |
-| Toggles before ready, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 |
-| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 88.9 deg | 87.6 deg | 89.3 deg |
-| Order faults, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 |
-| Toggles while disabled (reenable) | 0 | 0 | 0 | 0 |
-| Direction after each re-enable (reenable) | 45 to 135 deg | 88.9 deg | 87.9 deg | 89.3 deg |
-| Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 0 |
-| Shortest output pulse (reenable, own row) | at least 100 ps | 145.4 ps | 136.0 ps | 161.4 ps |
-| Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.7 deg | 89.7 deg | 89.2 deg |
-| Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.7 deg | 89.8 deg | 89.3 deg |
-| Settling after a 5% step of the loop's target (loop_step, own row) | at most 30 ns | 24.0 ns | 22.4 ns | 26.7 ns |
-| Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.85 | 2.68 | 3.96 |
-| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 46.9 to 50.0 % | | |
-| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 50.3 to 53.9 % | | |
-| Direction under mismatch (duty) | 45 to 135 deg | 81.7 to 92.5 deg | | |
-| Model frequency against the transistors (model) | at most 2% | 0.40 % | 0.70 % | 0.84 % |
-| Core frequency in the model bench (model, own row) | 2.7 to 3.3 GHz | 3.037 GHz | 2.997 GHz | 3.026 GHz |
-| Sequencer testbench failures, RTL and gates (sequencer) | 0 | 0 | | |
-| Unknown outputs in the reset test (sequencer) | 0 | 0 | | |
-| Verilator lint errors of the model (sequencer, own row) | 0 | 0 | | |
-| Setup slack, slow view, 5% derate (sequencer_flow) | at least 0 ns | 0.157 ns | | |
-| Hold slack, fast view, 5% derate (sequencer_flow) | at least 0 ns | 0.202 ns | | |
-| Routing and design-rule violations (sequencer_flow) | 0 | 0 | | |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Line swing, each line at each tap (startup) | at least 1.0 V (own row 1.1 V) | 1.148 V | 1.111 V | 1.067 V | 1.153 V |
+| Enable to 90% swing (startup) | at most 15 ns | 5.43 ns | 6.50 ns | 12.66 ns | 11.57 ns |
+| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.8 deg | 87.8 deg | 89.0 deg | 89.2 deg |
+| Order faults (startup) | 0 | 0 | 0 | 1 | 0 |
+| Output swing over VDD (startup) | at least 0.9 | 1.051 | 1.038 | 0.997 | 1.037 |
+| Duty of each phase, lowest, no mismatch (startup, own row) | at least 45% | 49.8 % | 46.6 % | 39.6 % | 51.0 % |
+| Duty of each phase, highest, no mismatch (startup, own row) | at most 55% | 49.9 % | 46.9 % | 39.9 % | 51.3 % |
+| Frequency (startup) | 2.7 to 3.3 GHz at tt | 3.037 GHz | - | - | - |
+| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA), own row 24 mA at every corner | 20.87 mA | 19.41 mA | 23.18 mA | 22.68 mA |
+| Receiver rail under its running load (startup, own rows) | 1.584 to 1.616 V | 1.593 V | 1.594 V | 1.590 V | 1.589 V |
+| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.46 % | 0.38 % | 0.68 % | 0.74 % |
+| Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.156 % | 0.100 % | 0.306 % | 0.230 % |
+| Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.114 % | 0.380 % | 0.124 % | 0.024 % |
+| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and both slow corners | 1.28 ps | 3.26 ps | 1.40 ps | - |
+| Regulator phase margin, worst case (reg_loop) | at least 45 deg | 71.7 deg | 81.5 deg | 86.8 deg | 77.0 deg |
+| Rail settling after power-up (powerup) | at most 2 us | 0.41 us | 0.47 us | 0.48 us | 0.50 us |
+| Rail settling against 1.45 V and 1.60 V (powerup, own row) | at most 2 us | 0.38 us | 0.43 us | no value | 0.71 us |
+| Toggles during power-up, 100 ns ramp (powerup) | 0 | 0 | 0 | 0 | 0 |
+| Toggles during power-up, 10 ns ramp (powerup_fast, own row) | 0 | 0 | 0 | 0 | 0 |
+| Direction at the first enable (powerup) | 45 to 135 deg | 89.2 deg | 88.3 deg | 88.7 deg | 89.3 deg |
+| Toggles before ready, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 | 0 |
+| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 88.6 deg | 87.7 deg | 88.5 deg | 89.2 deg |
+| Order faults, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 1 | 0 |
+| Toggles while disabled (reenable) | 0 | 0 | 0 | 0 | 0 |
+| Direction after each re-enable (reenable) | 45 to 135 deg | 88.9 deg | 87.9 deg | 89.0 deg | 89.3 deg |
+| Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 3 | 0 |
+| Shortest output pulse (reenable, own row) | at least 100 ps | 145.7 ps | 136.3 ps | 45.7 ps | 161.4 ps |
+| Order faults, nine starts each disabled around its first output edge (disable_window, own row) | 0 | 0 | 0 | 9 | 0 |
+| Shortest output pulse, the same nine starts (disable_window, own row) | at least 100 ps | 144.6 ps | 129.3 ps | 72.1 ps | 160.8 ps |
+| Toggles while disabled, the same nine starts (disable_window, own row) | 0 | 0 | 0 | 0 | 0 |
+| Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.7 deg | 89.7 deg | 89.2 deg | 89.2 deg |
+| Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.8 deg | 89.8 deg | 89.5 deg | 89.3 deg |
+| Settling after a 5% step of the loop's target (loop_step, own row) | at most 30 ns | 24.3 ns | 21.7 ns | 28.0 ns | 26.8 ns |
+| Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.85 | 2.68 | 2.03 | 3.96 |
+| Model frequency against the transistors (model) | at most 2% | 0.40 % | 0.70 % | 0.84 % | 0.85 % |
+| Core frequency in the model bench (model, own row) | 2.7 to 3.3 GHz | 3.037 GHz | 2.997 GHz | 2.885 GHz | 3.026 GHz |
+| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 46.8 to 49.5 % | | | |
+| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 49.2 to 52.2 % | | | |
+| Direction under mismatch (duty) | 45 to 135 deg | 82.0 to 94.5 deg | | | |
+| Sequencer testbench failures, RTL and gates (sequencer) | 0 | 0 | | | |
+| Unknown outputs in the reset test (sequencer) | 0 | 0 | | | |
+| Verilator lint errors of the model (sequencer, own row) | 0 | 0 | | | |
+| Setup slack, slow view, 5% derate (sequencer_flow) | at least 0 ns | 0.157 ns | | | |
+| Hold slack, fast view, 5% derate (sequencer_flow) | at least 0 ns | 0.202 ns | | | |
+| Routing and design-rule violations (sequencer_flow) | 0 | 0 | | | |
 
-The amplitude loop holds the lines at 1.111 to 1.154 V at the three corners, where the array's devices alone gave 1.24 to 1.30 V, and the outputs toggle rail to rail at every corner. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over the three corners and 46.9 to 53.9% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
+The amplitude loop holds the lines at 1.111 to 1.153 V at tt, ss_cold and ff_hot, where the array's devices alone gave 1.24 to 1.30 V, and at 1.067 V at ss_hot, where the footers run near full conduction, and the outputs toggle rail to rail at every corner. At ss_hot the first ph270 pulse of each start comes a cycle late and the first ph0 and ph180 pulses are short, which every bench that starts the macro there counts, and the duty is 39.6 to 40.0%. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over tt, ss_cold and ff_hot and 46.8 to 52.2% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.36 ns at tt, 3.53 ns at ss_cold and 3.14 ns at ff_hot (reenable latency_ns, over the 20 ns disable), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
+The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.04 ns over the disable_window instants (read from that bench's waveforms), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
 
-The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 20.87 mA at tt (19.41 mA at ss_cold, 22.68 mA at ff_hot), and 9.99, 5.12 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 3c81445, tt, outside CI) splits the running current into 11.77 mA for the array, 6.49 mA on the receiver rail (receivers 4.65, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 0.99 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.84% at the three corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
+The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 20.87 mA at tt (19.41 mA at ss_cold, 23.18 mA at ss_hot, 22.68 mA at ff_hot), and 9.99, 5.12, 9.74 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 3c81445, tt, outside CI) splits the running current into 11.77 mA for the array, 6.49 mA on the receiver rail (receivers 4.65, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 0.99 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.85% at the four corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
 
 The crossing runs (`make crossings`, with disable_window added, on the present circuit, outside CI) meet every row judged at ff_hot_low_vdd and ff_cold. At ff_hot_high_rc the own 1.1 V swing row and the own 24 mA current row are missed, where the line's loss is highest and hot. At ss_cold_low_rc the duty is 38.2 to 40.5% and ph270's first pulse of each start comes a cycle late, and the shutdowns of disable_window there all end in whole rounds in phase order. They stand in `signoff/pending`, and the document Crossing runs gives the figures.
 
 ### CPU time
 
-Each ngspice run is one process on one thread, with KLU as its solver. The times are the wall times of each run in the sign-off run of f4d79a0 (from its run folders), with up to eight runs at once on eight cores, so they are upper bounds on CPU time.
+Each ngspice run is one process on one thread, with KLU as its solver. The times are the wall times of each run in the sign-off run of e9f5345 (from its run folders, the deck's start to its log's end), with up to eight runs at once on eight cores, so they are upper bounds on each run's CPU time.
 
 | Bench | Simulated | Step limit | tt | Every run |
 |---|---|---|---|---|
-| startup | 40 ns after ready | 4 ps | 14.3 min | 14.0 to 15.5 min |
-| vdd_step | 107 ns | 8 ps | 13.3 min | 13.2 to 14.3 min |
-| vdd_step_down | 107 ns | 8 ps | 14.0 min | 13.2 to 14.0 min |
-| ripple | 46 ns after ready | 6 ps | 10.7 min | 10.7 to 11.5 min |
-| powerup | 0.84 us | 100 ps | 8.3 min | 7.8 to 8.6 min |
-| powerup_fast | 600 ns | 100 ps | 4.4 min | 4.1 to 4.6 min |
-| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 6.4 min | 5.4 to 6.4 min |
-| reenable | 8 ns after the third ready | 10 ps | 11.6 min | 11.1 to 11.6 min |
-| reenable_core | 110 ns | 4 ps | 14.4 min | 14.4 min |
-| loop_step | 80 ns | 4 ps | 11.1 min | 10.9 to 11.1 min |
-| model | core to 52 ns, then AC runs and Icarus | 4 ps | 15.3 min | 14.2 to 15.3 min |
-| duty | 9 ns after ready | 4 ps |  | 6.8 to 7.3 min |
+| startup | 40 ns after ready | 4 ps | 7.9 min | 7.3 to 8.4 min |
+| vdd_step | 107 ns | 8 ps | 7.7 min | 6.8 to 7.7 min |
+| vdd_step_down | 107 ns | 8 ps | 7.6 min | 7.1 to 7.6 min |
+| ripple | 46 ns after ready | 6 ps | 5.8 min | 5.8 to 5.9 min |
+| powerup | 0.84 us | 100 ps | 4.1 min | 4.0 to 5.3 min |
+| powerup_fast | 600 ns | 100 ps | 2.4 min | 2.1 to 2.8 min |
+| powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 3.1 min | 2.7 to 3.2 min |
+| reenable | 8 ns after the third ready | 10 ps | 5.6 min | 5.4 to 6.4 min |
+| disable_window, two parts | five starts and four starts | 20 ps | 5.2 min (part 1) | 4.2 to 7.5 min |
+| reenable_core | 110 ns | 4 ps | 6.7 min | 5.3 to 6.7 min |
+| loop_step | 80 ns | 4 ps | 4.5 min | 3.9 to 4.7 min |
+| model | core to 52 ns, then AC runs and Icarus | 4 ps | 6.9 min | 6.3 to 7.1 min |
+| duty | 9 ns after ready | 4 ps |  | 3.5 to 4.5 min |
 | sequencer, reg_loop, comp_gm | Icarus, ac | | under 1 min | under 1 min |
 
-Run alone, the model bench took 11.0 min of CPU at tt and 13.0 min at ff_hot, and the vdd_step_down run at ss_cold 11.2 min (outside CI), so no run measured alone needs more than 15 minutes of CPU, but the model, startup and reenable_core runs pass 14 minutes of wall time with eight runs at once. The powerup bench enables at 0.8 us instead of 1.2 us since f4d79a0. A run at ff_hot of the earlier 1.24 us record, with the quench fixed, passed 15 minutes of CPU alone without finishing and was stopped (outside CI). The whole `.ci/run`, with its three planted faults, took 78.6 minutes and 467 CPU-minutes on eight cores, over the 60 minutes kept as the CI budget and the 30 minutes and 200 CPU-minutes aimed at; its spec check alone took 58 minutes and the planted faults 20 minutes, most of it the model bench rerun at three corners for the inductance fault.
+The whole `.ci/run`, with its three planted faults, took 56.3 minutes of wall time and 350.6 CPU-minutes (user and system time of the whole run, from `/usr/bin/time`) on eight cores, within the 120 minutes at which CI stops but over the 200 CPU-minutes aimed at, which would take a two-core machine about three hours. Its spec check took 42.4 minutes and the planted faults 13.4 minutes, most of it the model bench rerun at four corners for the inductance fault.
 
 ## Getting started
 

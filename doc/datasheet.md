@@ -65,16 +65,16 @@ When en falls, the internal enable falls and the sequencer drops open and ready 
 
 en may fall at any instant, also while the gates are opening. Once the synchroniser has passed open, about five periods before the first output edge, the opening runs to its end, so all four gates open in phase order and then shut in phase order, with whole pulses. A disable before that point opens no gate. The disable_window bench starts the macro nine times and disables each start at its own instant, 0.19 ns apart over 1.52 ns around its first output edge, and counts order faults and pulse widths over the whole record.
 
-| Figure (disable_window, instants from 1.10 ns before to 0.42 ns after the first ph0 edge) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Order faults, nine starts with their disables | 0 | 0 | 0 |
-| Shortest output pulse | 143.3 ps | 134.5 ps | 161.5 ps |
-| Toggles from 4.5 ns after each fall of en | 0 | 0 | 0 |
-| Longest time from en falling to the last output edge | 3.84 ns | 3.96 ns | 3.87 ns |
+| Figure (disable_window, instants from 1.10 ns before to 0.42 ns after the first ph0 edge) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Order faults, nine starts with their disables | 0 | 0 | 9 | 0 |
+| Shortest output pulse | 144.6 ps | 129.3 ps | 72.1 ps | 160.8 ps |
+| Toggles from 4.5 ns after each fall of en | 0 | 0 | 0 | 0 |
+| Longest time from en falling to the last output edge | 3.85 ns | 3.98 ns | 4.04 ns | 3.88 ns |
 
-These are `signoff sim` runs of the bench with a 10 ps step limit on the present circuit (schematic with the extracted pair, outside CI), and the last row is read from their waveforms. At ss_hot the same bench finds the first pulses of each start short and ph270's first pulse a cycle late, as the startup bench does there, and those rows stand in the pending list.
+The figures are from the sign-off run of e9f5345 (schematic with the extracted pair), the last row read from its waveforms. At ss_hot every order fault and every short pulse comes at a start's first opening, where ph270's first pulse comes a cycle late and the first ph0 and ph180 pulses are short, as in the startup bench there, and every shutdown ends in whole rounds in phase order. Those rows stand in the pending list.
 
-The disable latency of a disable while the outputs run, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns over the 20 ns disable, one instant of en, `signoff sim` runs of the same circuit outside CI). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at tt, ss_cold and ff_hot. At ss_hot it finds one at each start's first opening and none at a disable. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
+The disable latency of a disable while the outputs run, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns over the 20 ns disable, one instant of en, sign-off run of e9f5345). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at tt, ss_cold and ff_hot. At ss_hot it finds one at each start's first opening and none at a disable. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
 
 ### Power-up
 
@@ -88,63 +88,68 @@ While en is low every phase and ready are driven low. In the reenable bench, fro
 
 ## Electrical characteristics
 
-The table holds every row of the configuration signoff/rotor.toml, with its locked limits. Rows that a corner does not judge show a dash, and rows with no figure in the run show "not run". Every deck bench simulates the schematic of each block with the compensator pair taken from its extracted layout (capacitance only) in all 28 sections. signoff's own table calls these runs schematic. The benches include spice/rotor.spice and spice/comp_array.spice above the listed pair, whose layout signoff extracts. The rows from the downward supply step on are the project's own. The corners are tt (1.80 V, 25 °C), ss_cold (1.71 V, −20 °C, high R and C) and ff_hot (1.89 V, 100 °C, low R and C). The status is signoff's own verdict, and a stretch row gates nothing.
+The table holds every row of the configuration signoff/rotor.toml, with its locked limits. Rows that a corner does not judge show a dash, and rows with no figure in the run show "not run". Every deck bench simulates the schematic of each block with the compensator pair taken from its extracted layout (capacitance only) in all 28 sections. signoff's own table calls these runs schematic. The benches include spice/rotor.spice and spice/comp_array.spice above the listed pair, whose layout signoff extracts. The rows from the downward supply step on are the project's own. The corners are tt (1.80 V, 25 °C), ss_cold (1.71 V, −20 °C, high R and C), ss_hot (1.71 V, 100 °C, high R and C) and ff_hot (1.89 V, 100 °C, low R and C). A row judged over several runs at a corner (disable_window's two parts) shows the range of its runs. The status is signoff's own verdict, and a stretch row gates nothing.
 
-<!-- table: generated by doc/datasheet_tables.py from the sign-off run of f4d79a0; do not edit -->
-| Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status | Source |
-|---|---|---|---|---|---|---|---|---|
-| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.148 | 1.111 | 1.154 | met | schematic with comp_pair extracted |
-| Enable to 90% of final swing, worst line and tap | startup | at most 15 | ns | 5.268 | 6.337 | 11.24 | met | schematic with comp_pair extracted |
-| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 88.77 | 87.80 | 89.17 | met | schematic with comp_pair extracted |
-| Output rising edges out of the order 0, 90, 180, 270 after enable | startup | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.051 | 1.038 | 1.037 | met | schematic with comp_pair extracted |
-| Oscillation frequency | startup | 2.7 to 3.3 | GHz | 3.037 | - | - | met | schematic with comp_pair extracted |
-| Mean VDD current while oscillating | startup | at most 30 | mA | 20.87 | - | - | met | schematic with comp_pair extracted |
-| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 20.87 | - | - | missed (stretch) | schematic with comp_pair extracted |
-| Frequency shift after a VDD step, 20 cycles from 50 ns after the step | vdd_step | at most 1.5 | % | 0.1619 | 0.09715 | 0.2249 | met | schematic with comp_pair extracted |
-| Frequency shift after a VDD step (stretch) | vdd_step | at most 0.5 | % | 0.1619 | 0.09715 | 0.2249 | met (stretch) | schematic with comp_pair extracted |
-| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 1.286 | 3.301 | - | met | schematic with comp_pair extracted |
-| Worst loop phase margin of the regulators, each with its own load (the compensator array quenched and running, and the receivers) | reg_loop | at least 45 | deg | 71.71 | 81.55 | 76.95 | met | schematic with comp_pair extracted |
-| Rail settling after VDD power-up | powerup | at most 2 | us | 0.4145 | 0.4685 | 0.5009 | met | schematic with comp_pair extracted |
-| Output toggles during power-up with enable low | powerup | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 88.70 | 88.90 | 89.12 | met | schematic with comp_pair extracted |
-| Output toggles while disabled between enables | reenable | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Direction after each re-enable | reenable | 45 to 135 | deg | 88.91 | 87.88 | 89.30 | met | schematic with comp_pair extracted |
-| Measured compensator gm over the loss-compensation figure | comp_gm | at least 1 |  | 3.846 | 2.685 | 3.956 | met | schematic with comp_pair extracted |
-| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 46.88 to 50.02 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 50.33 to 53.87 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Direction under mismatch | duty | 45 to 135 | deg | 81.73 to 92.45 (10 samples) | - | - | met | schematic with comp_pair extracted |
-| Model frequency against the transistors at the same corner | model | at most 2 | % | 0.3986 | 0.7047 | 0.8420 | met | model against the core's schematic with the extracted pair |
-| Failed checks of the sequencer testbench around the model | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
-| Unknown outputs after reset in Icarus | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
-| Worst setup slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.1567 | - | - | met | routed sequencer, OpenROAD |
-| Worst hold slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.2018 | - | - | met | routed sequencer, OpenROAD |
-| Routing and design-rule violations of the sequencer | sequencer_flow | at most 0 |  | 0 | - | - | met | routed sequencer, OpenROAD |
-| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.1143 | 0.3769 | 0.02344 | met | schematic with comp_pair extracted |
-| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.1143 | 0.3769 | 0.02344 | met (stretch) | schematic with comp_pair extracted |
-| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 145.4 | 136.0 | 161.4 | met | schematic with comp_pair extracted |
-| Rail settling after VDD power-up, against 1.45 V and 1.60 V instead of each rail's own final value | powerup | at most 2 | us | 0.3840 | 0.4305 | 0.7096 | met | schematic with comp_pair extracted |
-| Mean VDD current while oscillating, at every corner | startup | at most 24 | mA | 20.87 | 19.41 | 22.68 | met | schematic with comp_pair extracted |
-| Peak-to-peak swing of each line at each tap, against the 1.15 V the amplitude loop aims at | startup | at least 1.1 | V | 1.148 | 1.111 | 1.154 | met | schematic with comp_pair extracted |
-| Rising edges out of phase order over the whole reenable run, every disable and re-enable included | reenable | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Time for the swing at tap 7 to settle within 10% of a 5% step of the amplitude loop's target, in the running core | loop_step | at most 30 | ns | 23.98 | 22.38 | 26.75 | met | schematic with comp_pair extracted |
-| Smallest lag of tap 14 behind tap 0 after 2 ns off, at eight disable instants an eighth of a period apart (the core alone, with busy low) | reenable_core | at least 45 | deg | 89.68 | 89.73 | 89.22 | met | schematic with comp_pair extracted |
-| Largest lag of tap 14 behind tap 0 in the same runs (reverse rotation reads 270) | reenable_core | at most 135 | deg | 89.75 | 89.78 | 89.28 | met | schematic with comp_pair extracted |
-| Largest phase step between neighbouring disable instants of reenable_core, so that the eight cover the period | reenable_core | at most 55 | deg | 48.68 | 47.86 | 48.48 | met | schematic with comp_pair extracted |
-| Receiver rail under its running load, mean over the final window of the startup run, at least 1% under 1.60 V | startup | at least 1.584 | V | 1.593 | 1.594 | 1.589 | met | schematic with comp_pair extracted |
-| Receiver rail under its running load, mean over the final window of the startup run, at most 1% over 1.60 V | startup | at most 1.616 | V | 1.593 | 1.594 | 1.589 | met | schematic with comp_pair extracted |
-| Lowest receiver rail after ready below its mean over the 2 ns before ready, as a share of 1.60 V, as the outputs start | startup | at most 2 | % | 0.4577 | 0.3844 | 0.7368 | met | schematic with comp_pair extracted |
-| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 49.82 | 46.56 | 50.99 | met | schematic with comp_pair extracted |
-| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 49.95 | 46.94 | 51.30 | met | schematic with comp_pair extracted |
-| Output toggles while VDD ramps from zero in 10 ns with en low, until 600 ns | powerup_fast | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Output toggles before ready with en tied high through the 100 ns VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 88.94 | 87.63 | 89.34 | met | schematic with comp_pair extracted |
-| Rising edges out of phase order from the first ph0 pulse with en tied high through the VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Verilator lint errors of the behavioural model | sequencer | at most 0 |  | 0 | - | - | met | model with the RTL and with the synthesised gates, Icarus |
-| Frequency of the core with its receivers in the model bench's transistor run, at every corner | model | 2.7 to 3.3 | GHz | 3.037 | 2.997 | 3.026 | met | model against the core's schematic with the extracted pair |
+<!-- table: generated by doc/datasheet_tables.py from sign-off run of e9f5345; do not edit -->
+| Row | Bench | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.148 | 1.111 | 1.067 | 1.153 | met | schematic with comp_pair extracted |
+| Enable to 90% of final swing, worst line and tap | startup | at most 15 | ns | 5.433 | 6.504 | 12.66 | 11.57 | met | schematic with comp_pair extracted |
+| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 88.77 | 87.80 | 88.99 | 89.17 | met | schematic with comp_pair extracted |
+| Output rising edges out of the order 0, 90, 180, 270 after enable | startup | at most 0 |  | 0 | 0 | 1.000 | 0 | missed | schematic with comp_pair extracted |
+| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.051 | 1.038 | 0.9972 | 1.037 | met | schematic with comp_pair extracted |
+| Oscillation frequency | startup | 2.7 to 3.3 | GHz | 3.037 | - | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating | startup | at most 30 | mA | 20.87 | - | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 20.87 | - | - | - | missed (stretch) | schematic with comp_pair extracted |
+| Frequency shift after a VDD step, 20 cycles from 50 ns after the step | vdd_step | at most 1.5 | % | 0.1564 | 0.1002 | 0.3060 | 0.2299 | met | schematic with comp_pair extracted |
+| Frequency shift after a VDD step (stretch) | vdd_step | at most 0.5 | % | 0.1564 | 0.1002 | 0.3060 | 0.2299 | met (stretch) | schematic with comp_pair extracted |
+| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 1.281 | 3.261 | 1.396 | - | met | schematic with comp_pair extracted |
+| Worst loop phase margin of the regulators, each with its own load (the compensator array quenched and running, and the receivers) | reg_loop | at least 45 | deg | 71.71 | 81.55 | 86.85 | 76.95 | met | schematic with comp_pair extracted |
+| Rail settling after VDD power-up | powerup | at most 2 | us | 0.4145 | 0.4685 | 0.4818 | 0.5009 | met | schematic with comp_pair extracted |
+| Output toggles during power-up with enable low | powerup | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 89.20 | 88.31 | 88.68 | 89.31 | met | schematic with comp_pair extracted |
+| Output toggles while disabled between enables | reenable | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Direction after each re-enable | reenable | 45 to 135 | deg | 88.90 | 87.89 | 88.98 | 89.29 | met | schematic with comp_pair extracted |
+| Measured compensator gm over the loss-compensation figure | comp_gm | at least 1 |  | 3.846 | 2.685 | 2.025 | 3.956 | met | schematic with comp_pair extracted |
+| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 46.79 to 49.48 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
+| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 49.18 to 52.25 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
+| Direction under mismatch | duty | 45 to 135 | deg | 82.02 to 94.49 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
+| Model frequency against the transistors at the same corner | model | at most 2 | % | 0.3982 | 0.7015 | 0.8423 | 0.8458 | met | model against the core's schematic with the extracted pair |
+| Failed checks of the sequencer testbench around the model | sequencer | at most 0 |  | 0 | - | - | - | met | model with the RTL and with the synthesised gates, Icarus |
+| Unknown outputs after reset in Icarus | sequencer | at most 0 |  | 0 | - | - | - | met | model with the RTL and with the synthesised gates, Icarus |
+| Worst setup slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.1567 | - | - | - | met | routed sequencer, OpenROAD |
+| Worst hold slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.2018 | - | - | - | met | routed sequencer, OpenROAD |
+| Routing and design-rule violations of the sequencer | sequencer_flow | at most 0 |  | 0 | - | - | - | met | routed sequencer, OpenROAD |
+| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.1138 | 0.3797 | 0.1245 | 0.02445 | met | schematic with comp_pair extracted |
+| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.1138 | 0.3797 | 0.1245 | 0.02445 | met (stretch) | schematic with comp_pair extracted |
+| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 145.7 | 136.3 | 45.71 | 161.4 | missed | schematic with comp_pair extracted |
+| Rail settling after VDD power-up, against 1.45 V and 1.60 V instead of each rail's own final value | powerup | at most 2 | us | not run | not run | not run | not run | not run | schematic with comp_pair extracted |
+| Mean VDD current while oscillating, at every corner | startup | at most 24 | mA | 20.87 | 19.41 | 23.18 | 22.68 | met | schematic with comp_pair extracted |
+| Peak-to-peak swing of each line at each tap, against the 1.15 V the amplitude loop aims at | startup | at least 1.1 | V | 1.148 | 1.111 | 1.067 | 1.153 | missed | schematic with comp_pair extracted |
+| Rising edges out of phase order over the whole reenable run, every disable and re-enable included | reenable | at most 0 |  | 0 | 0 | 3.000 | 0 | missed | schematic with comp_pair extracted |
+| Time for the swing at tap 7 to settle within 10% of a 5% step of the amplitude loop's target, in the running core | loop_step | at most 30 | ns | 24.34 | 21.73 | 28.01 | 26.77 | met | schematic with comp_pair extracted |
+| Smallest lag of tap 14 behind tap 0 after 2 ns off, at eight disable instants an eighth of a period apart (the core alone, with busy low) | reenable_core | at least 45 | deg | 89.67 | 89.71 | 89.21 | 89.24 | met | schematic with comp_pair extracted |
+| Largest lag of tap 14 behind tap 0 in the same runs (reverse rotation reads 270) | reenable_core | at most 135 | deg | 89.77 | 89.79 | 89.48 | 89.28 | met | schematic with comp_pair extracted |
+| Largest phase step between neighbouring disable instants of reenable_core, so that the eight cover the period | reenable_core | at most 55 | deg | 47.15 | 48.07 | 48.25 | 47.76 | met | schematic with comp_pair extracted |
+| Receiver rail under its running load, mean over the final window of the startup run, at least 1% under 1.60 V | startup | at least 1.584 | V | 1.593 | 1.594 | 1.590 | 1.589 | met | schematic with comp_pair extracted |
+| Receiver rail under its running load, mean over the final window of the startup run, at most 1% over 1.60 V | startup | at most 1.616 | V | 1.593 | 1.594 | 1.590 | 1.589 | met | schematic with comp_pair extracted |
+| Lowest receiver rail after ready below its mean over the 2 ns before ready, as a share of 1.60 V, as the outputs start | startup | at most 2 | % | 0.4574 | 0.3841 | 0.6849 | 0.7364 | met | schematic with comp_pair extracted |
+| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 49.82 | 46.56 | 39.63 | 50.99 | missed | schematic with comp_pair extracted |
+| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 49.95 | 46.94 | 39.95 | 51.30 | met | schematic with comp_pair extracted |
+| Output toggles while VDD ramps from zero in 10 ns with en low, until 600 ns | powerup_fast | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Output toggles before ready with en tied high through the 100 ns VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 88.64 | 87.75 | 88.50 | 89.18 | met | schematic with comp_pair extracted |
+| Rising edges out of phase order from the first ph0 pulse with en tied high through the VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 1.000 | 0 | missed | schematic with comp_pair extracted |
+| Verilator lint errors of the behavioural model | sequencer | at most 0 |  | 0 | - | - | - | met | model with the RTL and with the synthesised gates, Icarus |
+| Frequency of the core with its receivers in the model bench's transistor run, at every corner | model | 2.7 to 3.3 | GHz | 3.037 | 2.997 | 2.885 | 3.026 | met | model against the core's schematic with the extracted pair |
+| Rising edges out of phase order over nine starts, each disabled at its own instant within 1.5 ns of its first output edge | disable_window | at most 0 |  | 0 | 0 | 4.000 to 5.000 | 0 | missed | schematic with comp_pair extracted |
+| Shortest output pulse over the same nine starts and disables | disable_window | at least 100 | ps | 144.6 | 129.3 to 130.2 | 72.15 to 76.22 | 160.8 | missed | schematic with comp_pair extracted |
+| Output toggles from 4.5 ns after each fall of en until it rises again, over the same nine starts | disable_window | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
 <!-- end of table -->
 
-The run is `.ci/run` on a clean clone of commit d691cdc with an empty HOME (SIGNOFF PASS). The sections below cite it unless they name another run.
+The nominal rail settling row reads "not run" because signoff records no figure for a row once a corner gives none. At ss_hot the receiver rail ends the powerup run's disabled span at 1.6163 V, 1.02% over 1.60 V, so no settling time against nominal exists there. The same run's logs give 0.384 us at tt, 0.431 us at ss_cold and 0.709 us at ff_hot.
+
+The run is `.ci/run` on a clean clone of commit e9f5345 with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0: every row missed is on the pending list, and every such miss is at ss_hot). The sections below cite it unless they name another run.
 
 ## Supply current
 
