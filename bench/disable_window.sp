@@ -40,10 +40,14 @@ let starts = 6 - part
 * en stays low long enough for the slowest shutdown and the quench timeout, then rises for the next start
 let gap = 7n
 
+* the plan that meas/disable_window.py holds each start's instant to
+echo "step $&step" > plan.txt
+
 * first start: ready, then the first ph0 edge
-* 20 ps step limit: against 10 ps the shortest pulse moved by 0.9 ps and no count changed (tt)
+* 10 ps step limit: at 20 ps ss_hot's shortest first pulse read 72.1 ps against 20.8 ps here, so the
+* coarser step hides a runt where set and reset race
 stop when v(ready) > $&half
-tran 2p 400n 0 20p
+tran 2p 400n 0 10p
 meas tran t_ready when v(ready)=$&half rise=last
 delete all
 stop when v(ph0) > $&half
@@ -64,6 +68,7 @@ while n < starts
   else
     let place = n - 1 + 4 * (part - 1)
   end
+  echo "place $&place" >> plan.txt
   let t_fall = t_ready + lead + earliest + place * step
   let t_fall_end = t_fall + edge
   let t_rise = t_fall + gap

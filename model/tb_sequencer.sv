@@ -8,10 +8,12 @@ module tb_sequencer;
   localparam int ready_edges = 44;
   localparam int edge_tolerance = 1;
 
+  // Up to two periods until synced falls, five more to ph270's last rise (four hand-offs of a
+  // cycle and a quarter) and its high time, under a period, so eight
+  localparam real latency_periods = 8.0;
   // A disable as the gates open holds the entry open until b270 has opened, so synced falls up to
-  // seven periods after en, and ph270's last rise (four hand-offs of a cycle and a quarter) and its
-  // high time follow within six more, so thirteen
-  localparam real latency_periods = 13.0;
+  // seven periods after en, and the last rise and its high time follow within six more, so thirteen
+  localparam real opening_latency_periods = 13.0;
   localparam real runt_fraction = 1.0 / 3.0;
   localparam real period_tolerance = 0.05;
   localparam int run_periods = 40;
@@ -35,6 +37,7 @@ module tb_sequencer;
   int failures = 0;
   logic quiet = 1'b1;
   logic running = 1'b0;
+  logic opening = 1'b0;
   real period;
 
   function automatic string phase_name(int k);
@@ -176,8 +179,10 @@ module tb_sequencer;
     join_any
     disable fork;
     #(quarters * period / 4.0);
+    opening = 1'b1;
     en = 1'b0;
-    #(latency_periods * period);
+    #(opening_latency_periods * period);
+    opening = 1'b0;
     if (started !== 4'b0000 && started !== 4'b1111)
       fail($sformatf("disable %0d quarter periods after synced opened gates %b only", quarters, started));
     if (started === 4'b1111) begin
@@ -196,7 +201,7 @@ module tb_sequencer;
     #(period);
     if (dut.open !== 1'b0) fail("open still high one r0 period after en fell");
     if (ready !== 1'b0) fail("ready still high one r0 period after en fell");
-    #((latency_periods - 1.0) * period);
+    #(((opening ? opening_latency_periods : latency_periods) - 1.0) * period);
     if (running) check_order(1);
     running = 1'b0;
     if (en === 1'b0) quiet = 1'b1;

@@ -15,7 +15,7 @@ xrx270 rx vss b14 a14 r270 rb270 ck270 receiver
 * landing as the gates open still sends a run of open at least as long as the chain, and the gates all
 * open and then all shut in order. hold and synced both move just after a rising edge of r270, a cycle
 * ahead of the next sample.
-xhold_n1 hold synced vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of synced and shut270_b, one flip-flop input
+xhold_n1 hold synced vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of synced and shut270_b into the two gates of the entry nor, with a cycle to settle
 xhold_n2 hold shut270_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of synced and shut270_b
 xhold_p1 xh1 synced seq seq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xhold_p2 hold shut270_b xh1 seq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series

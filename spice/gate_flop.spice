@@ -28,8 +28,8 @@ xpset3 q set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885
 
 * qd, a quarter period later than q, goes to the next phase, whose edge comes that quarter period after
 * this one, so qd must not reach it before that edge
-xnb qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the qd stage, and at b270 the entry hold gate
-xpb qb q vrx vrx sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the qd stage, and at b270 the entry hold gate
+xnb qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the qd stage, and at b270 the entry hold gate; sized for the 40 ff busy route it once drove, and kept because with the qd stage it sets every hand-off's delay
+xpb qb q vrx vrx sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the qd stage, and at b270 the entry hold gate; sized for the 40 ff busy route it once drove, and kept because with the qd stage it sets every hand-off's delay
 xnd qd qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flip-flop input and 10 ff of wire
 xpd qd qb vrx vrx sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives one flip-flop input and 10 ff of wire
 .ends gate_flop

@@ -18,7 +18,7 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit e9f5345 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF OPEN, exit 0, 56.3 minutes, 287 tests passed, all planted faults caught). The run is open, not signed off: every row it misses is on the pending list, and every such miss is at ss_hot, the corner that joined the locked limits last. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). The nominal rail settling row has no figure in the run's table, because its ss_hot run gives none, and the figures below are from the same runs' logs.
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit e9f5345 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF OPEN, exit 0, 56.3 minutes, 287 tests passed, all planted faults caught). The run is open, not signed off: every row it misses is on the pending list, and every such miss is at ss_hot, the corner that joined the locked limits last. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). The nominal rail settling row has no figure in the run's table, because its ss_hot run gives none, and the figures below are from the same runs' logs. The disable_window bench ran at a 20 ps step limit in that run and now runs at 10 ps, because 20 ps read ss_hot's shortest first pulse as 72.1 ps against 20.8 ps, so its shortest pulse comes from `signoff sim` runs of the present tree at each corner (outside CI); its counts were the same in both.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 | Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 3 | 0 |
 | Shortest output pulse (reenable, own row) | at least 100 ps | 145.7 ps | 136.3 ps | 45.7 ps | 161.4 ps |
 | Order faults, nine starts each disabled around its first output edge (disable_window, own row) | 0 | 0 | 0 | 9 | 0 |
-| Shortest output pulse, the same nine starts (disable_window, own row) | at least 100 ps | 144.6 ps | 129.3 ps | 72.1 ps | 160.8 ps |
+| Shortest output pulse, the same nine starts (disable_window, own row; 10 ps step limit, see below) | at least 100 ps | 143.3 ps | 134.5 ps | 20.8 ps | 161.5 ps |
 | Toggles while disabled, the same nine starts (disable_window, own row) | 0 | 0 | 0 | 0 | 0 |
 | Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.7 deg | 89.7 deg | 89.2 deg | 89.2 deg |
 | Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.8 deg | 89.8 deg | 89.5 deg | 89.3 deg |
@@ -70,7 +70,7 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 
 The amplitude loop holds the lines at 1.111 to 1.153 V at tt, ss_cold and ff_hot, where the array's devices alone gave 1.24 to 1.30 V, and at 1.067 V at ss_hot, where the footers run near full conduction, and the outputs toggle rail to rail at every corner. At ss_hot the first ph270 pulse of each start comes a cycle late and the first ph0 and ph180 pulses are short, which every bench that starts the macro there counts, and the duty is 39.6 to 40.0%. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over tt, ss_cold and ff_hot and 46.8 to 52.2% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.04 ns over the disable_window instants (read from that bench's waveforms), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
+The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.03 ns over the disable_window instants (read from that bench's waveforms at its 10 ps step), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
 
 The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 20.87 mA at tt (19.41 mA at ss_cold, 23.18 mA at ss_hot, 22.68 mA at ff_hot), and 9.99, 5.12, 9.74 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 3c81445, tt, outside CI) splits the running current into 11.77 mA for the array, 6.49 mA on the receiver rail (receivers 4.65, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 0.99 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.85% at the four corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
 
@@ -90,7 +90,7 @@ Each ngspice run is one process on one thread, with KLU as its solver. The times
 | powerup_fast | 600 ns | 100 ps | 2.4 min | 2.1 to 2.8 min |
 | powerup_enable_tied | 40 ns after the macro enables itself | 100 ps | 3.1 min | 2.7 to 3.2 min |
 | reenable | 8 ns after the third ready | 10 ps | 5.6 min | 5.4 to 6.4 min |
-| disable_window, two parts | five starts and four starts | 20 ps | 5.2 min (part 1) | 4.2 to 7.5 min |
+| disable_window, two parts | five starts and four starts | 10 ps (20 ps in this run) | 5.2 min (part 1) | 4.2 to 7.5 min |
 | reenable_core | 110 ns | 4 ps | 6.7 min | 5.3 to 6.7 min |
 | loop_step | 80 ns | 4 ps | 4.5 min | 3.9 to 4.7 min |
 | model | core to 52 ns, then AC runs and Icarus | 4 ps | 6.9 min | 6.3 to 7.1 min |
@@ -190,7 +190,7 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 
 | Testbench | Checks |
 |---|---|
-| tb_sequencer | No output, open or ready while en is low (after a latency of 13 periods), with VDD below vdd_good, or before the rails have settled. Ready 44 r0 cycles (within one) after en_int rises, again after a 2 ns disable. First and last pulses in the order ph0, ph90, ph180, ph270 within one period, then a rise every period within 5%. Open and ready low within one r0 period of en falling. No high or low time under a third of the period. Disables at every quarter period from synced opening to 27 quarter periods later, each leaving either no gate or all four opened |
+| tb_sequencer | No output, open or ready while en is low (after a latency of 8 periods, 13 for a disable that lands as the gates open), with VDD below vdd_good, or before the rails have settled. Ready 44 r0 cycles (within one) after en_int rises, again after a 2 ns disable. First and last pulses in the order ph0, ph90, ph180, ph270 within one period, then a rise every period within 5%. Open and ready low within one r0 period of en falling. No high or low time under a third of the period. Disables at every quarter period from synced opening to 27 quarter periods later, each leaving either no gate or all four opened |
 | tb_reset | Every macro output and the sequencer's open and ready are 0 or 1, sampled every 100 ps and at each change from 10 ps on, through power-up with en low, a 2 ns reset while running and a disable. `reset_unknowns` counts the samples (one output at one instant) that read x or z |
 
 ## Layout of the sources

@@ -68,11 +68,11 @@ en may fall at any instant, also while the gates are opening. Once the synchroni
 | Figure (disable_window, instants from 1.10 ns before to 0.42 ns after the first ph0 edge) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Order faults, nine starts with their disables | 0 | 0 | 9 | 0 |
-| Shortest output pulse | 144.6 ps | 129.3 ps | 72.1 ps | 160.8 ps |
+| Shortest output pulse | 143.3 ps | 134.5 ps | 20.8 ps | 161.5 ps |
 | Toggles from 4.5 ns after each fall of en | 0 | 0 | 0 | 0 |
-| Longest time from en falling to the last output edge | 3.85 ns | 3.98 ns | 4.04 ns | 3.88 ns |
+| Longest time from en falling to the last output edge | 3.84 ns | 3.96 ns | 4.03 ns | 3.87 ns |
 
-The figures are from the sign-off run of e9f5345 (schematic with the extracted pair), the last row read from its waveforms. At ss_hot every order fault and every short pulse comes at a start's first opening, where ph270's first pulse comes a cycle late and the first ph0 and ph180 pulses are short, as in the startup bench there, and every shutdown ends in whole rounds in phase order. Those rows stand in the pending list.
+The figures are from `signoff sim` runs of the bench at its 10 ps step limit, one a corner on the tree that follows e9f5345 (schematic with the extracted pair, outside CI), the last row read from their waveforms. The sign-off run of e9f5345 ran the bench at 20 ps, where every count was the same and the shortest pulse read 144.6, 129.3, 72.1 and 160.8 ps. At ss_hot every order fault and every short pulse comes at a start's first opening, where ph270's first pulse comes a cycle late and the first ph0 and ph180 pulses are short, as in the startup bench there, and every shutdown ends in whole rounds in phase order. Those rows stand in the pending list.
 
 The disable latency of a disable while the outputs run, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns over the 20 ns disable, one instant of en, sign-off run of e9f5345). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at tt, ss_cold and ff_hot. At ss_hot it finds one at each start's first opening and none at a disable. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
 
