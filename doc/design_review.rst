@@ -211,6 +211,11 @@ The complete macro was read as netlists and waveforms: the sign-off runs at ever
      - high
      - Flip-flop set wins. busy only holds the late enable, rises with synced, and the entry stays open until b270 opens.
      - disable_window rows, met except at ss_hot.
+   * - V8
+     - At ss, -20 C, low passives the flip-flops' second stages stayed half precharged, so hand-offs lost cycles and ph270 opened late.
+     - high
+     - Precharge 5 um times strength.
+     - startup order faults 0 there (crossing_order) and at the locked corners.
    * - P3
      - Counting only the extra pulse at disable would leave the latch's setup at ss_cold, and narrower devices would make it worse.
      - high

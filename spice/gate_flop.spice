@@ -16,7 +16,7 @@ xnset x3 set_n vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd
 xpset1 n1 set_n vrx vrx sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ set holds n1 high against nothing
 
 * second stage, precharged while ck is low
-xp3 n2 ck vrx vrx sky130_fd_pr__pfet_01v8 w={2*strength} l=0.15 ad={0.58*strength} as={0.58*strength} pd={2*(2*strength+0.29)} ps={2*(2*strength+0.29)} $ precharge, high again within the low half of ck at ss_cold
+xp3 n2 ck vrx vrx sky130_fd_pr__pfet_01v8 w={5*strength} l=0.15 ad={1.45*strength} as={1.45*strength} pd={2*(5*strength+0.29)} ps={2*(5*strength+0.29)} $ precharge of xp4, xn5 and the drains, about 20 ff, within the low half of ck; at ss with low passives, where the ring runs at 3.26 ghz, 2 um left n2 near 0.8 v as ck rose and the flip-flops missed cycles
 xn2 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w={3*strength} l=0.15 ad={0.87*strength} as={0.87*strength} pd={2*(3*strength+0.29)} ps={2*(3*strength+0.29)} $ two in series, faster than the output stack so q does not dip at the edge
 xn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w={3*strength} l=0.15 ad={0.87*strength} as={0.87*strength} pd={2*(3*strength+0.29)} ps={2*(3*strength+0.29)} $ two in series
 

@@ -215,3 +215,9 @@ With the footers at the preset the quenched lines rest near 0.87 V instead of 0.
 ## Disable as the gates opened
 
 A fall of en within about half a nanosecond of a start's first output edge cut pulses and let stray ones out of order. Nine starts at tt, each disabled at its own instant from 1.0 ns before to 0.5 ns after the first ph0 edge, gave 5 order faults and a shortest pulse of 63.5 ps (disable_window in one record on 6c3c8c6, schematic with the extracted pair, outside CI). busy rose only a cycle after ph270's gate input had opened, so a disable before then dropped the late enable at once and the clear cut the gates already open in mid-pulse. With the late enable low the flip-flops' set lost to a low d while the receivers still clocked, so busy rose again and quench control raised the late enable once more before its timeout, which reopened the shorts and released two stray pulses. Three changes mend it. The set now cuts the first stage's pull-down, so it wins whatever d and the clock do. busy only holds the late enable through an and with the late enable itself, so it can never raise it again while en is low. busy rises as synced opens, and the entry holds the chain open from then until b270 has opened, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses. The longest shutdown, a disable just after synced opens, is then about 13 cycles, so the quench timeout was lengthened to 6.3 ns or more (quench control alone, outside CI).
+
+## Flip-flops that missed cycles at slow transistors with low passives
+
+At ss, 1.71 V, -20 C with low resistors and capacitors, where the ring runs at 3.26 GHz, ph270's first pulse came a cycle late at every start: 1 order fault in the startup bench, which the own configuration signoff/crossing_order.toml now holds at that corner. The flip-flops' internal nodes, saved in a run of the startup bench at that corner on 5b9abf6 (whole macro, schematic with the extracted pair, outside CI), showed the cause. Each flip-flop's second stage is discharged every cycle while it stores shut and must be precharged again in the low half of its clock, about 125 ps there, and its 2 um precharge device charged its 20 fF only to 0.77 to 0.98 V by the next rising edge. With n2 half charged the output stage fought itself, so a falling q stalled near 0.7 V, and a hand-off reached the next flip-flop late or went over on the next edge. The hand-offs into b90 and b270 and one of ph0's hold-back stages each lost a cycle, so ph0, ph90 and ph180 were one cycle behind the plan and ph270 two. The latch inputs themselves reach every phase's latch at the same point of its own cycle (0.54 of a period after the receiver's rising edge for d0c and 0.58 for b270's output, in a bench of the clock path alone with ideal line voltages, outside CI), so ph270 had no less margin there by structure. The precharge device is now 5 um times the flip-flop's strength, and b270's second stage then stands at 1.60 V at each rising edge of its clock (the same clock-path bench). The startup bench then counts no order fault at that corner and at tt, ss_cold, ss_hot and ff_hot, and the late ph270 of the startup at ss_hot is gone too (signoff sim of each, outside CI).
+
+Three structural changes were tried first in the same clock-path bench and left out. A gate latch open everywhere outside its set window gave nothing, because the latch input only arrives at about half a period, after the extra opening. Clocking the flip-flops from pre, in parallel with r, to take out the 90 to 118 ps by which ck trails r at every corner, loaded the receiver's first inverter so far that the receivers stopped switching at ss with low passives. Taking each gate latch's input from a last flip-flop clocked by the preceding phase, a quarter period earlier, with a latch twice as strong, cleared the starts at ss_hot in the whole macro (reenable, no order fault, shortest pulse 124.6 ps), but each disable at ss_cold then released one extra round of ph0 to ph180 after ph270's last pulse (reenable, 4 order faults).
