@@ -18,39 +18,39 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit e9f5345 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF OPEN, exit 0, 56.3 minutes, 287 tests passed, all planted faults caught). The run is open, not signed off: every row it misses is on the pending list, and every such miss is at ss_hot, the corner that joined the locked limits last. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault). The nominal rail settling row has no figure in the run's table, because its ss_hot run gives none, and the figures below are from the same runs' logs. The disable_window bench ran at a 20 ps step limit in that run and now runs at 10 ps, because 20 ps read ss_hot's shortest first pulse as 72.1 ps against 20.8 ps, so its shortest pulse comes from `signoff sim` runs of the present tree at each corner (outside CI); its counts were the same in both.
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 1f1bd74 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF OPEN, exit 0, 74.4 minutes, 297 tests passed, all planted faults caught). The run is open, not signed off: every row it misses is on the pending list, and every such miss is at ss_hot, the corner that joined the locked limits last. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault) and for signoff/crossing_order.toml, which holds the startup bench's phase order at ss_cold_low_rc (ss, 1.71 V, -20 C, low resistors and capacitors, where the ring runs at 3.26 GHz): no order fault. The nominal rail settling row has no figure in the run's table, because its ss_hot run gives none, and the figures below are from the same runs' logs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Line swing, each line at each tap (startup) | at least 1.0 V (own row 1.1 V) | 1.148 V | 1.111 V | 1.067 V | 1.153 V |
 | Enable to 90% swing (startup) | at most 15 ns | 5.43 ns | 6.50 ns | 12.66 ns | 11.57 ns |
 | Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.8 deg | 87.8 deg | 89.0 deg | 89.2 deg |
-| Order faults (startup) | 0 | 0 | 0 | 1 | 0 |
+| Order faults (startup) | 0 | 0 | 0 | 0 | 0 |
 | Output swing over VDD (startup) | at least 0.9 | 1.051 | 1.038 | 0.997 | 1.037 |
 | Duty of each phase, lowest, no mismatch (startup, own row) | at least 45% | 49.8 % | 46.6 % | 39.6 % | 51.0 % |
-| Duty of each phase, highest, no mismatch (startup, own row) | at most 55% | 49.9 % | 46.9 % | 39.9 % | 51.3 % |
+| Duty of each phase, highest, no mismatch (startup, own row) | at most 55% | 50.0 % | 47.0 % | 39.9 % | 51.3 % |
 | Frequency (startup) | 2.7 to 3.3 GHz at tt | 3.037 GHz | - | - | - |
-| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA), own row 24 mA at every corner | 20.87 mA | 19.41 mA | 23.18 mA | 22.68 mA |
-| Receiver rail under its running load (startup, own rows) | 1.584 to 1.616 V | 1.593 V | 1.594 V | 1.590 V | 1.589 V |
-| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.46 % | 0.38 % | 0.68 % | 0.74 % |
+| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA), own row 24 mA at every corner | 21.05 mA | 19.60 mA | 23.37 mA | 22.91 mA |
+| Receiver rail under its running load (startup, own rows) | 1.584 to 1.616 V | 1.593 V | 1.593 V | 1.589 V | 1.588 V |
+| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.44 % | 0.35 % | 0.68 % | 0.74 % |
 | Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.156 % | 0.100 % | 0.306 % | 0.230 % |
 | Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.114 % | 0.380 % | 0.124 % | 0.024 % |
-| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and both slow corners | 1.28 ps | 3.26 ps | 1.40 ps | - |
+| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and both slow corners | 1.29 ps | 3.19 ps | 1.40 ps | - |
 | Regulator phase margin, worst case (reg_loop) | at least 45 deg | 71.7 deg | 81.5 deg | 86.8 deg | 77.0 deg |
 | Rail settling after power-up (powerup) | at most 2 us | 0.41 us | 0.47 us | 0.48 us | 0.50 us |
 | Rail settling against 1.45 V and 1.60 V (powerup, own row) | at most 2 us | 0.38 us | 0.43 us | no value | 0.71 us |
 | Toggles during power-up, 100 ns ramp (powerup) | 0 | 0 | 0 | 0 | 0 |
 | Toggles during power-up, 10 ns ramp (powerup_fast, own row) | 0 | 0 | 0 | 0 | 0 |
-| Direction at the first enable (powerup) | 45 to 135 deg | 89.2 deg | 88.3 deg | 88.7 deg | 89.3 deg |
+| Direction at the first enable (powerup) | 45 to 135 deg | 88.9 deg | 86.9 deg | 88.6 deg | 89.3 deg |
 | Toggles before ready, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 | 0 |
-| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 88.6 deg | 87.7 deg | 88.5 deg | 89.2 deg |
-| Order faults, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 1 | 0 |
+| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 88.4 deg | 87.5 deg | 88.7 deg | 89.3 deg |
+| Order faults, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 | 0 |
 | Toggles while disabled (reenable) | 0 | 0 | 0 | 0 | 0 |
 | Direction after each re-enable (reenable) | 45 to 135 deg | 88.9 deg | 87.9 deg | 89.0 deg | 89.3 deg |
-| Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 3 | 0 |
-| Shortest output pulse (reenable, own row) | at least 100 ps | 145.7 ps | 136.3 ps | 45.7 ps | 161.4 ps |
-| Order faults, nine starts each disabled around its first output edge (disable_window, own row) | 0 | 0 | 0 | 9 | 0 |
-| Shortest output pulse, the same nine starts (disable_window, own row; 10 ps step limit, see below) | at least 100 ps | 143.3 ps | 134.5 ps | 20.8 ps | 161.5 ps |
+| Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 4 | 0 |
+| Shortest output pulse (reenable, own row) | at least 100 ps | 136.5 ps | 136.7 ps | 61.5 ps | 161.4 ps |
+| Order faults, nine starts each disabled around its first output edge (disable_window, own row) | 0 | 0 | 0 | 14 | 0 |
+| Shortest output pulse, the same nine starts (disable_window, own row; 10 ps step limit, see below) | at least 100 ps | 133.1 ps | 135.3 ps | 49.7 ps | 161.4 ps |
 | Toggles while disabled, the same nine starts (disable_window, own row) | 0 | 0 | 0 | 0 | 0 |
 | Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.7 deg | 89.7 deg | 89.2 deg | 89.2 deg |
 | Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.8 deg | 89.8 deg | 89.5 deg | 89.3 deg |
@@ -68,13 +68,13 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 | Hold slack, fast view, 5% derate (sequencer_flow) | at least 0 ns | 0.202 ns | | | |
 | Routing and design-rule violations (sequencer_flow) | 0 | 0 | | | |
 
-The amplitude loop holds the lines at 1.111 to 1.153 V at tt, ss_cold and ff_hot, where the array's devices alone gave 1.24 to 1.30 V, and at 1.067 V at ss_hot, where the footers run near full conduction, and the outputs toggle rail to rail at every corner. At ss_hot the first ph270 pulse of each start comes a cycle late and the first ph0 and ph180 pulses are short, which every bench that starts the macro there counts, and the duty is 39.6 to 40.0%. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over tt, ss_cold and ff_hot and 46.8 to 52.2% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
+The amplitude loop holds the lines at 1.111 to 1.153 V at tt, ss_cold and ff_hot, where the array's devices alone gave 1.24 to 1.30 V, and at 1.067 V at ss_hot, where the footers run near full conduction, and the outputs toggle rail to rail at every corner. At ss_hot the startup and powerup_enable_tied starts are in phase order, but the starts of the reenable and disable_window benches put a short first ph90 pulse before ph0's first, down to 49.7 ps, which both count, and the duty is 39.6 to 40.0%. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over tt, ss_cold and ff_hot and 46.8 to 52.2% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.03 ns over the disable_window instants (read from that bench's waveforms at its 10 ps step), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
+The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.00 ns over the disable_window instants (read from that bench's waveforms in the sign-off run of 1f1bd74), and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through the VDD ramp the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied).
 
-The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 20.87 mA at tt (19.41 mA at ss_cold, 23.18 mA at ss_hot, 22.68 mA at ff_hot), and 9.99, 5.12, 9.74 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 3c81445, tt, outside CI) splits the running current into 11.77 mA for the array, 6.49 mA on the receiver rail (receivers 4.65, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 0.99 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.85% at the four corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
+The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 21.05 mA at tt (19.60 mA at ss_cold, 23.37 mA at ss_hot, 22.91 mA at ff_hot), and 9.99, 5.12, 9.74 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 1f1bd74, tt, outside CI) splits the running current of 21.03 mA into 11.76 mA for the array, 6.65 mA on the receiver rail (receivers 4.81, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 1.01 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.85% at the four corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
 
-The crossing runs (`make crossings`, with disable_window added, on the present circuit, outside CI) meet every row judged at ff_hot_low_vdd and ff_cold. At ff_hot_high_rc the own 1.1 V swing row and the own 24 mA current row are missed, where the line's loss is highest and hot. At ss_cold_low_rc the duty is 38.2 to 40.5% and ph270's first pulse of each start comes a cycle late, and the shutdowns of disable_window there all end in whole rounds in phase order. They stand in `signoff/pending`, and the document Crossing runs gives the figures.
+The crossing runs (`make crossings`, with disable_window added, on commit 1f1bd74, outside CI) meet every row judged at ff_hot_low_vdd and ff_cold. At ff_hot_high_rc the own 1.1 V swing row and the own 24 mA current row are missed, where the line's loss is highest and hot. At ss_cold_low_rc the startup is in phase order, the duty is 38.1 to 40.4%, and disable_window gives 7 and 4 order faults and a 31.4 ps shortest pulse: three of its nine starts put ph90's first pulse before ph0's, and eight of its nine shutdowns end with a round of ph90, ph180 and ph270 after ph0's last pulse. They stand in `signoff/pending`, and the document Crossing runs gives the figures.
 
 ### CPU time
 
@@ -97,7 +97,7 @@ Each ngspice run is one process on one thread, with KLU as its solver. The times
 | duty | 9 ns after ready | 4 ps |  | 3.5 to 4.5 min |
 | sequencer, reg_loop, comp_gm | Icarus, ac | | under 1 min | under 1 min |
 
-The whole `.ci/run`, with its three planted faults, took 56.3 minutes of wall time and 350.6 CPU-minutes (user and system time of the whole run, from `/usr/bin/time`) on eight cores, within the 120 minutes at which CI stops but over the 200 CPU-minutes aimed at, which would take a two-core machine about three hours. Its spec check took 42.4 minutes and the planted faults 13.4 minutes, most of it the model bench rerun at four corners for the inductance fault.
+The whole `.ci/run` of 1f1bd74, with its three planted faults, took 74.4 minutes of wall time and 422.9 CPU-minutes (user and system time of the whole run, from `/usr/bin/time`) on eight cores, beside up to eight simulations of the crossing runs during its first 30 minutes, within the 120 minutes at which CI stops but over the 200 CPU-minutes aimed at. Its spec check took 53.7 minutes and the planted faults 11.8 minutes, and signoff/crossing_order.toml's one startup run 8.4 minutes. The per-bench times in the table above are from the run of e9f5345, which had the machine to itself; in the run of 1f1bd74 the same runs took 10.9 to 14.4 minutes of wall time for startup and 6.3 to 10.5 for disable_window, because they shared the cores.
 
 ## Getting started
 

@@ -221,3 +221,5 @@ A fall of en within about half a nanosecond of a start's first output edge cut p
 At ss, 1.71 V, -20 C with low resistors and capacitors, where the ring runs at 3.26 GHz, ph270's first pulse came a cycle late at every start: 1 order fault in the startup bench, which the own configuration signoff/crossing_order.toml now holds at that corner. The flip-flops' internal nodes, saved in a run of the startup bench at that corner on 5b9abf6 (whole macro, schematic with the extracted pair, outside CI), showed the cause. Each flip-flop's second stage is discharged every cycle while it stores shut and must be precharged again in the low half of its clock, about 125 ps there, and its 2 um precharge device charged its 20 fF only to 0.77 to 0.98 V by the next rising edge. With n2 half charged the output stage fought itself, so a falling q stalled near 0.7 V, and a hand-off reached the next flip-flop late or went over on the next edge. The hand-offs into b90 and b270 and one of ph0's hold-back stages each lost a cycle, so ph0, ph90 and ph180 were one cycle behind the plan and ph270 two. The latch inputs themselves reach every phase's latch at the same point of its own cycle (0.54 of a period after the receiver's rising edge for d0c and 0.58 for b270's output, in a bench of the clock path alone with ideal line voltages, outside CI), so ph270 had no less margin there by structure. The precharge device is now 5 um times the flip-flop's strength, and b270's second stage then stands at 1.60 V at each rising edge of its clock (the same clock-path bench). The startup bench then counts no order fault at that corner and at tt, ss_cold, ss_hot and ff_hot, and the late ph270 of the startup at ss_hot is gone too (signoff sim of each, outside CI).
 
 Three structural changes were tried first in the same clock-path bench and left out. A gate latch open everywhere outside its set window gave nothing, because the latch input only arrives at about half a period, after the extra opening. Clocking the flip-flops from pre, in parallel with r, to take out the 90 to 118 ps by which ck trails r at every corner, loaded the receiver's first inverter so far that the receivers stopped switching at ss with low passives. Taking each gate latch's input from a last flip-flop clocked by the preceding phase, a quarter period earlier, with a latch twice as strong, cleared the starts at ss_hot in the whole macro (reenable, no order fault, shortest pulse 124.6 ps), but each disable at ss_cold then released one extra round of ph0 to ph180 after ph270's last pulse (reenable, 4 order faults).
+
+The larger precharge changed the shutdowns at that corner. In disable_window there (signoff sim, outside CI), eight of nine shutdowns now end with a round of ph90, ph180 and ph270 after ph0's last pulse, where every shutdown had ended in whole rounds, and three of the nine starts put ph90's first pulse before ph0's; the bench's order row was missed before too (7 and 4 order faults against 9 and 5). At ss_hot the starts of reenable and disable_window now put ph90's first pulse, 61.5 to 90 ps long, before ph0's, where ph270's came a cycle late. Both stand in the pending list.
