@@ -26,7 +26,7 @@ The ring is a lumped model of the line and is not drawn. The compensator pair is
 | vdd | supply | 1.71 to 1.89 V | Supply, shared with switching logic |
 | vss | supply | 0 V | Ground and substrate |
 | en | input | VDD CMOS | Enable. High releases the ring and fires the kick |
-| vref | input | 1.20 V | Reference for both regulators |
+| vref | input | 1.20 V | Reference for both regulators and the swing target; must be at 1.20 V before en rises |
 | iref | input | 10 µA | Bias current, sunk by the macro from VDD |
 | ph0, ph90, ph180, ph270 | output | VDD CMOS | Clock phases. Low while disabled and until released |
 | ready | output | VDD CMOS | High once the sequencer has raised open, 2.4 to 3.2 ns before the first ph0 edge |
@@ -63,7 +63,7 @@ ready is generated on the prescaled clock, which is asynchronous to the processo
 
 When en falls, the internal enable falls and the sequencer drops open and ready at once. The clock gates then shut in phase order, each after completing the pulse in progress. One cycle after the last gate has shut, the late enable falls, which clears the gate latches and the set-reset stages and closes the shorts. The late enable then stays low until en rises again. An RC timeout in the quench control closes the shorts on its own if the ring has stopped and no gate reports back, 6.6 ns (tt), 8.1 ns (ss_cold), 10.3 ns (ss_hot) and 6.3 ns (ff_hot) after en falls (quench control alone with busy held high, outside CI).
 
-en may fall at any instant, also while the gates are opening. Once the synchroniser has passed open, about five periods before the first output edge, the opening runs to its end, so all four gates open in phase order and then shut in phase order, with whole pulses. A disable before that point opens no gate. The disable_window bench starts the macro nine times and disables each start at its own instant, 0.19 ns apart over 1.52 ns around its first output edge, and counts order faults and pulse widths over the whole record.
+en may fall at any instant, also while the gates are opening. Once the synchroniser has passed open, before the first output edge, the opening runs to its end, so all four gates open in phase order and then shut in phase order, with whole pulses. A disable before that point opens no gate. The disable_window bench starts the macro nine times and disables each start at its own instant, 0.19 ns apart over 1.52 ns around its first output edge, and counts order faults and pulse widths over the whole record.
 
 | Figure (disable_window, instants from 1.10 ns before to 0.42 ns after the first ph0 edge) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -74,11 +74,13 @@ en may fall at any instant, also while the gates are opening. Once the synchroni
 
 The figures are from the sign-off run of 1f1bd74 (schematic with the extracted pair), the last row read from its waveforms. At ss_hot every order fault and every short pulse comes at a start's first opening, where ph90's first pulse, and at two of the nine starts ph180's too, comes before ph0's first, as in the reenable bench there, and every shutdown ends in whole rounds in phase order. Those rows stand in the pending list.
 
+The table's instants start after the synchroniser has taken open. A disable that lands earlier, once open has been taken, also lets the whole opening run, with its first output edge after en has fallen. Its last output edge then comes later than the table's longest time, by as much as en fell earlier, so the table's longest time is no bound on the time after which the clocks have stopped.
+
 The disable latency of a disable while the outputs run, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns over the 20 ns disable, one instant of en, sign-off run of e9f5345). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at tt, ss_cold and ff_hot. At ss_hot it finds four, all at the starts' first openings, and none at a disable. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
 
 ### Power-up
 
-Both regulators run whenever VDD is present, whatever en does. Each one reports its rail good through a comparator with hysteresis, set to rise at 97% and fall at 95% of the rail's target. en has no effect until both rails are good, so en may be high during the VDD ramp. With en tied high through a 100 ns ramp the first ph0 edge followed at 437 ns (tt), 462 ns (ss_cold) and 434 ns (ff_hot) after the ramp began (powerup_enable_tied).
+Both regulators run whenever VDD is present, whatever en does. Each one reports its rail good through a comparator with hysteresis, set to rise at 97% and fall at 95% of the rail's target. With en tied high, the ramp must be as fast as the 100 ns of powerup_enable_tied. Otherwise hold en low until VDD is within its range and vref is at 1.20 V, because on a slow ramp the rails read good while VDD is too low for the ring to oscillate, and the kick then fires and leaves the ring stopped. With en tied high through a 100 ns ramp, vref ramped with VDD over the same 100 ns and iref a constant 10 µA, the first ph0 edge followed at 437 ns (tt), 462 ns (ss_cold) and 434 ns (ff_hot) after the ramp began (powerup_enable_tied, sign-off run of 1f1bd74). With iref ramped too, the first ph0 edge came at 519 ns (tt) and 544 ns (ss_cold) (powerup_enable_tied with a ramped iref, outside CI).
 
 During the ramp the outputs are held low by a header and a pull-down in each output driver until the receiver rail is good. They stayed below 0.11 V (tt), 0.12 V (ss_cold) and 0.14 V (ff_hot) over the first 0.8 µs of the powerup bench, with en low.
 
