@@ -114,7 +114,7 @@ Both targets first create `build/venv` and install the measurements' Python pack
 
 `make layout` draws the compensator pair into build/layout/comp_pair.gds with Magic. Its floorplan, checks and figures are in the document Drawn compensator pair, under doc/.
 
-`.ci/run` installs what it needs, builds the sequencer netlist and the pair's layout, runs the tests and then `signoff run` on every configuration in `signoff/`. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`.
+`.ci/run` installs what it needs, builds the sequencer netlist and the pair's layout, runs the tests and then `signoff run` on every configuration in `signoff/`: rotor.toml (the macro against the locked limits), comp_pair.toml (the drawn pair alone) and crossing_order.toml (the startup bench's phase order at ss_cold_low_rc, a crossing of the ranges). The macro's cells and simulator settings are in `signoff/parts/macro.toml`, which rotor.toml and crossing_order.toml include. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 `make flow` takes the sequencer through the kit's stock OpenROAD flow (sky130hd) into `build/flow`, anew each time, and prints its worst setup and hold slack over the slow and fast cell views and its count of violations. The run takes under two minutes on two threads. The command bench sequencer_flow runs the same script inside `signoff run`. The slow view is ss at 1.60 V and −40 C and the fast view ff at 1.95 V and −40 C, beyond the macro's ss_cold and ff_hot, and every delay carries a 5% derate. The violations are the router's DRC errors, the nets that break the antenna rule, the final report's max slew, capacitance and fanout violations, and the items of the flow's KLayout DRC, whose deck checks the metal and via rules. The flow's LVS fails as installed and is not run.
 
