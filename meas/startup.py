@@ -24,7 +24,7 @@ threshold (half of it). The final window is the end of the record.
   lag90_deg       mean delay of each ph90 rising edge after the ph0 rising edge
                   before it, in degrees of the ph0 period, final window
   order_faults    rising edges out of the order ph0, ph90, ph180, ph270 from
-                  the first ph0 rising edge after enable
+                  the en rising edge on, ph0 due first
   out_swing_frac  smallest output swing over SIGNOFF_VDD, final window
   duty_PHASE_pct  duty cycle of each phase, the mean over the whole cycles of
                   the final window

@@ -34,9 +34,9 @@ record. The direction of each span is measured over its last --window-ns.
                        edge before it, in degrees of the ph0 period, span N
   lag90_deg            the span whose lag is farthest from 90 degrees
   order_faults         with --order, rising edges out of the order ph0, ph90,
-                       ph180, ph270 from the first ph0 rising edge of the
-                       record to its end, over every disable and re-enable
-                       (en is not read for it)
+                       ph180, ph270 from the first rising edge of en to the
+                       end of the record, ph0 due first, over every disable
+                       and re-enable
   latency_ns           with --latency-span, the longest time from a falling
                        edge of en to the last output crossing before en rises
                        again, over every span where en stays low at least
@@ -61,7 +61,7 @@ def parse(argv):
                         help="measure the disable latency over low spans of en at least this long")
     parser.add_argument("--no-lag", action="store_true", help="count toggles only")
     parser.add_argument("--order", action="store_true",
-                        help="count phase order faults from the first ph0 rising edge to the end")
+                        help="count phase order faults from the first rising edge of en to the end")
     parser.add_argument("--window-ns", type=float, default=5.0,
                         help="end of each enabled span that sets its lag, in ns (default: 5)")
     return parser.parse_args(argv)
@@ -125,6 +125,13 @@ def disable_latency(time, enable, outputs, threshold, span):
     return max(latencies)
 
 
+def first_enable(time, enable, threshold):
+    rises = waves.crossings(time, enable, threshold, "rise")
+    if rises.size == 0:
+        raise MeasurementError("en never rises")
+    return float(rises[0])
+
+
 def enabled_spans(time, enable, threshold, window):
     rises = waves.crossings(time, enable, threshold, "rise")
     if rises.size == 0:
@@ -146,7 +153,8 @@ def measure(report, argv):
     args = parse(argv)
     vdd = waves.supply_voltage()
     threshold = 0.5 * vdd
-    need_enable = args.quiet_en_low is not None or args.latency_span is not None or not args.no_lag
+    need_enable = (args.quiet_en_low is not None or args.latency_span is not None or args.order
+                   or not args.no_lag)
     data = waves.load(args.directory, COLUMNS + (("en",) if need_enable else ()), optional=("quiet",))
     time = data["time"]
 
@@ -169,7 +177,8 @@ def measure(report, argv):
         report.figure("latency_ns", lambda: disable_latency(time, data["en"], data, threshold,
                                                             args.latency_span * NS) / NS)
     if args.order:
-        report.figure("order_faults", lambda: waves.order_faults(time, data, threshold, time[0]))
+        report.figure("order_faults", lambda: waves.order_faults(time, data, threshold,
+                                                                 first_enable(time, data["en"], threshold)))
     if args.no_lag:
         return
 

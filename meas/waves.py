@@ -220,14 +220,15 @@ class Report:
 
 
 def order_faults(time, outputs, threshold, start, stop=None):
+    """Rising edges out of the order ph0, ph90, ph180, ph270 from start (a rising edge of en) on: ph0 is
+    due first, so a pulse of any other phase ahead of ph0's first counts too."""
     rising = [inside(crossings(time, outputs[name], threshold, "rise"), start, time[-1] if stop is None else stop)
               for name in PHASES]
-    first = rising[0]
-    if first.size == 0:
+    if rising[0].size == 0:
         raise MeasurementError(f"ph0 never rises after {start / NS:.4g} ns")
-    times = np.concatenate([edges[edges >= first[0]] for edges in rising])
-    labels = np.concatenate([np.full(np.count_nonzero(edges >= first[0]), k) for k, edges in enumerate(rising)])
-    labels = labels[np.argsort(times, kind="stable")]
+    times = np.concatenate(rising)
+    labels = np.concatenate([np.full(edges.size, k) for k, edges in enumerate(rising)])
+    labels = np.concatenate(([len(PHASES) - 1], labels[np.argsort(times, kind="stable")]))
     return int(np.count_nonzero(labels[1:] != (labels[:-1] + 1) % 4))
 
 def run(tool, body, argv):

@@ -115,6 +115,24 @@ def test_extra_pulse_is_one_fault(tmp_path, capsys):
     assert figures["order_faults"] == 1
 
 
+@pytest.mark.parametrize("name, faults", [("ph90", 2), ("ph180", 2), ("ph270", 1)])
+def test_pulse_ahead_of_the_first_ph0_counts(tmp_path, capsys, name, faults):
+    # a runt of another phase between en rising and ph0's first rising edge: ph0 is due first, so the edge
+    # into the runt is out of order, and so is the edge from it back to ph0 unless the runt is ph270's
+    rise = OUTPUTS_START - 0.3 * PERIOD
+    extra = (name, rise + 45 * PS, rise)
+    status, figures, errors = run(startup, [startup_case(tmp_path, extra=extra)], capsys)
+    assert status == 0, errors
+    assert figures["order_faults"] == faults
+
+
+def test_first_round_without_ph0_counts(tmp_path, capsys):
+    # ph0's first pulse a whole round late: the outputs open ph90, ph180, ph270, ph0
+    status, figures, errors = run(startup, [startup_case(tmp_path, lags=(360, 90, 180, 270))], capsys)
+    assert status == 0, errors
+    assert figures["order_faults"] == 1
+
+
 @pytest.mark.parametrize("highs", [(1.0, VDD, VDD, VDD), (VDD, VDD, VDD, 1.0)])
 def test_weak_output_in_either_place(tmp_path, capsys, highs):
     status, figures, errors = run(startup, [startup_case(tmp_path, highs=highs)], capsys)

@@ -228,11 +228,22 @@ def test_extra_first_pulse_is_an_order_fault(tmp_path, capsys):
     assert figures["order_faults"] >= 1
 
 
-def test_order_without_enable(tmp_path, capsys):
+@pytest.mark.parametrize("span", [0, 1])
+def test_pulse_ahead_of_ph0_at_a_start_counts(tmp_path, capsys, span):
+    # a ph90 runt after en rises and before ph0's first pulse of the span, at the first start as well as at
+    # a later one: the edge into the runt and the edge from it back to ph0 are both out of order
+    case, _ = toggles_case(tmp_path, glitch=("ph90", ENABLED[span][0] + OPENS - 3 * PERIOD))
+    status, figures, errors = run(toggles, [case, "--quiet-en-low", 0.5, "--order"], capsys)
+    assert status == 0, errors
+    assert figures["order_faults"] == 2
+
+
+def test_order_needs_enable(tmp_path, capsys):
     case, _ = toggles_case(tmp_path, drop="en")
     status, figures, errors = run(toggles, [case, "--quiet", "0:3", "--order", "--no-lag"], capsys)
-    assert status == 0, errors
-    assert figures == {"toggles": 0, "order_faults": 0}
+    assert status != 0
+    assert "order_faults" not in figures
+    assert "lacks columns en" in errors
 
 
 REENABLE = ["--quiet-en-low", 4.5, "--latency-span", 10, "--order"]

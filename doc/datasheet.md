@@ -63,7 +63,7 @@ ready is generated on the prescaled clock, which is asynchronous to the processo
 
 When en falls, the internal enable falls and the sequencer drops open and ready at once. The clock gates then shut in phase order, each after completing the pulse in progress. One cycle after the last gate has shut, the late enable falls, which clears the gate latches and the set-reset stages and closes the shorts. The late enable then stays low until en rises again. An RC timeout in the quench control closes the shorts on its own if the ring has stopped and no gate reports back, 6.6 ns (tt), 8.1 ns (ss_cold), 10.3 ns (ss_hot) and 6.3 ns (ff_hot) after en falls (quench control alone with busy held high, outside CI).
 
-en may fall at any instant, also while the gates are opening. Once the synchroniser has passed open, before the first output edge, the opening runs to its end, so all four gates open in phase order and then shut in phase order, with whole pulses. A disable before that point opens no gate. The disable_window bench starts the macro nine times and disables each start at its own instant, 0.19 ns apart over 1.52 ns around its first output edge, and counts order faults and pulse widths over the whole record.
+en may fall at any instant, also while the gates are opening. Once the synchroniser has passed open, before the first output edge, the opening runs to its end, so all four gates open in phase order and then shut in phase order, with whole pulses. A disable before that point opens no gate. The disable_window bench starts the macro nine times and disables each start at its own instant, 0.19 ns apart over 1.52 ns around its first output edge, and counts pulse widths over the whole record and order faults from en's first rising edge on, with ph0's pulse due first, so a pulse of another phase ahead of ph0's first counts.
 
 | Figure (disable_window, instants from 1.10 ns before to 0.42 ns after the first ph0 edge) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -267,6 +267,6 @@ The drawn compensator pair with its footer, plotted from the layout of commit a3
 - At four of the five crossing corners of the specification's ranges, none of them locked, rows are missed (document Crossing runs, outside CI): the swing is 1.068 V at ss, 1.71 V, 100 °C and 1.083 V at ff, 1.89 V, 100 °C with high passives, under the own 1.1 V row, where the latter also draws 29.0 mA; the outputs' duty falls to 38.5 to 41% at slow transistors with a hot die or low passives; and at ff, 1.71 V, 100 °C one run gave no output edge because ph0's set and reset windows overlapped. They stand in the pending list.
 - After the loop has settled, the swing at taps 0 and 14 drifts by 2 to 4% over the next 50 ns while the detector at tap 7 reads a constant swing (core runs at three corners, outside CI). The supply-step shift rose to 0.10 to 0.22% (vdd_step, sign-off run of f4d79a0) from 0.015 to 0.064% at d691cdc, whose array had no loop. The drift is a likely part of the rise, but the two have not been separated.
 - The receiver rail carries 6.65 mA at tt, over the 6 mA planned for the clock path (section Supply current). A smaller flip-flop clock buffer in the receivers saved about 0.45 mA but left the ph0 gate latch a cycle late at ss_cold on the clock path bench, so it was not kept.
-- At ss_cold a gate's enable can reach its latch late in the receiver's low half, and on the clock path bench with ideal line voltages (outside CI) the enables rose, dipped and rose again in the first cycles there. The whole-macro runs at ss_cold show no short pulse (no_runt_pulse 148 ps) and no order fault, but the margin is small.
+- At slow transistors the gate enables rise too slowly for their first set window. At ss_hot, and at ss, 1.71 V, -20 °C with low passives, every start puts a short first pulse of ph90, and at some starts of ph180, before ph0's first (startup at ss_hot: 2 order faults, 23.7 ps), and at the low-passive crossing a rising shut reaches the next phase's flip-flop a cycle late, so disables there end with ph0 a cycle early. At ss_cold the enables settle only about 0.1 of a period before their set window (clock path bench with ideal line voltages, outside CI). These rows stand in the pending list (document Design failures, section Enables and hand-offs too slow at slow transistors).
 - The shorts close 1.5 to 2.5 ns after en falls and open up to 3.3 ns after it rises, later than planned (document Design failures, section Quench later than planned). After 2 ns off the shorts therefore open on up to 20.8 mV (tt), 18.2 mV (ss_cold) and 15.4 mV (ff_hot) of the old forward wave, in the sign-off run of f4d79a0 (reenable_core residual_mv). Every re-enable in that run started forward.
 - In the sign-off run of f4d79a0 signoff noted that the reenable_core bench's operating point converged only through ngspice's transient fallback, so a node of the core with the amplitude loop may have started unsettled. Its direction rows were met at every corner. The other whole-macro benches reached their operating points directly.

@@ -223,3 +223,17 @@ At ss, 1.71 V, -20 C with low resistors and capacitors, where the ring runs at 3
 Three structural changes were tried first in the same clock-path bench and left out. A gate latch open everywhere outside its set window gave nothing, because the latch input only arrives at about half a period, after the extra opening. Clocking the flip-flops from pre, in parallel with r, to take out the 90 to 118 ps by which ck trails r at every corner, loaded the receiver's first inverter so far that the receivers stopped switching at ss with low passives. Taking each gate latch's input from a last flip-flop clocked by the preceding phase, a quarter period earlier, with a latch twice as strong, cleared the starts at ss_hot in the whole macro (reenable, no order fault, shortest pulse 124.6 ps), but each disable at ss_cold then released one extra round of ph0 to ph180 after ph270's last pulse (reenable, 4 order faults).
 
 The larger precharge changed the shutdowns at that corner. In disable_window there (signoff sim, outside CI), eight of nine shutdowns now end with a round of ph90, ph180 and ph270 after ph0's last pulse, where every shutdown had ended in whole rounds, and three of the nine starts put ph90's first pulse before ph0's; the bench's order row was missed before too (7 and 4 order faults against 9 and 5). At ss_hot the starts of reenable and disable_window now put ph90's first pulse, 61.5 to 90 ps long, before ph0's, where ph270's came a cycle late. Both stand in the pending list.
+
+## Order faults not counted ahead of ph0's first pulse
+
+The phase-order count of the startup, powerup_enable_tied, reenable and disable_window benches dropped every rising edge before ph0's first of the record, so a pulse of another phase ahead of ph0's first pulse after power-up was never counted, while the same pulse at a later start was. The startup rows at ss_hot and at ss, 1.71 V, -20 C with low passives and the enable-tied row at ss_hot therefore read 0 where the outputs opened ph90, ph0 or ph90, ph180, ph0. The count now starts at en's first rising edge with ph0 due first, and the tests hold it on records with such a pulse. On the circuit of 1f1bd74 it gives 2 order faults in the startup bench at ss_hot and at that crossing, 2 in powerup_enable_tied at ss_hot, and 9 and 6 in disable_window at the crossing (signoff sim of each, outside CI), and those rows stand in the pending list.
+
+## Enables and hand-offs too slow at slow transistors
+
+At ss_hot and at ss, 1.71 V, -20 C with low passives (3.26 GHz, period 307 ps) every start puts a short ph90 pulse, and at some starts a ph180 pulse, before ph0's first, and at the crossing disables end with ph0 a cycle early. A clock-path bench with sinusoidal ideal line voltages at the macro's frequency at each corner, the four output loads and the flip-flops' and latches' nodes saved (build scratch, outside CI, not committed), gave two causes.
+
+The gate latch raises its enable too slowly for the load it drives, the set stack's 5 um device and the keeper. With its input already low, en0 rose from 0.22 to 1.18 V in the 110 ps low half of r0 at the crossing and then sagged to 1.11 V while r0 was high, pulled by the set stack's coupling against the weak keeper, and reached the rail only over two to three cycles; at ss_cold the enables reached 80% of the rail 39 to 68 ps before their set window, at ff_cold 25 to 34 ps. Which phase first meets its set window with a full enable is then a race, and a set with a partial enable gives a short first pulse.
+
+A rising shut misses its hand-off to the next phase. The hand-off has a cycle and a quarter, 383 ps at the crossing, for the sending flip-flop's clock to q (97 to 142 ps for a rising q), its two-inverter delay (114 ps) and the receiving flip-flop's setup. That setup is about 150 to 160 ps there, because the receiving first stage rises through two PMOS in series only while its own clock is low, and ck was high for 61% of the period. The two-inverter delay cannot shrink much, since at ff_cold and ff_hot a falling q already reaches the next flip-flop only 50 to 60 ps after that flip-flop's own edge a quarter period later, which it must miss.
+
+Three changes were tried in that bench and not kept. (1) Each gate's input taken from the preceding phase's last flip-flop, a quarter period earlier, with ph0's from four new flip-flops on ck270 after synced and the latch unchanged: 21 order faults at the crossing and 3 at ss_cold, because the latch stayed as slow and the new load on synced made its hand-off into b0 later. (2) The latch's series PMOS doubled to 10 um and its keeper pull-up shortened to 0.15 um: the enables then led their set windows by 57 to 85 ps at ff_cold and ff_hot, but still by only 23 to 40 ps at ss_hot, where the latch input arrives 0.53 to 0.59 of a period after the receiver's rising edge, and the crossing kept 2 order faults with its hand-offs at 2.1 to 2.3 periods. (3) Each hand-off through a clocked input stage that passes only while the sending phase's clock is low (from that receiver's first clock stage and its ck), with the sending flip-flop's two-inverter delay removed: every hand-off landed at 1.2 to 1.3 periods at ff_cold and ff_hot, and all but the opening one from synced into b0 at ss_cold and ss_hot, which took 2.4 and 2.2 periods and was not looked into further, but at the crossing the hand-offs took 2.1 to 3.5 periods and the bench gave 3 order faults. A mend needs both the enable and the hand-off with margin at the crossing; the rows stay in the pending list.
