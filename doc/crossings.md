@@ -27,21 +27,21 @@ Only rows that hold at every corner are judged. The frequency and supply current
 
 ## Results on the present circuit
 
-The figures in this section are from `make crossings CROSSING_JOBS=4` and from `signoff sim crossings/crossings.toml disable_window` at each crossing corner, on the circuit whose flip-flops precharge their second stage through 5 um times their strength (commit 1f1bd74), schematic with the compensator pair's extracted layout in all 28 sections, beside up to eight other runs on eight cores (outside CI). disable_window is judged against its own three rows. The CPU times are user and system time, and a disable_window time covers both of its parts. The startup bench's phase order at ss_cold_low_rc is also a row of CI, in the own configuration `signoff/crossing_order.toml`.
+The figures in this section are from `make crossings CROSSING_JOBS=4` and from `signoff sim crossings/crossings.toml disable_window` at each crossing corner, on the circuit whose flip-flops precharge their second stage through 5 um times their strength (commit 1f1bd74), schematic with the compensator pair's extracted layout in all 28 sections, beside up to eight other runs on eight cores (outside CI). disable_window is judged against its own three rows. The CPU times are user and system time, and a disable_window time covers both of its parts. The order faults are counted from en's first rising edge with ph0 due first, as every bench now counts them: the startup and disable_window runs at the four crossing corners were run again on the same circuit with that count (`signoff sim` at commit f631a64, outside CI), and their other figures came out the same. The startup and disable_window phase order at ss_cold_low_rc are also rows of CI, in the own configuration `signoff/crossing_order.toml`.
 
 | Block | Bench | Corner | Figures | Status | CPU time |
 |---|---|---|---|---|---|
 | Compensator array | comp_gm | ff_hot_low_vdd, ss_cold_low_rc, ff_hot_high_rc, ff_cold | margin 3.93, 4.67, 2.29, 6.43 | met | 6 to 8 s |
 | Regulators | reg_loop | the same four | phase margin 85.0, 75.5, 64.3, 70.6 deg | met | 7 to 19 s |
 | Whole macro | startup | ff_hot_low_vdd | swing 1.144 V, 13.5 ns to 90%, lag 89.2 deg, no order fault, output swing 1.045, duty 47.5 to 47.8%, 21.4 mA | met | 546 s |
-| Whole macro | startup | ss_cold_low_rc | swing 1.112 V, 5.67 ns, lag 87.2 deg, no order fault, output swing 0.957, duty 38.1 to 40.4%, 15.3 mA | duty missed | 621 s |
+| Whole macro | startup | ss_cold_low_rc | swing 1.112 V, 5.67 ns, lag 87.2 deg, 2 order faults, output swing 0.957, duty 38.1 to 40.4%, 15.3 mA | order and duty missed | 621 s |
 | Whole macro | startup | ff_hot_high_rc | swing 1.084 V, 10.5 ns, lag 88.9 deg, no order fault, output swing 1.042, duty 51.9 to 52.1%, 29.2 mA | swing target and current missed | 530 s |
 | Whole macro | startup | ff_cold | swing 1.153 V, 4.14 ns, lag 88.9 deg, no order fault, output swing 1.054, duty 53.3 to 53.5%, 18.5 mA | met | 527 s |
 | Whole macro | duty, nominal | ff_hot_low_vdd, ss_cold_low_rc, ff_hot_high_rc, ff_cold | duty 47.4 to 47.7%, 38.0 to 40.3%, 51.9 to 52.0%, 53.2 to 53.4% | ss_cold_low_rc missed | 210 to 304 s |
 | Whole macro | disable_window | ff_hot_low_vdd, ff_hot_high_rc, ff_cold | no order fault, shortest pulse 154.6, 171.6 and 148.3 ps, no toggle while disabled | met | 879, 977 and 951 s |
-| Whole macro | disable_window | ss_cold_low_rc | 7 and 4 order faults in the two parts, shortest pulse 31.4 ps, no toggle while disabled | order and pulse missed | 1249 s |
+| Whole macro | disable_window | ss_cold_low_rc | 9 and 6 order faults in the two parts, shortest pulse 31.4 ps, no toggle while disabled | order and pulse missed | 1249 s |
 
-At ss_cold_low_rc the startup bench's start is in phase order. In disable_window there, ph90's first pulse comes before ph0's at three of the nine starts, and eight of the nine shutdowns end with a round of ph90, ph180 and ph270 after ph0's last pulse, so ph0 shuts a cycle before the other three; the ninth ends with two ph270 pulses in a row. The shortest pulses are first pulses of a start. The duty there stays under the 45% row. At ff_hot_high_rc the line's loss is highest and hot, the footers run near full conduction, and the swing stays under the own 1.1 V row and the current over the own 24 mA row.
+At ss_cold_low_rc the startup bench's outputs open ph90, ph0, ph90, ph180, ph270: ph90's first pulse comes before ph0's first. In disable_window there, ph90's first pulse comes before ph0's at starts too, and eight of the nine shutdowns end with a round of ph90, ph180 and ph270 after ph0's last pulse, so ph0 shuts a cycle before the other three; the ninth ends with two ph270 pulses in a row. The shortest pulses are first pulses of a start. The duty there stays under the 45% row. At ff_hot_high_rc the line's loss is highest and hot, the footers run near full conduction, and the swing stays under the own 1.1 V row and the current over the own 24 mA row.
 
 ## Results with the amplitude loop
 

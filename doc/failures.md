@@ -236,4 +236,4 @@ The gate latch raises its enable too slowly for the load it drives, the set stac
 
 A rising shut misses its hand-off to the next phase. The hand-off has a cycle and a quarter, 383 ps at the crossing, for the sending flip-flop's clock to q (97 to 142 ps for a rising q), its two-inverter delay (114 ps) and the receiving flip-flop's setup. That setup is about 150 to 160 ps there, because the receiving first stage rises through two PMOS in series only while its own clock is low, and ck was high for 61% of the period. The two-inverter delay cannot shrink much, since at ff_cold and ff_hot a falling q already reaches the next flip-flop only 50 to 60 ps after that flip-flop's own edge a quarter period later, which it must miss.
 
-Three changes were tried in that bench and not kept. (1) Each gate's input taken from the preceding phase's last flip-flop, a quarter period earlier, with ph0's from four new flip-flops on ck270 after synced and the latch unchanged: 21 order faults at the crossing and 3 at ss_cold, because the latch stayed as slow and the new load on synced made its hand-off into b0 later. (2) The latch's series PMOS doubled to 10 um and its keeper pull-up shortened to 0.15 um: the enables then led their set windows by 57 to 85 ps at ff_cold and ff_hot, but still by only 23 to 40 ps at ss_hot, where the latch input arrives 0.53 to 0.59 of a period after the receiver's rising edge, and the crossing kept 2 order faults with its hand-offs at 2.1 to 2.3 periods. (3) Each hand-off through a clocked input stage that passes only while the sending phase's clock is low (from that receiver's first clock stage and its ck), with the sending flip-flop's two-inverter delay removed: every hand-off landed at 1.2 to 1.3 periods at ff_cold and ff_hot, and all but the opening one from synced into b0 at ss_cold and ss_hot, which took 2.4 and 2.2 periods and was not looked into further, but at the crossing the hand-offs took 2.1 to 3.5 periods and the bench gave 3 order faults. A mend needs both the enable and the hand-off with margin at the crossing; the rows stay in the pending list.
+Three changes were tried in that bench and not kept. (1) Each gate's input taken from the preceding phase's last flip-flop, a quarter period earlier, with ph0's from four new flip-flops on ck270 after synced and the latch unchanged: 21 order faults at the crossing and 3 at ss_cold, because the latch stayed as slow and the new load on synced made its hand-off into b0 later. (2) The latch's series PMOS doubled to 10 um and its keeper pull-up shortened to 0.15 um: the enables then led their set windows by 57 to 85 ps at ff_cold and ff_hot, but still by only 23 to 40 ps at ss_hot, where the latch input arrives 0.53 to 0.59 of a period after the receiver's rising edge, and the crossing kept 2 order faults with its hand-offs at 2.1 to 2.3 periods. (3) Each hand-off through a clocked input stage that passes only while the sending phase's clock is low (from that receiver's first clock stage and its ck), with the sending flip-flop's two-inverter delay removed: every hand-off landed at 1.2 to 1.3 periods at ff_cold and ff_hot, and all but the opening one from synced into b0 at ss_cold and ss_hot, which took 2.4 and 2.2 periods and was not looked into further, but at the crossing the hand-offs took 2.1 to 3.5 periods and the bench gave 3 order faults. In that last run the receiving first stage of b0 rose only to 0.95 V in its clock's low phase although its input had fallen 100 ps before the phase began, because ck stays under 0.7 V only about 90 ps a period at the crossing; with the receivers' ck pull-down widened from 5 to 9 um as well the hand-offs still took 2.2 to 2.3 periods (2 order faults). A stronger flip-flop clock does land the hand-offs but costs elsewhere: with both clock stages of each receiver doubled (cka 4 and 12 um, ck 10 and 30 um) every hand-off at the crossing took 1.22 to 1.40 periods, but the heavier load on r collapsed the outputs' swing there (20 order faults, a 2.9 ps pulse); with only the ck stage at 8 and 24 um behind the present cka stage, ck swung only 0.87 to 1.69 V at the crossing and no gate opened (same bench). Rotating every flip-flop's clock back by one phase (synchroniser on ck180, b0 and ph0's hold-back on ck270, and so on), so that each gate latch's input settles a quarter period earlier, 0.2 to 0.4 of a period after its receiver's rising edge and before the latch opens, together with the doubled latch, gave enables at 80% of the rail 78 to 101 ps ahead of their set windows at ff_cold and ff_hot but only 37 to 83 ps at ss_cold and ss_hot, where the latch still takes about 0.3 of a period from the receiver's falling edge, a shortest pulse of 87 ps at ss_hot, and 7 order faults at the crossing, whose hand-offs it leaves as they were. So the clock path's flip-flops, their clock load (14 um of gate a flip-flop since the wider precharge) and the receivers' clock stages need a joint redesign for a mend that holds at the crossing, and the rows stay in the pending list.
