@@ -194,7 +194,7 @@ The complete macro was read as netlists and waveforms: the sign-off runs at ever
    * - V3
      - At ss_cold every disable ended with one extra ph270 pulse a cycle after ph180's last, because ph270's gate latch took its enable straight from ph180's flip-flop and latched it 20 ps before its own edge.
      - high
-     - Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase's rising edge, a cycle and a quarter after the launch, through the launching flip-flop's delayed output. Each gate's latch takes its input only from its own phase's last flip-flop and is open while its own receiver is low.
+     - Every hand-off from one phase to the next ends at a flip-flop of the receiving phase, a cycle and a quarter after the launch, through the launching flip-flop's delayed output. Each gate's latch takes its input only from its own phase's last flip-flop, clocked by the preceding phase, and is open while its own receiver is low.
      - reenable order_faults over the whole run (own row reenable_order) at every corner, with a 2 ns disable, shorter than the disable latency: 0 at every corner; shortest pulse 136.0 to 161.4 ps.
    * - V4
      - The receiver rail sat at 1.555 V under its load and took about 35 ns to carry the outputs' start.
@@ -216,6 +216,11 @@ The complete macro was read as netlists and waveforms: the sign-off runs at ever
      - high
      - Precharge 5 um times strength.
      - startup order faults 0 there (crossing_order) and at the locked corners.
+   * - V9
+     - At ss_hot and at ss, -20 C, low passives ph90 pulsed before ph0 at every start: latch inputs settled as the latches opened, and the latches were slow.
+     - high
+     - Flip-flops clocked by the preceding phase; latch pull-up 10 um.
+     - phase order of startup, reenable, disable_window (own rows, crossing_order).
    * - P3
      - Counting only the extra pulse at disable would leave the latch's setup at ss_cold, and narrower devices would make it worse.
      - high

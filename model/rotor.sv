@@ -280,26 +280,27 @@ module rotor (
   assign #(handoff / ns) to_b180 = b90;
   assign #(handoff / ns) to_b270 = b180;
 
-  // hold-back stages, three on ph0, two on ph90, one on ph180
+  // hold-back stages, three on ph0, two on ph90, one on ph180; each phase's flip-flops are clocked by the
+  // preceding phase's receiver, a quarter period ahead of its own
   logic [2:0] hold0 = 3'b000;
   logic [1:0] hold90 = 2'b00;
   logic hold180 = 1'b0;
 
-  always @(posedge r0 or negedge en_late)
+  always @(posedge r270 or negedge en_late)
     if (!en_late) {b0, hold0} <= 4'b0;
     else begin
       b0 <= to_b0;
       hold0 <= {hold0[1:0], b0};
     end
 
-  always @(posedge r90 or negedge en_late)
+  always @(posedge r0 or negedge en_late)
     if (!en_late) {b90, hold90} <= 3'b0;
     else begin
       b90 <= to_b90;
       hold90 <= {hold90[0], b90};
     end
 
-  always @(posedge r180 or negedge en_late)
+  always @(posedge r90 or negedge en_late)
     if (!en_late) {b180, hold180} <= 2'b0;
     else begin
       b180 <= to_b180;
@@ -311,7 +312,7 @@ module rotor (
   logic idle_n = 1'b0;
   assign busy = synced || idle_n;
 
-  always @(posedge r270 or negedge en_late)
+  always @(posedge r180 or negedge en_late)
     if (!en_late) {open_sync, b270, idle_n} <= 4'b0;
     else begin
       open_sync <= {open_sync[0], open || (synced && !b270)};
@@ -324,8 +325,8 @@ module rotor (
   wire [3:0] gate_input = {b270, hold180, hold90[1], hold0[2]};
   wire [3:0] phase;
 
-  // The gate inputs move on their receiver's rising edge, while the latch holds, so the edge
-  // that moves an input still sees the enable from before it.
+  // The gate inputs move on the preceding receiver's rising edge, a quarter period before their own,
+  // while the latch holds, so the edge after it still sees the enable from before.
   for (genvar k = 0; k < 4; k++) begin : gate
     wire clock = receiver[k];
     wire data = gate_input[k];

@@ -12,7 +12,7 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
    │     quench control ── en_late ── kick (sinks on b10, then a3) ═╬═ ring, 28 RLC sections
    │            ▲ good_r                                  ║  taps 0 and 14
    ├──> receiver regulator ─────> railr 1.60 V ──> receivers x4 ──> clock gates x4 ──> drivers ──> ph0 ph90 ph180 ph270
-   │                                                  │  r180 ──> prescaler    └── synchroniser on r270 <── open
+   │                                                  │  r180 ──> prescaler    └── synchroniser on r180 <── open
    └──────────────────────────────────────────> prescaler /8 ──> sequencer ──> ready
 ```
 
@@ -70,7 +70,7 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 
 The amplitude loop holds the lines at 1.111 to 1.153 V at tt, ss_cold and ff_hot, where the array's devices alone gave 1.24 to 1.30 V, and at 1.067 V at ss_hot, where the footers run near full conduction, and the outputs toggle rail to rail at every corner. At ss_hot every start of every whole-macro bench puts a short first ph90 pulse, and at some starts a ph180 pulse too, before ph0's first, down to 23.7 ps (startup), and the order count of each bench, taken from en rising with ph0 due first, counts it; the duty there is 39.6 to 40.0%. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over tt, ss_cold and ff_hot and 46.8 to 52.2% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Every hand-off from one phase to the next ends at a flip-flop clocked by the receiving phase, and each gate's latch takes its enable from its own phase's last flip-flop. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.00 ns for the disable_window instants, from 1.10 ns before to 0.42 ns after a start's first ph0 edge (read from that bench's waveforms in the sign-off run of 1f1bd74); a disable that lands earlier, once the synchroniser has taken open, lets the whole opening run and ends later, by as much as en fell earlier, so that figure is no bound on every disable, and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through a 100 ns VDD ramp, vref ramped with VDD over the same 100 ns and iref a constant 10 uA, the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied); with iref ramped too it came at 519 ns (tt) and 544 ns (ss_cold). A slower ramp needs en low until VDD is in range and vref is at 1.20 V, because the rails read good before VDD can keep the ring oscillating, and a kick fired then leaves the ring stopped.
+The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Each phase's flip-flops are clocked by the preceding phase's receiver, every hand-off from one phase to the next lands a cycle and a quarter after its launch, and each gate's latch takes its enable from its own phase's last flip-flop, which settles while the latch still holds. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.00 ns for the disable_window instants, from 1.10 ns before to 0.42 ns after a start's first ph0 edge (read from that bench's waveforms in the sign-off run of 1f1bd74); a disable that lands earlier, once the synchroniser has taken open, lets the whole opening run and ends later, by as much as en fell earlier, so that figure is no bound on every disable, and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through a 100 ns VDD ramp, vref ramped with VDD over the same 100 ns and iref a constant 10 uA, the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied); with iref ramped too it came at 519 ns (tt) and 544 ns (ss_cold). A slower ramp needs en low until VDD is in range and vref is at 1.20 V, because the rails read good before VDD can keep the ring oscillating, and a kick fired then leaves the ring stopped.
 
 The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 21.05 mA at tt (19.60 mA at ss_cold, 23.37 mA at ss_hot, 22.91 mA at ff_hot), and 9.99, 5.12, 9.74 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 1f1bd74, tt, outside CI) splits the running current of 21.03 mA into 11.76 mA for the array, 6.65 mA on the receiver rail (receivers 4.81, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 1.01 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.85% at the four corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
 
@@ -132,7 +132,7 @@ The datasheet, doc/datasheet.md, carries the electrical-characteristics table th
 
 model/rotor.sv is a timed real-number model of the macro for Icarus Verilog (`iverilog -g2012`). It has the macro's ports, with vdd, vss, vref and iref as real values in volts and amperes, and it instantiates the sequencer's own RTL. The frequency is f = 1/(2·sqrt(L_total·C_total))·sqrt(1 − r_total²·C_total/(π²·l_total)) with C_total = c_line + c_array + c_load. The first factor is the formula of the reference thesis (Rotary Traveling-Wave Resonant Oscillator in CMOS Technology, section 3.1), because the wave passes the Möbius crossing twice a period. The second is the delay that the line's loss leaves on a wave whose loss the array cancels, from the telegrapher's equations with a shunt conductance of −R'C'/L', about 0.9% at the line's Q of 7.5. The line loss needs G_need = r_total·C_total/l_total, and once the shorts open the differential envelope grows from 1 mV as exp(σt), with σ = (g_array − G_need)/(2·C_total), until it reaches swing, where the amplitude loop holds it. With g_array at or below G_need the ring never starts. The receivers toggle once the envelope exceeds 20 mV, a fixed level, each edge t_path after its line crossing. The prescaler, the sequencer, the hand-off of open, the gate latches and the set-reset stages follow the schematic cycle for cycle, as described below. The envelope decays with a 50 ps time constant once the shorts close.
 
-In the clock path every flip-flop takes a rising edge of its own phase's receiver output and is cleared while en_late is low. Two flip-flops on r270 synchronise open into synced, which is then handed on one phase at a time to b0, b90, b180 and b270. The schematic delays each hand-off by a quarter period, so it misses the next phase's nearest edge and is taken at the one after, a cycle and a quarter after the launching edge. The model lets each hand-off settle 3/8 of a period after its launching edge. Further flip-flops hold back the gate inputs of ph0, ph90 and ph180 by three, two and one cycles, so the four gate inputs rise 17, 18, 19 and 20 quarter periods after synced.
+In the clock path every flip-flop takes a rising edge of the preceding phase's receiver output (ph0's flip-flops r270's, ph90's r0's, ph180's r90's and ph270's r180's) and is cleared while en_late is low. Two flip-flops on r180 synchronise open into synced, which is then handed on one phase at a time to b0, b90, b180 and b270. The schematic delays each hand-off by a quarter period, so it misses the next phase's nearest edge and is taken at the one after, a cycle and a quarter after the launching edge. The model lets each hand-off settle 3/8 of a period after its launching edge. Further flip-flops hold back the gate inputs of ph0, ph90 and ph180 by three, two and one cycles, so the four gate inputs rise 17, 18, 19 and 20 quarter periods after synced.
 
 | Register | Clock, rising edge | Data | Use |
 |---|---|---|---|
@@ -147,7 +147,7 @@ In the clock path every flip-flop takes a rising edge of its own phase's receive
 | hold180 | r180 | b180 | Gate input of ph180 |
 | idle_n | r270 | b270 | With synced, busy, which holds en_late high until the last gate has shut |
 
-Each phase has a gate latch that is transparent while its receiver output is low and holds while it is high, and the latch output is the gate enable. A gate input moves at a rising edge, while its latch holds, and reaches the enable at the falling edge that follows. Each output is set by a rising edge of its own receiver output while its enable is high, and falls high_time later, the duty times the period. The latches and the outputs are cleared while en_late is low. The gates therefore open in the order ph0, ph90, ph180, ph270 within one period, the first pulses 21 to 24 quarter periods after synced rises, and shut in the same order, the last pulses 17 to 20 quarter periods after synced falls. The synchroniser output synced follows open by one to two periods. Once synced has opened, the first stage holds open until b270 has, so every run of open through the chain is at least seven periods long and all four gates open before any shuts. busy is synced or idle_n, so it rises with synced, before any gate input, and falls 24 quarter periods after synced falls. en_late falls with busy once en_int is low and then stays low until en_int rises again. The prescaler counts rising edges of r0, which reach it through an inverter, so ready rises with the 44th rising edge of r0 after en_int rises.
+Each phase has a gate latch that is transparent while its receiver output is low and holds while it is high, and the latch output is the gate enable. A gate input moves at the preceding phase's rising edge, a quarter period before its own, while its latch holds, and reaches the enable at its own receiver's falling edge that follows. Each output is set by a rising edge of its own receiver output while its enable is high, and falls high_time later, the duty times the period. The latches and the outputs are cleared while en_late is low. The gates therefore open in the order ph0, ph90, ph180, ph270 within one period, the first pulses 21 to 24 quarter periods after synced rises, and shut in the same order, the last pulses 17 to 20 quarter periods after synced falls. The synchroniser output synced follows open by one to two periods. Once synced has opened, the first stage holds open until b270 has, so every run of open through the chain is at least seven periods long and all four gates open before any shuts. busy is synced or idle_n, so it rises with synced, before any gate input, and falls 24 quarter periods after synced falls. en_late falls with busy once en_int is low and then stays low until en_int rises again. The prescaler counts rising edges of r0, which reach it through an inverter, so ready rises with the 44th rising edge of r0 after en_int rises.
 
 The model reads its parameters from the file named by the plusarg `+params=PATH`. Each line holds one name and one value in SI units, separated by blanks, and `#` starts a comment. Every name below must appear exactly once with a finite positive number. A missing file, a missing, repeated or unknown name, a line with more or fewer than two words, or a value that is not a whole number token (`3.1e-9x`, `abc`) stops the run with `$fatal`, and vvp then exits with status 1.
 
@@ -221,7 +221,7 @@ The sequencer bench (`signoff sim signoff/rotor.toml sequencer --corner tt`) run
 | Kick | kick.spice | vdd | Two 4 um NMOS sinks, b at section 10 first and a at section 3 later |
 | Regulators | regulator.spice, error_amp.spice, bias_gen.spice | vdd | PMOS pass, two-stage Miller amplifier, poly divider, MOS decap, rail-good comparator |
 | Receivers | receiver.spice | railr | Bazes amplifier at 0.18 mA with MIM-coupled inputs (53 fF, 41 kOhm to its own bias), an AC-coupled first inverter, then r, its inverse rb, and ck, a two-stage buffered copy of r for the flip-flops |
-| Clock path | clock_path.spice, gate_flop.spice, gate_enable.spice, clock_gate.spice | railr | open is synchronised on ph270 and handed to ph0, ph90, ph180 and ph270 through flip-flops on each phase's rising edge, a cycle and a quarter a hand-off; ph0, ph90 and ph180 are held back three, two and one further cycles, and each phase's gate latch, open while its receiver is low, gives the enable, so the gates open and shut in phase order within one cycle. Once synced has opened, the entry holds open until b270 has, and busy, the nand of synced and a flip-flop a cycle behind b270, holds the late enable until the last gate has shut. The late enable's low level sets every flip-flop whatever its d and clock do. Each set-reset stage (clock_gate) is set by the own receiver's rising edge and reset through a nand by the complementary one's, each for a quarter period |
+| Clock path | clock_path.spice, gate_flop.spice, gate_enable.spice, clock_gate.spice | railr | open is synchronised on ph180 and handed to the flip-flops of ph0, ph90, ph180 and ph270, each phase's clocked by the preceding phase's rising edge, a cycle and a quarter a hand-off; ph0, ph90 and ph180 are held back three, two and one further cycles, and each phase's gate latch, open while its receiver is low, gives the enable, so the gates open and shut in phase order within one cycle. Once synced has opened, the entry holds open until b270 has, and busy, the nand of synced and a flip-flop a cycle behind b270, holds the late enable until the last gate has shut. The late enable's low level sets every flip-flop whatever its d and clock do. Each set-reset stage (clock_gate) is set by the own receiver's rising edge and reset through a nand by the complementary one's, each for a quarter period |
 | Output drivers | out_driver.spice | railr, vdd | Two-stage predriver on railr and a final stage on vdd (16 and 5.5 um) for 50 fF and a clkbuf_16 input, with a PMOS header and a pull-down held by the inverted rail-good signal while the receiver rail is down |
 | Prescaler | prescaler.spice | vdd | Divide by eight, true single-phase flip-flops |
 | Sequencer | rtl/sequencer.sv | vdd | Kit cells, simulated as transistors |

@@ -49,7 +49,7 @@ While the shorts are closed, and from power-up on, a buffered replica of one foo
 
 ### Ready and the first pulses
 
-The prescaler divides the ph180 receiver's flip-flop clock, whose rising edge comes with r0's, by eight and clocks the sequencer, whose reset is the internal enable. After a two-stage synchroniser and four prescaled cycles the sequencer raises open and ready together. open is synchronised on the ph270 receiver and handed from phase to phase through flip-flops on each phase's rising edge, a cycle and a quarter a hand-off, and ph0, ph90 and ph180 are held back three, two and one further cycles. Each gate's latch, open while its receiver is low, then passes the enable to its set-reset stage. The first pulses leave in the order ph0, ph90, ph180, ph270 within one period.
+The prescaler divides the ph180 receiver's flip-flop clock, whose rising edge comes with r0's, by eight and clocks the sequencer, whose reset is the internal enable. After a two-stage synchroniser and four prescaled cycles the sequencer raises open and ready together. open is synchronised on the ph180 receiver and handed from phase to phase through flip-flops, each phase's clocked by the preceding phase's rising edge, a cycle and a quarter a hand-off, and ph0, ph90 and ph180 are held back three, two and one further cycles. Each gate's latch, open while its receiver is low, then passes the enable, which its flip-flop has settled a quarter period earlier, to its set-reset stage. The first pulses leave in the order ph0, ph90, ph180, ph270 within one period.
 
 | From en rising (startup bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -230,10 +230,10 @@ The phase-order count of the startup, powerup_enable_tied, reenable and disable_
 
 ## Enables and hand-offs too slow at slow transistors
 
-At ss_hot and at ss, 1.71 V, -20 C with low passives (3.26 GHz, period 307 ps) every start puts a short ph90 pulse, and at some starts a ph180 pulse, before ph0's first, and at the crossing disables end with ph0 a cycle early. A clock-path bench with sinusoidal ideal line voltages at the macro's frequency at each corner, the four output loads and the flip-flops' and latches' nodes saved (build scratch, outside CI, not committed), gave two causes.
+At ss_hot and at ss, 1.71 V, -20 C with low passives (3.26 GHz, period 307 ps) every start put a short ph90 pulse, and at some starts a ph180 pulse, before ph0's first, and at the crossing disables ended with ph0 a cycle early. A clock-path bench with sinusoidal ideal line voltages at the macro's frequency at each corner, the four output loads and the flip-flops' and latches' nodes saved (build scratch, outside CI, not committed), gave two causes.
 
-The gate latch raises its enable too slowly for the load it drives, the set stack's 5 um device and the keeper. With its input already low, en0 rose from 0.22 to 1.18 V in the 110 ps low half of r0 at the crossing and then sagged to 1.11 V while r0 was high, pulled by the set stack's coupling against the weak keeper, and reached the rail only over two to three cycles; at ss_cold the enables reached 80% of the rail 39 to 68 ps before their set window, at ff_cold 25 to 34 ps. Which phase first meets its set window with a full enable is then a race, and a set with a partial enable gives a short first pulse.
+Each gate latch took its input from a flip-flop clocked by its own phase, which settled 0.45 to 0.6 of a period after the receiver's rising edge, just as the latch opened, and the latch then raised its enable too slowly for the load it drives, the set stack's 5 um device and the keeper. At the crossing en0 rose from 0.22 to 1.18 V in the 110 ps low half of r0 and then sagged to 1.11 V while r0 was high, pulled by the set stack's coupling against the keeper's 0.5 um long pull-up, and reached the rail only over two to three cycles; at ss_cold and ff_cold the enables reached 80% of the rail only 25 to 68 ps before their set window. Which phase first meets its set window with a full enable was then a race, and a set with a partial enable gives a short first pulse. Each phase's flip-flops are now clocked by the preceding phase's receiver, so the latch input settles 0.2 to 0.5 of a period after the phase's own rising edge, while the latch still holds; the latch's series PMOS are 10 um instead of 5 um and the keeper's pull-up is 0.15 um long. On that circuit (signoff sim on a copy of the tree, outside CI) the startup bench counts no order fault at ss_hot and at the crossing, powerup_enable_tied none at ss_hot, reenable none at tt, ss_cold and ss_hot with shortest pulses of 160.0, 143.9 and 133.3 ps, and disable_window none at ss_hot with 133.2 ps; the startup duty reads 49.8 to 50.0% at tt, 46.6 to 46.8% at ss_cold and 39.3 to 39.6% at ss_hot.
 
-A rising shut misses its hand-off to the next phase. The hand-off has a cycle and a quarter, 383 ps at the crossing, for the sending flip-flop's clock to q (97 to 142 ps for a rising q), its two-inverter delay (114 ps) and the receiving flip-flop's setup. That setup is about 150 to 160 ps there, because the receiving first stage rises through two PMOS in series only while its own clock is low, and ck was high for 61% of the period. The two-inverter delay cannot shrink much, since at ff_cold and ff_hot a falling q already reaches the next flip-flop only 50 to 60 ps after that flip-flop's own edge a quarter period later, which it must miss.
+A rising shut still misses its hand-off at the crossing, so in disable_window there seven of the nine shutdowns end with one more ph270 pulse, three of them with ph180 and ph270, after the others' last (4 and 3 order faults in the two parts, shortest pulse 73.5 ps, signoff sim on the same circuit); every start there is in order. The hand-off has a cycle and a quarter, 383 ps, for the sending flip-flop's clock to q (97 to 142 ps for a rising q), its two-inverter delay (114 ps) and the receiving flip-flop's setup. That setup is about 150 to 160 ps there, because the receiving first stage rises through two PMOS in series only while its own clock is low, ck is high for 61% of the period, and it stays under 0.7 V only about 90 ps a period. The two-inverter delay cannot simply shrink, since at ff_cold and ff_hot a falling q already reaches the next flip-flop only 50 to 60 ps after that flip-flop's own edge a quarter period later, which it must miss.
 
-Three changes were tried in that bench and not kept. (1) Each gate's input taken from the preceding phase's last flip-flop, a quarter period earlier, with ph0's from four new flip-flops on ck270 after synced and the latch unchanged: 21 order faults at the crossing and 3 at ss_cold, because the latch stayed as slow and the new load on synced made its hand-off into b0 later. (2) The latch's series PMOS doubled to 10 um and its keeper pull-up shortened to 0.15 um: the enables then led their set windows by 57 to 85 ps at ff_cold and ff_hot, but still by only 23 to 40 ps at ss_hot, where the latch input arrives 0.53 to 0.59 of a period after the receiver's rising edge, and the crossing kept 2 order faults with its hand-offs at 2.1 to 2.3 periods. (3) Each hand-off through a clocked input stage that passes only while the sending phase's clock is low (from that receiver's first clock stage and its ck), with the sending flip-flop's two-inverter delay removed: every hand-off landed at 1.2 to 1.3 periods at ff_cold and ff_hot, and all but the opening one from synced into b0 at ss_cold and ss_hot, which took 2.4 and 2.2 periods and was not looked into further, but at the crossing the hand-offs took 2.1 to 3.5 periods and the bench gave 3 order faults. In that last run the receiving first stage of b0 rose only to 0.95 V in its clock's low phase although its input had fallen 100 ps before the phase began, because ck stays under 0.7 V only about 90 ps a period at the crossing; with the receivers' ck pull-down widened from 5 to 9 um as well the hand-offs still took 2.2 to 2.3 periods (2 order faults). A stronger flip-flop clock does land the hand-offs but costs elsewhere: with both clock stages of each receiver doubled (cka 4 and 12 um, ck 10 and 30 um) every hand-off at the crossing took 1.22 to 1.40 periods, but the heavier load on r collapsed the outputs' swing there (20 order faults, a 2.9 ps pulse); with only the ck stage at 8 and 24 um behind the present cka stage, ck swung only 0.87 to 1.69 V at the crossing and no gate opened (same bench). Rotating every flip-flop's clock back by one phase (synchroniser on ck180, b0 and ph0's hold-back on ck270, and so on), so that each gate latch's input settles a quarter period earlier, 0.2 to 0.4 of a period after its receiver's rising edge and before the latch opens, together with the doubled latch, gave enables at 80% of the rail 78 to 101 ps ahead of their set windows at ff_cold and ff_hot but only 37 to 83 ps at ss_cold and ss_hot, where the latch still takes about 0.3 of a period from the receiver's falling edge, a shortest pulse of 87 ps at ss_hot, and 7 order faults at the crossing, whose hand-offs it leaves as they were. So the clock path's flip-flops, their clock load (14 um of gate a flip-flop since the wider precharge) and the receivers' clock stages need a joint redesign for a mend that holds at the crossing, and the rows stay in the pending list.
+Five changes to the hand-off were tried in the clock-path bench and not kept. (1) The gate latch's input taken from the preceding phase's last flip-flop while every flip-flop kept its own phase's clock, with ph0's from four new flip-flops on ck270 after synced: 21 order faults at the crossing and 3 at ss_cold, because the new load on synced made its hand-off into b0 later. (2) Each hand-off through a clocked input stage that passes only while the sending phase's clock is low, with the sending flip-flop's two-inverter delay removed: every hand-off landed at 1.2 to 1.3 periods at ff_cold and ff_hot, but at the crossing the receiving first stage rose only to 0.95 V in its clock's low phase although its input had fallen 100 ps before, the opening hand-offs now charged through the clocked stage's PMOS over several cycles, and the hand-offs took 2.1 to 3.5 periods (3 order faults); a 9 um ck pull-down on top changed nothing. (3) Both clock stages of each receiver doubled (cka 4 and 12 um, ck 10 and 30 um): every hand-off at the crossing took 1.22 to 1.40 periods, but the heavier load on r collapsed the outputs' swing there (20 order faults, a 2.9 ps pulse); the ck stage alone at 8 and 24 um behind the present cka stage left ck swinging only 0.87 to 1.69 V and no gate opened. (4) The hand-off flip-flops' first stage 1.6 times wider: the hand-off from synced still took 2.1 periods at the crossing, because synced's heavily loaded q and its two-inverter delay bring its data to b0 in the middle of ck270's low phase. (5) The two-inverter delay skewed, fast for a rising and slow for a falling q (2 and 1.2 um, then 0.5 and 4 um), with the input inverter 3 and 1.5 um: a rising q reached the next flip-flop 75 instead of 115 ps later at the crossing, but a falling q took 250 ps and the opening hand-offs then lost a cycle at ss_cold, ss_hot and the crossing. The rows stay in the pending list; a mend needs the clock path's flip-flops, their clock load (14 um of gate a flip-flop) and the receivers' clock stages reworked together.
