@@ -68,13 +68,13 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 | Hold slack, fast view, 5% derate (sequencer_flow) | at least 0 ns | 0.202 ns | | | |
 | Routing and design-rule violations (sequencer_flow) | 0 | 0 | | | |
 
-The amplitude loop holds the lines at 1.111 to 1.153 V at tt, ss_cold and ff_hot, where the array's devices alone gave 1.24 to 1.30 V, and at 1.067 V at ss_hot, where the footers run near full conduction, and the outputs toggle rail to rail at every corner. At ss_hot every start of every whole-macro bench puts a short first ph90 pulse, and at some starts a ph180 pulse too, before ph0's first, down to 23.7 ps (startup), and the order count of each bench, taken from en rising with ph0 due first, counts it; the duty there is 39.6 to 40.0%. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over tt, ss_cold and ff_hot and 46.8 to 52.2% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
+The amplitude loop holds the lines at 1.111 to 1.153 V at tt, ss_cold and ff_hot, where the array's devices alone gave 1.24 to 1.30 V, and at 1.067 V at ss_hot, where the footers run near full conduction, and the outputs toggle rail to rail at every corner. At ss_hot, as at the other corners, the outputs open and shut in phase order in every whole-macro bench, with the order counted from en rising and ph0 due first, and the duty there is 39.3 to 39.6%. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over tt, ss_cold and ff_hot and 46.8 to 52.2% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
 The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Each phase's flip-flops are clocked by the preceding phase's receiver, every hand-off from one phase to the next lands a cycle and a quarter after its launch, and each gate's latch takes its enable from its own phase's last flip-flop, which settles while the latch still holds. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.00 ns for the disable_window instants, from 1.10 ns before to 0.42 ns after a start's first ph0 edge (read from that bench's waveforms in the sign-off run of 1f1bd74); a disable that lands earlier, once the synchroniser has taken open, lets the whole opening run and ends later, by as much as en fell earlier, so that figure is no bound on every disable, and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through a 100 ns VDD ramp, vref ramped with VDD over the same 100 ns and iref a constant 10 uA, the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied); with iref ramped too it came at 519 ns (tt) and 544 ns (ss_cold). A slower ramp needs en low until VDD is in range and vref is at 1.20 V, because the rails read good before VDD can keep the ring oscillating, and a kick fired then leaves the ring stopped.
 
 The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 21.05 mA at tt (19.60 mA at ss_cold, 23.37 mA at ss_hot, 22.91 mA at ff_hot), and 9.99, 5.12, 9.74 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 1f1bd74, tt, outside CI) splits the running current of 21.03 mA into 11.76 mA for the array, 6.65 mA on the receiver rail (receivers 4.81, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 1.01 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.85% at the four corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
 
-The crossing runs (`make crossings`, with disable_window added, on commit 1f1bd74, outside CI) meet every row judged at ff_hot_low_vdd and ff_cold. At ff_hot_high_rc the own 1.1 V swing row and the own 24 mA current row are missed, where the line's loss is highest and hot. At ss_cold_low_rc the duty is 38.1 to 40.4%, and with the order counted from en rising the startup gives 2 order faults, ph90's first pulse coming before ph0's, and disable_window 9 and 6 with a 31.4 ps shortest pulse: starts that open with ph90, and shutdowns that end with a round of ph90, ph180 and ph270 after ph0's last pulse. The startup and disable order there are rows of CI in signoff/crossing_order.toml. They stand in `signoff/pending`, and the document Crossing runs gives the figures.
+The crossing runs (`make crossings`, with disable_window added, on commit b1d7f6e, outside CI) meet every row judged at ff_hot_low_vdd and ff_cold. At ff_hot_high_rc the own 1.1 V swing row and the own 24 mA current row are missed, where the line's loss is highest and hot. At ss_cold_low_rc every start is in phase order and the duty is 36.9 to 39.4%, and disable_window gives 4 and 3 order faults and a 73.5 ps shortest pulse: seven of its nine shutdowns end with one more ph270 pulse, because a rising shut reaches the next phase's flip-flop a cycle late there. The startup and disable order there are rows of CI in signoff/crossing_order.toml. The misses stand in `signoff/pending`, and the document Crossing runs gives the figures.
 
 ### CPU time
 

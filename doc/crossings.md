@@ -27,6 +27,26 @@ Only rows that hold at every corner are judged. The frequency and supply current
 
 ## Results on the present circuit
 
+The figures in this section are from `make crossings CROSSING_JOBS=4` and from `signoff sim crossings/crossings.toml disable_window` at the three fast crossing corners, on the circuit whose flip-flops are clocked by the preceding phase's receiver (commit b1d7f6e), schematic with the compensator pair's extracted layout in all 28 sections, beside up to seven other runs on eight cores (outside CI). disable_window at ss_cold_low_rc is from `signoff sim signoff/crossing_order.toml disable_window` on a copy of the tree with the same netlists, before that commit. Order faults are counted from en's first rising edge with ph0 due first. disable_window is judged against its own three rows. The CPU times are user and system time, and a disable_window time covers both of its parts. The startup and disable_window phase order at ss_cold_low_rc are also rows of CI, in the own configuration `signoff/crossing_order.toml`.
+
+| Block | Bench | Corner | Figures | Status | CPU time |
+|---|---|---|---|---|---|
+| Compensator array | comp_gm | ff_hot_low_vdd, ss_cold_low_rc, ff_hot_high_rc, ff_cold | margin 3.93, 4.67, 2.29, 6.43 | met | 9 to 10 s |
+| Regulators | reg_loop | the same four | phase margin 85.0, 75.5, 64.3, 70.6 deg | met | 14 to 24 s |
+| Whole macro | startup | ff_hot_low_vdd | swing 1.145 V, 13.5 ns to 90%, lag 89.2 deg, no order fault, output swing 1.045, duty 47.3 to 47.7%, 21.5 mA | met | 658 s |
+| Whole macro | startup | ss_cold_low_rc | swing 1.111 V, 5.67 ns, lag 87.3 deg, no order fault, output swing 0.944, duty 36.9 to 39.4%, 15.3 mA | duty missed | 761 s |
+| Whole macro | startup | ff_hot_high_rc | swing 1.085 V, 10.5 ns, lag 88.9 deg, no order fault, output swing 1.042, duty 51.7 to 51.9%, 29.3 mA | swing target and current missed | 630 s |
+| Whole macro | startup | ff_cold | swing 1.153 V, 4.14 ns, lag 88.9 deg, no order fault, output swing 1.054, duty 53.2 to 53.4%, 18.6 mA | met | 644 s |
+| Whole macro | duty, nominal | ff_hot_low_vdd, ss_cold_low_rc, ff_hot_high_rc, ff_cold | duty 47.2 to 47.6%, 38.8 to 40.5%, 51.7 to 51.8%, 53.2 to 53.4% | ss_cold_low_rc missed | 255 to 385 s |
+| Whole macro | disable_window | ff_hot_low_vdd, ff_hot_high_rc, ff_cold | no order fault, shortest pulse 154.2, 172.2 and 148.5 ps, no toggle while disabled | met | 1143, 1201 and 1218 s |
+| Whole macro | disable_window | ss_cold_low_rc | 4 and 3 order faults in the two parts, shortest pulse 73.5 ps, no toggle while disabled | order and pulse missed | not recorded |
+
+At ss_cold_low_rc every start of the startup and disable_window benches is in phase order. Seven of the nine shutdowns in disable_window there end with one more ph270 pulse, three of them with ph180 and ph270, after the others' last, because a rising shut reaches the next phase's flip-flop a cycle late at that corner (document Design failures, section Enables and hand-offs too slow at slow transistors); the shortest pulses, 73.5 and 77.3 ps in the two parts, are ph270 pulses, one at a shutdown and the other the first of a start whose en fell at its edge. The duty there stays under the 45% row. At ff_hot_high_rc the line's loss is highest and hot, the footers run near full conduction, and the swing stays under the own 1.1 V row and the current over the own 24 mA row.
+
+## Results with the wider flip-flop precharge
+
+The figures in this section are of the circuit of commit 1f1bd74, whose flip-flops were each clocked by their own phase's receiver.
+
 The figures in this section are from `make crossings CROSSING_JOBS=4` and from `signoff sim crossings/crossings.toml disable_window` at each crossing corner, on the circuit whose flip-flops precharge their second stage through 5 um times their strength (commit 1f1bd74), schematic with the compensator pair's extracted layout in all 28 sections, beside up to eight other runs on eight cores (outside CI). disable_window is judged against its own three rows. The CPU times are user and system time, and a disable_window time covers both of its parts. The order faults are counted from en's first rising edge with ph0 due first, as every bench now counts them: the startup and disable_window runs at the four crossing corners were run again on the same circuit with that count (`signoff sim` at commit f631a64, outside CI), and their other figures came out the same. The startup and disable_window phase order at ss_cold_low_rc are also rows of CI, in the own configuration `signoff/crossing_order.toml`.
 
 | Block | Bench | Corner | Figures | Status | CPU time |

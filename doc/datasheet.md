@@ -267,6 +267,6 @@ The drawn compensator pair with its footer, plotted from the layout of commit a3
 - At four of the five crossing corners of the specification's ranges, none of them locked, rows are missed (document Crossing runs, outside CI): the swing is 1.068 V at ss, 1.71 V, 100 °C and 1.083 V at ff, 1.89 V, 100 °C with high passives, under the own 1.1 V row, where the latter also draws 29.0 mA; the outputs' duty falls to 38.5 to 41% at slow transistors with a hot die or low passives; and at ff, 1.71 V, 100 °C one run gave no output edge because ph0's set and reset windows overlapped. They stand in the pending list.
 - After the loop has settled, the swing at taps 0 and 14 drifts by 2 to 4% over the next 50 ns while the detector at tap 7 reads a constant swing (core runs at three corners, outside CI). The supply-step shift rose to 0.10 to 0.22% (vdd_step, sign-off run of f4d79a0) from 0.015 to 0.064% at d691cdc, whose array had no loop. The drift is a likely part of the rise, but the two have not been separated.
 - The receiver rail carries 6.65 mA at tt, over the 6 mA planned for the clock path (section Supply current). A smaller flip-flop clock buffer in the receivers saved about 0.45 mA but left the ph0 gate latch a cycle late at ss_cold on the clock path bench, so it was not kept.
-- At slow transistors the gate enables rise too slowly for their first set window. At ss_hot, and at ss, 1.71 V, -20 °C with low passives, every start puts a short first pulse of ph90, and at some starts of ph180, before ph0's first (startup at ss_hot: 2 order faults, 23.7 ps), and at the low-passive crossing a rising shut reaches the next phase's flip-flop a cycle late, so disables there end with ph0 a cycle early. At ss_cold the enables settle only about 0.1 of a period before their set window (clock path bench with ideal line voltages, outside CI). These rows stand in the pending list (document Design failures, section Enables and hand-offs too slow at slow transistors).
+- At ss, 1.71 V, -20 °C with low passives, a crossing of the ranges, a rising shut reaches the next phase's flip-flop a cycle late, so seven of the nine disables of the disable_window bench end with one more ph270 pulse after the others' last (4 and 3 order faults, shortest pulse 73.5 ps; signoff sim, outside CI's locked corners). Every start there is in phase order. This row stands in the pending list (document Design failures, section Enables and hand-offs too slow at slow transistors).
 - The shorts close 1.5 to 2.5 ns after en falls and open up to 3.3 ns after it rises, later than planned (document Design failures, section Quench later than planned). After 2 ns off the shorts therefore open on up to 20.8 mV (tt), 18.2 mV (ss_cold) and 15.4 mV (ff_hot) of the old forward wave, in the sign-off run of f4d79a0 (reenable_core residual_mv). Every re-enable in that run started forward.
 - In the sign-off run of f4d79a0 signoff noted that the reenable_core bench's operating point converged only through ngspice's transient fallback, so a node of the core with the amplitude loop may have started unsettled. Its direction rows were met at every corner. The other whole-macro benches reached their operating points directly.
