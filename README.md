@@ -18,39 +18,39 @@ mallow-rotor is a 3 GHz rotary traveling-wave oscillator clock macro for the SKY
 
 ## Results
 
-Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 1f1bd74 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF OPEN, exit 0, 74.4 minutes, 297 tests passed, all planted faults caught). The run is open, not signed off: every row it misses is on the pending list, and every such miss is at ss_hot, the corner that joined the locked limits last. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault) and for signoff/crossing_order.toml, which holds the startup bench's phase order at ss_cold_low_rc (ss, 1.71 V, -20 C, low resistors and capacitors, where the ring runs at 3.26 GHz): no order fault. The nominal rail settling row has no figure in the run's table, because its ss_hot run gives none, and the figures below are from the same runs' logs.
+Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` made on a clean clone of commit 50d7b66 with `../shared` beside it and an empty HOME (LOCK PASS, SIGNOFF OPEN, exit 0, 89.6 minutes, 303 tests passed, all planted faults caught). The run is open, not signed off: every row it misses is on the pending list, and every such miss is at ss_hot, the corner that joined the locked limits last. Every whole-macro bench, comp_gm, reg_loop and the model bench simulate the compensator pair's extracted layout (capacitance only) in all 28 sections; every other block is its schematic with estimated wire loads. The same `.ci/run` gave SIGNOFF PASS for the drawn pair alone (signoff/comp_pair.toml: DRC in Magic and KLayout, LVS in Netgen, its pair_margin row and its planted layout fault) and SIGNOFF OPEN for signoff/crossing_order.toml, which holds the phase order of the startup and disable_window benches at ss_cold_low_rc (ss, 1.71 V, -20 C, low resistors and capacitors, where the ring runs at 3.26 GHz): no order fault at the start, and 4 and 3 order faults over the disables, which stand in the pending list. The nominal rail settling row has no figure in the run's table, because its ss_hot run gives none, and the figures below are from the same runs' logs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Line swing, each line at each tap (startup) | at least 1.0 V (own row 1.1 V) | 1.148 V | 1.111 V | 1.067 V | 1.153 V |
+| Line swing, each line at each tap (startup) | at least 1.0 V (own row 1.1 V) | 1.148 V | 1.110 V | 1.068 V | 1.153 V |
 | Enable to 90% swing (startup) | at most 15 ns | 5.43 ns | 6.50 ns | 12.66 ns | 11.57 ns |
-| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.8 deg | 87.8 deg | 89.0 deg | 89.2 deg |
+| Lag of ph90 behind ph0 (startup) | 45 to 135 deg | 88.8 deg | 87.9 deg | 89.0 deg | 89.2 deg |
 | Order faults (startup) | 0 | 0 | 0 | 0 | 0 |
-| Output swing over VDD (startup) | at least 0.9 | 1.051 | 1.038 | 0.997 | 1.037 |
-| Duty of each phase, lowest, no mismatch (startup, own row) | at least 45% | 49.8 % | 46.6 % | 39.6 % | 51.0 % |
-| Duty of each phase, highest, no mismatch (startup, own row) | at most 55% | 50.0 % | 47.0 % | 39.9 % | 51.3 % |
+| Output swing over VDD (startup) | at least 0.9 | 1.051 | 1.038 | 0.995 | 1.037 |
+| Duty of each phase, lowest, no mismatch (startup, own row) | at least 45% | 49.8 % | 46.6 % | 39.3 % | 50.8 % |
+| Duty of each phase, highest, no mismatch (startup, own row) | at most 55% | 50.0 % | 46.8 % | 39.6 % | 51.2 % |
 | Frequency (startup) | 2.7 to 3.3 GHz at tt | 3.037 GHz | - | - | - |
-| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA), own row 24 mA at every corner | 21.05 mA | 19.60 mA | 23.37 mA | 22.91 mA |
+| VDD current, 35 to 40 ns after ready (startup) | at most 30 mA at tt (stretch 15 mA), own row 24 mA at every corner | 21.10 mA | 19.65 mA | 23.49 mA | 22.99 mA |
 | Receiver rail under its running load (startup, own rows) | 1.584 to 1.616 V | 1.593 V | 1.593 V | 1.589 V | 1.588 V |
-| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.44 % | 0.35 % | 0.68 % | 0.74 % |
+| Receiver rail droop as the outputs start (startup, own row) | at most 2% | 0.45 % | 0.34 % | 0.67 % | 0.74 % |
 | Frequency shift after VDD steps up (vdd_step) | at most 1.5% (stretch 0.5%) | 0.156 % | 0.100 % | 0.306 % | 0.230 % |
 | Frequency shift after VDD steps down (vdd_step_down, own row) | at most 1.5% (stretch 0.5%) | 0.114 % | 0.380 % | 0.124 % | 0.024 % |
-| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and both slow corners | 1.29 ps | 3.19 ps | 1.40 ps | - |
+| Period deviation, 50 mV 50 MHz ripple (ripple) | at most 3.5 ps, tt and both slow corners | 1.28 ps | 3.20 ps | 1.39 ps | - |
 | Regulator phase margin, worst case (reg_loop) | at least 45 deg | 71.7 deg | 81.5 deg | 86.8 deg | 77.0 deg |
 | Rail settling after power-up (powerup) | at most 2 us | 0.41 us | 0.47 us | 0.48 us | 0.50 us |
 | Rail settling against 1.45 V and 1.60 V (powerup, own row) | at most 2 us | 0.38 us | 0.43 us | no value | 0.71 us |
 | Toggles during power-up, 100 ns ramp (powerup) | 0 | 0 | 0 | 0 | 0 |
 | Toggles during power-up, 10 ns ramp (powerup_fast, own row) | 0 | 0 | 0 | 0 | 0 |
-| Direction at the first enable (powerup) | 45 to 135 deg | 88.9 deg | 86.9 deg | 88.6 deg | 89.3 deg |
+| Direction at the first enable (powerup) | 45 to 135 deg | 89.4 deg | 87.6 deg | 88.7 deg | 89.2 deg |
 | Toggles before ready, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 | 0 |
-| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 88.4 deg | 87.5 deg | 88.7 deg | 89.3 deg |
+| Direction, en tied high (powerup_enable_tied, own row) | 45 to 135 deg | 89.2 deg | 86.9 deg | 88.5 deg | 89.3 deg |
 | Order faults, en tied high (powerup_enable_tied, own row) | 0 | 0 | 0 | 0 | 0 |
 | Toggles while disabled (reenable) | 0 | 0 | 0 | 0 | 0 |
-| Direction after each re-enable (reenable) | 45 to 135 deg | 88.9 deg | 87.9 deg | 89.0 deg | 89.3 deg |
-| Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 4 | 0 |
-| Shortest output pulse (reenable, own row) | at least 100 ps | 136.5 ps | 136.7 ps | 61.5 ps | 161.4 ps |
-| Order faults, nine starts each disabled around its first output edge (disable_window, own row) | 0 | 0 | 0 | 14 | 0 |
-| Shortest output pulse, the same nine starts (disable_window, own row; 10 ps step limit, see below) | at least 100 ps | 133.1 ps | 135.3 ps | 49.7 ps | 161.4 ps |
+| Direction after each re-enable (reenable) | 45 to 135 deg | 88.9 deg | 87.9 deg | 89.1 deg | 89.3 deg |
+| Order faults over the whole run, disables included (reenable, own row) | 0 | 0 | 0 | 0 | 0 |
+| Shortest output pulse (reenable, own row) | at least 100 ps | 160.0 ps | 143.9 ps | 133.3 ps | 161.9 ps |
+| Order faults, nine starts each disabled around its first output edge (disable_window, own row) | 0 | 0 | 0 | 0 | 0 |
+| Shortest output pulse, the same nine starts (disable_window, own row; 10 ps step limit, see below) | at least 100 ps | 160.0 ps | 143.7 ps | 133.2 ps | 162.0 ps |
 | Toggles while disabled, the same nine starts (disable_window, own row) | 0 | 0 | 0 | 0 | 0 |
 | Direction after 2 ns off at eight instants, lowest (reenable_core, own row) | at least 45 deg | 89.7 deg | 89.7 deg | 89.2 deg | 89.2 deg |
 | Direction after 2 ns off at eight instants, highest (reenable_core, own row) | at most 135 deg | 89.8 deg | 89.8 deg | 89.5 deg | 89.3 deg |
@@ -58,8 +58,8 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 | Measured gm over the loss-compensation figure (comp_gm) | at least 1.0 | 3.85 | 2.68 | 2.03 | 3.96 |
 | Model frequency against the transistors (model) | at most 2% | 0.40 % | 0.70 % | 0.84 % | 0.85 % |
 | Core frequency in the model bench (model, own row) | 2.7 to 3.3 GHz | 3.037 GHz | 2.997 GHz | 2.885 GHz | 3.026 GHz |
-| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 46.8 to 49.5 % | | | |
-| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 49.2 to 52.2 % | | | |
+| Duty cycle lowest phase, ten mismatch samples at tt (duty) | 45 to 55% | 46.8 to 49.4 % | | | |
+| Duty cycle highest phase, ten samples (duty) | 45 to 55% | 49.2 to 52.3 % | | | |
 | Direction under mismatch (duty) | 45 to 135 deg | 82.0 to 94.5 deg | | | |
 | Sequencer testbench failures, RTL and gates (sequencer) | 0 | 0 | | | |
 | Unknown outputs in the reset test (sequencer) | 0 | 0 | | | |
@@ -70,9 +70,9 @@ Every figure below is from the `signoff run signoff/rotor.toml` that `.ci/run` m
 
 The amplitude loop holds the lines at 1.111 to 1.153 V at tt, ss_cold and ff_hot, where the array's devices alone gave 1.24 to 1.30 V, and at 1.067 V at ss_hot, where the footers run near full conduction, and the outputs toggle rail to rail at every corner. At ss_hot, as at the other corners, the outputs open and shut in phase order in every whole-macro bench, with the order counted from en rising and ph0 due first, and the duty there is 39.3 to 39.6%. Each output is set by a rising edge of its own receiver and reset by a rising edge of the complementary one, each through a window a quarter period long, so the output's duty holds 46.6 to 51.3% over tt, ss_cold and ff_hot and 46.8 to 52.2% over ten mismatch samples at tt. The planted standard-threshold pair (comp_pair_standard_vt, a patch of the pair's layout script and schematic) is caught by the gm margin row.
 
-The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Each phase's flip-flops are clocked by the preceding phase's receiver, every hand-off from one phase to the next lands a cycle and a quarter after its launch, and each gate's latch takes its enable from its own phase's last flip-flop, which settles while the latch still holds. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.00 ns for the disable_window instants, from 1.10 ns before to 0.42 ns after a start's first ph0 edge (read from that bench's waveforms in the sign-off run of 1f1bd74); a disable that lands earlier, once the synchroniser has taken open, lets the whole opening run and ends later, by as much as en fell earlier, so that figure is no bound on every disable, and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through a 100 ns VDD ramp, vref ramped with VDD over the same 100 ns and iref a constant 10 uA, the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied); with iref ramped too it came at 519 ns (tt) and 544 ns (ss_cold). A slower ramp needs en low until VDD is in range and vref is at 1.20 V, because the rails read good before VDD can keep the ring oscillating, and a kick fired then leaves the ring stopped.
+The gates open in the order ph0, ph90, ph180, ph270 within one cycle of each other once the sequencer raises open, and shut in the same order when en falls. Each phase's flip-flops are clocked by the preceding phase's receiver, every hand-off from one phase to the next lands a cycle and a quarter after its launch, and each gate's latch takes its enable from its own phase's last flip-flop, which settles while the latch still holds. Once the synchroniser has passed open, the opening runs to its end whatever en does, so a disable that lands as the gates open lets all four open and then shut in order with whole pulses, and the late enable, once fallen, stays low until en rises again. The disable_window bench disables nine starts at instants 0.19 ns apart over 1.52 ns around each start's first output edge, in two runs a corner, and counts order faults, the shortest pulse and toggles over the whole record. The disable latency, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns, over the 20 ns disable, for the one instant of en that bench uses), and up to 4.11 ns for the disable_window instants, from 1.11 ns before to 0.43 ns after a start's first ph0 edge (read from that bench's waveforms in the sign-off run of 50d7b66); a disable that lands earlier, once the synchroniser has taken open, lets the whole opening run and ends later, by as much as en fell earlier, so that figure is no bound on every disable, and the reenable bench counts toggles from 4.5 ns after each fall of en and order faults over its whole record, the 2 ns disable, shorter than the latency, included. After a disable shorter than the latency the ring is not quenched, and the outputs come back when the sequencer has counted again. With en tied high through a 100 ns VDD ramp, vref ramped with VDD over the same 100 ns and iref a constant 10 uA, the first ph0 edge comes 434 to 462 ns after the ramp starts (powerup_enable_tied); with iref ramped too it came at 519 ns (tt) and 544 ns (ss_cold). A slower ramp needs en low until VDD is in range and vref is at 1.20 V, because the rails read good before VDD can keep the ring oscillating, and a kick fired then leaves the ring stopped.
 
-The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 21.05 mA at tt (19.60 mA at ss_cold, 23.37 mA at ss_hot, 22.91 mA at ff_hot), and 9.99, 5.12, 9.74 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on 1f1bd74, tt, outside CI) splits the running current of 21.03 mA into 11.76 mA for the array, 6.65 mA on the receiver rail (receivers 4.81, set-reset stages 0.81, predrivers 1.03, flip-flops under 1 uA), 1.61 mA for the final stages on VDD and 1.01 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.85% at the four corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
+The line alone has a Q of 7.47 at 3 GHz at tt (comp_gm, from the series impedance of the passive ring: R_total 15.4 Ohm and L_total 6.10 nH for both lines over the 11 mm lap). With the footers at the preset, the extracted array adds 1.57 pF of differential capacitance to the line's 2.57 pF, and the loss-compensation figure R_total C_total / L_total is 10.46 mS against a measured 40.2 mS of array gm (comp_gm, tt). The VDD current is 21.10 mA at tt (19.65 mA at ss_cold, 23.49 mA at ss_hot, 22.99 mA at ff_hot), and 9.99, 5.12, 9.74 and 14.03 mA with en low (startup idd_disabled_ma). A run with every block of the clock path and the array on its own ammeter (make split on b1d7f6e, tt, outside CI) splits the running current of 21.09 mA into 11.76 mA for the array, 6.71 mA on the receiver rail (receivers 4.88, set-reset stages 0.80, predrivers 1.03, flip-flops under 3 uA), 1.61 mA for the final stages on VDD and 1.01 mA for the rest. The receiver rail is over the 6 mA planned for the clock path, which stands in `signoff/pending`. The model agrees with the transistors within 0.40 to 0.85% at the four corners, with the swing taken from the loop in the transistor run. The planted faults are all caught: the standard-threshold pair by gm_margin, the loop inductance written into each line by model_core_frequency, and the sequencer's count one short by sequencer_bench.
 
 The crossing runs (`make crossings`, with disable_window added, on commit b1d7f6e, outside CI) meet every row judged at ff_hot_low_vdd and ff_cold. At ff_hot_high_rc the own 1.1 V swing row and the own 24 mA current row are missed, where the line's loss is highest and hot. At ss_cold_low_rc every start is in phase order and the duty is 36.9 to 39.4%, and disable_window gives 4 and 3 order faults and a 73.5 ps shortest pulse: seven of its nine shutdowns end with one more ph270 pulse, because a rising shut reaches the next phase's flip-flop a cycle late there. The startup and disable order there are rows of CI in signoff/crossing_order.toml. The misses stand in `signoff/pending`, and the document Crossing runs gives the figures.
 
@@ -97,7 +97,7 @@ Each ngspice run is one process on one thread, with KLU as its solver. The times
 | duty | 9 ns after ready | 4 ps |  | 3.5 to 4.5 min |
 | sequencer, reg_loop, comp_gm | Icarus, ac | | under 1 min | under 1 min |
 
-The whole `.ci/run` of 1f1bd74, with its three planted faults, took 74.4 minutes of wall time and 422.9 CPU-minutes (user and system time of the whole run, from `/usr/bin/time`) on eight cores, beside up to eight simulations of the crossing runs during its first 30 minutes, within the 120 minutes at which CI stops but over the 200 CPU-minutes aimed at. Its spec check took 53.7 minutes and the planted faults 11.8 minutes, and signoff/crossing_order.toml's one startup run 8.4 minutes. The per-bench times in the table above are from the run of e9f5345, which had the machine to itself; in the run of 1f1bd74 the same runs took 10.9 to 14.4 minutes of wall time for startup and 6.3 to 10.5 for disable_window, because they shared the cores.
+The whole `.ci/run` of 50d7b66, with its three planted faults, took 89.6 minutes of wall time and 520.8 CPU-minutes (user and system time of the whole run, from `/usr/bin/time`) on eight cores, with the machine to itself, within the 120 minutes at which CI stops but over the 200 CPU-minutes aimed at. Its spec check took 57.6 minutes and the planted faults 16.8 minutes, and signoff/crossing_order.toml's startup run and two disable_window runs 14.5 minutes. The per-bench times in the table above are from the run of e9f5345; in a signoff sim of the present circuit, disable_window's first part at ss_cold_low_rc ran for more than 15 CPU-minutes.
 
 ## Getting started
 

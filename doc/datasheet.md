@@ -35,7 +35,7 @@ The whole-macro benches drive en through a kit inverter (sky130_fd_sc_hd__inv_2)
 
 ## Operation
 
-The figures in this section are from the sign-off run of f4d79a0, schematic with the extracted pair.
+The figures in this section are from the sign-off run of f4d79a0, schematic with the extracted pair, unless another run is named.
 
 ### Enable and start-up
 
@@ -53,11 +53,11 @@ The prescaler divides the ph180 receiver's flip-flop clock, whose rising edge co
 
 | From en rising (startup bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ready rises | 17.2 ns | 22.9 ns | 16.2 ns |
-| First ph0 rising edge | 19.8 ns | 26.0 ns | 18.6 ns |
-| First ph270 rising edge | 20.0 ns | 26.2 ns | 18.9 ns |
+| ready rises | 17.4 ns | 23.8 ns | 16.3 ns |
+| First ph0 rising edge | 19.9 ns | 26.5 ns | 18.7 ns |
+| First ph270 rising edge | 20.1 ns | 26.8 ns | 19.0 ns |
 
-ready is generated on the prescaled clock, which is asynchronous to the processor's clocks, and must be synchronised before use. Logic that needs running clocks must allow for the 2.4 to 3.1 ns between ready and the first ph0 edge.
+ready is generated on the prescaled clock, which is asynchronous to the processor's clocks, and must be synchronised before use. Logic that needs running clocks must allow for the 2.4 to 2.7 ns between ready and the first ph0 edge (startup, sign-off run of 50d7b66).
 
 ### Disable
 
@@ -67,16 +67,16 @@ en may fall at any instant, also while the gates are opening. Once the synchroni
 
 | Figure (disable_window, instants from 1.10 ns before to 0.42 ns after the first ph0 edge) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Order faults, nine starts with their disables | 0 | 0 | 14 | 0 |
-| Shortest output pulse | 133.1 ps | 135.3 ps | 49.7 ps | 161.4 ps |
+| Order faults, nine starts with their disables | 0 | 0 | 0 | 0 |
+| Shortest output pulse | 160.0 ps | 143.7 ps | 133.2 ps | 162.0 ps |
 | Toggles from 4.5 ns after each fall of en | 0 | 0 | 0 | 0 |
-| Longest time from en falling to the last output edge | 3.83 ns | 3.95 ns | 4.00 ns | 3.86 ns |
+| Longest time from en falling to the last output edge | 3.84 ns | 4.05 ns | 4.11 ns | 3.87 ns |
 
-The figures are from the sign-off run of 1f1bd74 (schematic with the extracted pair), the last row read from its waveforms. At ss_hot every order fault and every short pulse comes at a start's first opening, where ph90's first pulse, and at two of the nine starts ph180's too, comes before ph0's first, as in the reenable bench there, and every shutdown ends in whole rounds in phase order. Those rows stand in the pending list.
+The figures are from the sign-off run of 50d7b66 (schematic with the extracted pair), the last row read from its waveforms. Every start opens with ph0 and every shutdown ends in whole rounds in phase order at all four corners. At ss, 1.71 V, -20 °C with low passives, a crossing outside the locked corners, the shutdowns are not all in order (section Limitations).
 
 The table's instants start after the synchroniser has taken open. A disable that lands earlier, once open has been taken, also lets the whole opening run, with its first output edge after en has fallen. Its last output edge then comes later than the table's longest time, by as much as en fell earlier, so the table's longest time is no bound on the time after which the clocks have stopped.
 
-The disable latency of a disable while the outputs run, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns over the 20 ns disable, one instant of en, sign-off run of e9f5345). The reenable bench counts the phases' rising edges out of order over its whole record, both disables included, and finds none at tt, ss_cold and ff_hot. At ss_hot it finds four, all at the starts' first openings, and none at a disable. The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
+The disable latency of a disable while the outputs run, from en falling to the last output edge, is 3.49 ns at tt, 3.71 ns at ss_cold, 3.94 ns at ss_hot and 3.26 ns at ff_hot (reenable latency_ns over the 20 ns disable, one instant of en, sign-off run of e9f5345). The reenable bench counts the phases' rising edges out of order over its whole record from en's first rising edge, both disables included, and finds none at any corner (sign-off run of 50d7b66). The reenable bench counts output toggles from 4.5 ns after each fall of en. A disable shorter than the latency does not quench the ring. ready falls with en, and the outputs return once the sequencer has counted again.
 
 ### Power-up
 
@@ -92,90 +92,90 @@ While en is low every phase and ready are driven low. In the reenable bench, fro
 
 The table holds every row of the configuration signoff/rotor.toml, with its locked limits. Rows that a corner does not judge show a dash, and rows with no figure in the run show "not run". Every deck bench simulates the schematic of each block with the compensator pair taken from its extracted layout (capacitance only) in all 28 sections. signoff's own table calls these runs schematic. The benches include spice/rotor.spice and spice/comp_array.spice above the listed pair, whose layout signoff extracts. The rows from the downward supply step on are the project's own. The corners are tt (1.80 V, 25 °C), ss_cold (1.71 V, −20 °C, high R and C), ss_hot (1.71 V, 100 °C, high R and C) and ff_hot (1.89 V, 100 °C, low R and C). A row judged over several runs at a corner (disable_window's two parts) shows the range of its runs. The status is signoff's own verdict, and a stretch row gates nothing.
 
-<!-- table: generated by doc/datasheet_tables.py from sign-off run of 1f1bd74; do not edit -->
+<!-- table: generated by doc/datasheet_tables.py from sign-off run of 50d7b66; do not edit -->
 | Row | Bench | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.148 | 1.111 | 1.067 | 1.153 | met | schematic with comp_pair extracted |
+| Peak-to-peak swing of each line at each tap | startup | at least 1 | V | 1.148 | 1.110 | 1.068 | 1.153 | met | schematic with comp_pair extracted |
 | Enable to 90% of final swing, worst line and tap | startup | at most 15 | ns | 5.433 | 6.504 | 12.66 | 11.57 | met | schematic with comp_pair extracted |
-| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 88.77 | 87.79 | 88.98 | 89.17 | met | schematic with comp_pair extracted |
+| Lag of phase 90 behind phase 0 (reverse rotation reads 270) | startup | 45 to 135 | deg | 88.76 | 87.89 | 89.02 | 89.18 | met | schematic with comp_pair extracted |
 | Output rising edges out of the order 0, 90, 180, 270 after enable | startup | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.051 | 1.038 | 0.9970 | 1.037 | met | schematic with comp_pair extracted |
+| Output swing as a fraction of VDD, worst phase | startup | at least 0.9 |  | 1.051 | 1.038 | 0.9948 | 1.037 | met | schematic with comp_pair extracted |
 | Oscillation frequency | startup | 2.7 to 3.3 | GHz | 3.037 | - | - | - | met | schematic with comp_pair extracted |
-| Mean VDD current while oscillating | startup | at most 30 | mA | 21.05 | - | - | - | met | schematic with comp_pair extracted |
-| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 21.05 | - | - | - | missed (stretch) | schematic with comp_pair extracted |
+| Mean VDD current while oscillating | startup | at most 30 | mA | 21.10 | - | - | - | met | schematic with comp_pair extracted |
+| Mean VDD current while oscillating (stretch) | startup | at most 15 | mA | 21.10 | - | - | - | missed (stretch) | schematic with comp_pair extracted |
 | Frequency shift after a VDD step, 20 cycles from 50 ns after the step | vdd_step | at most 1.5 | % | 0.1564 | 0.1004 | 0.3060 | 0.2299 | met | schematic with comp_pair extracted |
 | Frequency shift after a VDD step (stretch) | vdd_step | at most 0.5 | % | 0.1564 | 0.1004 | 0.3060 | 0.2299 | met (stretch) | schematic with comp_pair extracted |
-| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 1.287 | 3.191 | 1.399 | - | met | schematic with comp_pair extracted |
+| Peak-to-peak period deviation over two periods of 50 mV, 50 MHz VDD ripple | ripple | at most 3.5 | ps | 1.282 | 3.203 | 1.390 | - | met | schematic with comp_pair extracted |
 | Worst loop phase margin of the regulators, each with its own load (the compensator array quenched and running, and the receivers) | reg_loop | at least 45 | deg | 71.71 | 81.55 | 86.85 | 76.95 | met | schematic with comp_pair extracted |
 | Rail settling after VDD power-up | powerup | at most 2 | us | 0.4145 | 0.4685 | 0.4818 | 0.5009 | met | schematic with comp_pair extracted |
 | Output toggles during power-up with enable low | powerup | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 88.87 | 86.87 | 88.61 | 89.27 | met | schematic with comp_pair extracted |
+| Direction at the first enable after power-up from zero | powerup | 45 to 135 | deg | 89.41 | 87.58 | 88.70 | 89.22 | met | schematic with comp_pair extracted |
 | Output toggles while disabled between enables | reenable | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Direction after each re-enable | reenable | 45 to 135 | deg | 88.90 | 87.88 | 88.98 | 89.29 | met | schematic with comp_pair extracted |
+| Direction after each re-enable | reenable | 45 to 135 | deg | 88.89 | 87.92 | 89.06 | 89.32 | met | schematic with comp_pair extracted |
 | Measured compensator gm over the loss-compensation figure | comp_gm | at least 1 |  | 3.846 | 2.685 | 2.025 | 3.956 | met | schematic with comp_pair extracted |
-| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 46.79 to 49.49 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
-| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 49.20 to 52.26 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
-| Direction under mismatch | duty | 45 to 135 | deg | 82.00 to 94.50 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
+| Duty cycle, lowest phase, untrimmed mismatch | duty | at least 45 | % | 46.78 to 49.44 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
+| Duty cycle, highest phase, untrimmed mismatch | duty | at most 55 | % | 49.15 to 52.27 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
+| Direction under mismatch | duty | 45 to 135 | deg | 81.81 to 94.42 (10 samples) | - | - | - | met | schematic with comp_pair extracted |
 | Model frequency against the transistors at the same corner | model | at most 2 | % | 0.3982 | 0.7015 | 0.8423 | 0.8458 | met | model against the core's schematic with the extracted pair |
 | Failed checks of the sequencer testbench around the model | sequencer | at most 0 |  | 0 | - | - | - | met | model with the RTL and with the synthesised gates, Icarus |
 | Unknown outputs after reset in Icarus | sequencer | at most 0 |  | 0 | - | - | - | met | model with the RTL and with the synthesised gates, Icarus |
 | Worst setup slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.1567 | - | - | - | met | routed sequencer, OpenROAD |
 | Worst hold slack of the routed sequencer, slow and fast corners | sequencer_flow | at least 0 | ns | 0.2018 | - | - | - | met | routed sequencer, OpenROAD |
 | Routing and design-rule violations of the sequencer | sequencer_flow | at most 0 |  | 0 | - | - | - | met | routed sequencer, OpenROAD |
-| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.1138 | 0.3797 | 0.1245 | 0.02441 | met | schematic with comp_pair extracted |
-| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.1138 | 0.3797 | 0.1245 | 0.02441 | met (stretch) | schematic with comp_pair extracted |
-| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 136.5 | 136.7 | 61.51 | 161.4 | missed | schematic with comp_pair extracted |
+| Frequency shift after VDD steps down from 1.89 to 1.71 V with a 100 ps edge, 20 cycles from 50 ns after the step; supply_step holds the upward step | vdd_step_down | at most 1.5 | % | 0.1138 | 0.3798 | 0.1245 | 0.02439 | met | schematic with comp_pair extracted |
+| Stretch bound on the downward step | vdd_step_down | at most 0.5 | % | 0.1138 | 0.3798 | 0.1245 | 0.02439 | met (stretch) | schematic with comp_pair extracted |
+| Shortest output pulse over two disables and three enables, so no gate cuts a pulse short | reenable | at least 100 | ps | 160.0 | 143.9 | 133.3 | 161.9 | met | schematic with comp_pair extracted |
 | Rail settling after VDD power-up, against 1.45 V and 1.60 V instead of each rail's own final value | powerup | at most 2 | us | not run | not run | not run | not run | not run | schematic with comp_pair extracted |
-| Mean VDD current while oscillating, at every corner | startup | at most 24 | mA | 21.05 | 19.60 | 23.37 | 22.91 | met | schematic with comp_pair extracted |
-| Peak-to-peak swing of each line at each tap, against the 1.15 V the amplitude loop aims at | startup | at least 1.1 | V | 1.148 | 1.111 | 1.067 | 1.153 | missed | schematic with comp_pair extracted |
-| Rising edges out of phase order over the whole reenable run, every disable and re-enable included | reenable | at most 0 |  | 0 | 0 | 4.000 | 0 | missed | schematic with comp_pair extracted |
+| Mean VDD current while oscillating, at every corner | startup | at most 24 | mA | 21.10 | 19.65 | 23.49 | 22.99 | met | schematic with comp_pair extracted |
+| Peak-to-peak swing of each line at each tap, against the 1.15 V the amplitude loop aims at | startup | at least 1.1 | V | 1.148 | 1.110 | 1.068 | 1.153 | missed | schematic with comp_pair extracted |
+| Rising edges out of phase order over the whole reenable run, every disable and re-enable included | reenable | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
 | Time for the swing at tap 7 to settle within 10% of a 5% step of the amplitude loop's target, in the running core | loop_step | at most 30 | ns | 24.34 | 21.73 | 28.01 | 26.77 | met | schematic with comp_pair extracted |
 | Smallest lag of tap 14 behind tap 0 after 2 ns off, at eight disable instants an eighth of a period apart (the core alone, with busy low) | reenable_core | at least 45 | deg | 89.67 | 89.71 | 89.21 | 89.24 | met | schematic with comp_pair extracted |
 | Largest lag of tap 14 behind tap 0 in the same runs (reverse rotation reads 270) | reenable_core | at most 135 | deg | 89.77 | 89.79 | 89.48 | 89.28 | met | schematic with comp_pair extracted |
 | Largest phase step between neighbouring disable instants of reenable_core, so that the eight cover the period | reenable_core | at most 55 | deg | 47.15 | 48.07 | 48.25 | 47.76 | met | schematic with comp_pair extracted |
 | Receiver rail under its running load, mean over the final window of the startup run, at least 1% under 1.60 V | startup | at least 1.584 | V | 1.593 | 1.593 | 1.589 | 1.588 | met | schematic with comp_pair extracted |
 | Receiver rail under its running load, mean over the final window of the startup run, at most 1% over 1.60 V | startup | at most 1.616 | V | 1.593 | 1.593 | 1.589 | 1.588 | met | schematic with comp_pair extracted |
-| Lowest receiver rail after ready below its mean over the 2 ns before ready, as a share of 1.60 V, as the outputs start | startup | at most 2 | % | 0.4444 | 0.3470 | 0.6803 | 0.7362 | met | schematic with comp_pair extracted |
-| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 49.83 | 46.57 | 39.62 | 51.00 | missed | schematic with comp_pair extracted |
-| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 49.95 | 46.95 | 39.95 | 51.31 | met | schematic with comp_pair extracted |
+| Lowest receiver rail after ready below its mean over the 2 ns before ready, as a share of 1.60 V, as the outputs start | startup | at most 2 | % | 0.4468 | 0.3412 | 0.6667 | 0.7426 | met | schematic with comp_pair extracted |
+| Lowest duty cycle of the four phases without mismatch, final window of the startup run | startup | at least 45 | % | 49.81 | 46.57 | 39.27 | 50.83 | missed | schematic with comp_pair extracted |
+| Highest duty cycle of the four phases without mismatch, final window of the startup run | startup | at most 55 | % | 49.96 | 46.84 | 39.61 | 51.17 | met | schematic with comp_pair extracted |
 | Output toggles while VDD ramps from zero in 10 ns with en low, until 600 ns | powerup_fast | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
 | Output toggles before ready with en tied high through the 100 ns VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
-| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 88.39 | 87.48 | 88.74 | 89.30 | met | schematic with comp_pair extracted |
-| Rising edges out of phase order from the first ph0 pulse with en tied high through the VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Lag of ph90 behind ph0 at the end of the run with en tied high through the VDD ramp | powerup_enable_tied | 45 to 135 | deg | 89.22 | 86.85 | 88.48 | 89.28 | met | schematic with comp_pair extracted |
+| Rising edges out of phase order from en rising, ph0 due first, with en tied high through the VDD ramp | powerup_enable_tied | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
 | Verilator lint errors of the behavioural model | sequencer | at most 0 |  | 0 | - | - | - | met | model with the RTL and with the synthesised gates, Icarus |
 | Frequency of the core with its receivers in the model bench's transistor run, at every corner | model | 2.7 to 3.3 | GHz | 3.037 | 2.997 | 2.885 | 3.026 | met | model against the core's schematic with the extracted pair |
-| Rising edges out of phase order over nine starts, each disabled at its own instant within 1.5 ns of its first output edge | disable_window | at most 0 |  | 0 | 0 | 6.000 to 8.000 | 0 | missed | schematic with comp_pair extracted |
-| Shortest output pulse over the same nine starts and disables | disable_window | at least 100 | ps | 133.1 | 135.3 to 135.7 | 49.69 to 50.05 | 161.4 | missed | schematic with comp_pair extracted |
+| Rising edges out of phase order over nine starts, each disabled at its own instant within 1.5 ns of its first output edge | disable_window | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
+| Shortest output pulse over the same nine starts and disables | disable_window | at least 100 | ps | 160.0 | 143.7 to 144.3 | 133.2 to 133.3 | 162.0 | met | schematic with comp_pair extracted |
 | Output toggles from 4.5 ns after each fall of en until it rises again, over the same nine starts | disable_window | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic with comp_pair extracted |
 <!-- end of table -->
 
 The nominal rail settling row reads "not run" because signoff records no figure for a row once a corner gives none. At ss_hot the receiver rail ends the powerup run's disabled span at 1.6164 V, 1.03% over 1.60 V, so no settling time against nominal exists there. The same run's logs give 0.384 us at tt, 0.431 us at ss_cold and 0.709 us at ff_hot.
 
-The run is `.ci/run` on a clean clone of commit 1f1bd74 with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0: every row missed is on the pending list, and every such miss is at ss_hot). The sections below cite it unless they name another run.
+The run is `.ci/run` on a clean clone of commit 50d7b66 with `../shared` beside it and an empty HOME (SIGNOFF OPEN, exit 0: every row missed is on the pending list, and every such miss is at ss_hot). The sections below cite it unless they name another run.
 
 ## Supply current
 
 | VDD current | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Running, mean over whole periods at the end of the startup run, 35 to 40 ns after ready | 21.05 mA | 19.60 mA | 22.91 mA | startup idd_ma |
+| Running, mean over whole periods at the end of the startup run, 35 to 40 ns after ready | 21.10 mA | 19.65 mA | 22.99 mA | startup idd_ma |
 | Disabled, en low | 9.99 mA | 5.12 mA | 14.03 mA | startup idd_disabled_ma |
 
-Both figures are from the startup bench in the sign-off run of 1f1bd74 (schematic with the extracted pair). The disabled figure is the mean of the VDD current from the start of that run to en rising (5 ns), from an operating point that converged through gmin stepping at each corner. It includes the bench's enable inverter and phase loads and the 10 µA of iref. Most of it is the quenched array at the preset that the amplitude loop holds while the shorts are closed, about 10 mA at tt, which varies with the corner because the replica sets the footers' gate voltage and the quenched footers run at a lower drain voltage than the replica. The supply current row of the specification holds at tt only, and an own row holds the running current to 24 mA at every corner.
+Both figures are from the startup bench in the sign-off run of 50d7b66 (schematic with the extracted pair). The disabled figure is the mean of the VDD current from the start of that run to en rising (5 ns), from an operating point that converged through gmin stepping at each corner. It includes the bench's enable inverter and phase loads and the 10 µA of iref. Most of it is the quenched array at the preset that the amplitude loop holds while the shorts are closed, about 10 mA at tt, which varies with the corner because the replica sets the footers' gate voltage and the quenched footers run at a lower drain voltage than the replica. The supply current row of the specification holds at tt only, and an own row holds the running current to 24 mA at every corner.
 
-The running current splits by block as below, from the same stimulus with every block of the clock path and the array on its own ammeter (split_supply through `make split`, tt, circuit of 1f1bd74, outside CI). The receiver rail carries 6.65 mA against the 6 mA that the plan gives the clock path, and the row stands in the pending list.
+The running current splits by block as below, from the same stimulus with every block of the clock path and the array on its own ammeter (split_supply through `make split`, tt, circuit of b1d7f6e, outside CI). The receiver rail carries 6.71 mA against the 6 mA that the plan gives the clock path, and the row stands in the pending list.
 
 | Block, running at tt | Current |
 |---|---|
 | Compensator array, from railc | 11.76 mA |
-| Receivers, four, from railr, with their flip-flop clock stages | 4.81 mA |
-| Gate flip-flops and latches, from railr | under 1 µA |
-| Set-reset stages, from railr | 0.81 mA |
+| Receivers, four, from railr, with their flip-flop clock stages | 4.88 mA |
+| Gate flip-flops and latches, from railr | under 3 µA |
+| Set-reset stages, from railr | 0.80 mA |
 | Predrivers, from railr | 1.03 mA |
 | Final output stages, from VDD into the ports' load | 1.61 mA |
 | Regulators, bias, amplitude loop, quench control, prescaler and sequencer (the rest) | 1.01 mA |
-| VDD, whole macro | 21.03 mA |
+| VDD, whole macro | 21.09 mA |
 
-The flip-flops store their phase's shut state, so once the gates are open their clocked second stages no longer switch. The 15 mA stretch row is missed. The lines need about 11 to 12 mA for the 1.15 V target at tt, because they run close to square and the swing approaches I·Rp with Rp near 100 Ω, and the clock path adds about 6.6 mA. With the loop's target lowered to the 1.0 V of the line swing row the macro drew 19.22 mA at tt (startup on a copy of 402fa06 with the target taps moved, swing 1.004 V, outside CI), so no target that the rows allow reaches 15 mA (document Design failures, section Supply current stretch row).
+The flip-flops store their phase's shut state, so once the gates are open their clocked second stages no longer switch. The 15 mA stretch row is missed. The lines need about 11 to 12 mA for the 1.15 V target at tt, because they run close to square and the swing approaches I·Rp with Rp near 100 Ω, and the clock path adds about 6.7 mA. With the loop's target lowered to the 1.0 V of the line swing row the macro drew 19.22 mA at tt (startup on a copy of 402fa06 with the target taps moved, swing 1.004 V, outside CI), so no target that the rows allow reaches 15 mA (document Design failures, section Supply current stretch row).
 
 ## Resonator
 
@@ -248,15 +248,15 @@ Two receivers sit at tap 0 and two at tap 14, half a lap apart. At each tap one 
 
 ![Start-up at tt](startup.png)
 
-Start-up at tt, with the lines at taps 0 and 14 and the four phases from en rising, and the phases over the last three periods (startup, sign-off run of f4d79a0, schematic with the extracted pair).
+Start-up at tt, with the lines at taps 0 and 14 and the four phases from en rising, and the phases over the last three periods (startup, sign-off run of 50d7b66, schematic with the extracted pair).
 
 ![Supply step at tt](supply_step.png)
 
-VDD stepping from 1.71 to 1.89 V at tt and the frequency of each cycle, with the 20 cycles before the step and from 50 ns after it marked (vdd_step, sign-off run of f4d79a0, schematic with the extracted pair).
+VDD stepping from 1.71 to 1.89 V at tt and the frequency of each cycle, with the 20 cycles before the step and from 50 ns after it marked (vdd_step, sign-off run of 50d7b66, schematic with the extracted pair).
 
 ![Phases at three corners](phases.png)
 
-The four phases over three periods at tt, ss_cold and ff_hot, with the duty of each (startup final window, sign-off run of f4d79a0, schematic with the extracted pair).
+The four phases over three periods at tt, ss_cold and ff_hot, with the duty of each (startup final window, sign-off run of 50d7b66, schematic with the extracted pair).
 
 ![Layout of the compensator pair](comp_pair_layout.png)
 
@@ -264,7 +264,7 @@ The drawn compensator pair with its footer, plotted from the layout of commit a3
 
 ## Limitations
 
-- At four of the five crossing corners of the specification's ranges, none of them locked, rows are missed (document Crossing runs, outside CI): the swing is 1.068 V at ss, 1.71 V, 100 °C and 1.083 V at ff, 1.89 V, 100 °C with high passives, under the own 1.1 V row, where the latter also draws 29.0 mA; the outputs' duty falls to 38.5 to 41% at slow transistors with a hot die or low passives; and at ff, 1.71 V, 100 °C one run gave no output edge because ph0's set and reset windows overlapped. They stand in the pending list.
+- At two of the four crossing corners of the specification's ranges, none of them locked, rows are missed (document Crossing runs, make crossings on b1d7f6e, outside CI): at ff, 1.89 V, 100 °C with high passives the swing is 1.085 V, under the own 1.1 V row, and the macro draws 29.3 mA; at ss, 1.71 V, -20 °C with low passives the outputs' duty falls to 36.9 to 40.5%. The swing at ss_hot, 1.068 V, is also under the own row. They stand in the pending list.
 - After the loop has settled, the swing at taps 0 and 14 drifts by 2 to 4% over the next 50 ns while the detector at tap 7 reads a constant swing (core runs at three corners, outside CI). The supply-step shift rose to 0.10 to 0.22% (vdd_step, sign-off run of f4d79a0) from 0.015 to 0.064% at d691cdc, whose array had no loop. The drift is a likely part of the rise, but the two have not been separated.
 - The receiver rail carries 6.65 mA at tt, over the 6 mA planned for the clock path (section Supply current). A smaller flip-flop clock buffer in the receivers saved about 0.45 mA but left the ph0 gate latch a cycle late at ss_cold on the clock path bench, so it was not kept.
 - At ss, 1.71 V, -20 °C with low passives, a crossing of the ranges, a rising shut reaches the next phase's flip-flop a cycle late, so seven of the nine disables of the disable_window bench end with one more ph270 pulse after the others' last (4 and 3 order faults, shortest pulse 73.5 ps; signoff sim, outside CI's locked corners). Every start there is in phase order. This row stands in the pending list (document Design failures, section Enables and hand-offs too slow at slow transistors).
