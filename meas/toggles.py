@@ -125,17 +125,15 @@ def disable_latency(time, enable, outputs, threshold, span):
     return max(latencies)
 
 
-def first_enable(time, enable, threshold):
+def enable_rises(time, enable, threshold):
     rises = waves.crossings(time, enable, threshold, "rise")
     if rises.size == 0:
         raise MeasurementError("en never rises")
-    return float(rises[0])
+    return rises
 
 
 def enabled_spans(time, enable, threshold, window):
-    rises = waves.crossings(time, enable, threshold, "rise")
-    if rises.size == 0:
-        raise MeasurementError("en never rises")
+    rises = enable_rises(time, enable, threshold)
     falls = waves.crossings(time, enable, threshold, "fall")
     spans = []
     for rise in rises:
@@ -178,7 +176,7 @@ def measure(report, argv):
                                                             args.latency_span * NS) / NS)
     if args.order:
         report.figure("order_faults", lambda: waves.order_faults(time, data, threshold,
-                                                                 first_enable(time, data["en"], threshold)))
+                                                                 float(enable_rises(time, data["en"], threshold)[0])))
     if args.no_lag:
         return
 

@@ -46,6 +46,6 @@ xp6 rb r vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=
 * receiver to receiver, stays off r and rb; the first stage keeps the load on r equal and light
 xn7 cka r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ck stage only
 xp7 cka r vrx vrx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the ck stage only
-xn9 ck cka vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ up to four flip-flops and 10 ff of wire, full swing at ss_cold, where 4 um left the low half too short for the flip-flops
-xp9 ck cka vrx vrx sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ up to four flip-flops and 10 ff of wire, full swing at ss_cold
+xn9 ck cka vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ up to four flip-flops, at ph180 also the prescaler's input, and 10 to 20 ff of wire; full swing at ss_cold with four flip-flops and the prescaler (clock path bench), where 4 um left the low half too short for the flip-flops
+xp9 ck cka vrx vrx sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ up to four flip-flops, at ph180 also the prescaler's input, and 10 to 20 ff of wire; full swing at ss_cold
 .ends receiver
